@@ -67,6 +67,7 @@ foreach clock 1 0
     let loop = -{$first}.forward*v(in)/v(xdut.xcore.g1)
     let loop_db = db(loop)
     let loop_phase = 180/pi*cph(loop)
+    unlet input_cross input_phase
     meas ac input_cross when loop_db=0
     meas ac input_phase find loop_phase when loop_db=0
     let this = 180 + input_phase
@@ -87,6 +88,7 @@ foreach clock 1 0
       let loop = -{$first}.forward*v(xdut.x)/v(xdut.xout.gate)
       let loop_db = db(loop)
       let loop_phase = 180/pi*cph(loop)
+      unlet output_cross output_phase
       meas ac output_cross when loop_db=0
       meas ac output_phase find loop_phase when loop_db=0
       let this = 180 + output_phase
@@ -98,7 +100,9 @@ foreach clock 1 0
   end
 end
 
-* Worst of track and hold, dark and full scale
+* Worst of track and hold, dark and full scale. Each crossing is removed
+* before it is measured, so a loop that never crosses 0 dB stops the run
+* instead of passing on the last loop's figure.
 let input_pm_deg = $input_pm
 let phase_margin_deg = $output_pm
 print input_pm_deg phase_margin_deg

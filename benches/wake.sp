@@ -67,6 +67,7 @@ while wake < 5
   let to1 = stop - 500n
   let from2 = stop - 275n
   let to2 = stop - 250n
+  unlet settled1 settled2
   meas tran settled1 avg i(v.xnext.vsense) from=$&from1 to=$&to1
   meas tran settled2 avg i(v.xnext.vsense) from=$&from2 to=$&to2
   let settled = (settled1 + settled2)/2
@@ -76,6 +77,7 @@ while wake < 5
   while hold < stop - 500n
     let from = hold + 100n
     let to = hold + 125n
+    unlet sample
     meas tran sample avg i(v.xnext.vsense) from=$&from to=$&to
     if abs(sample - settled) > band
       let first_good = hold + 250n

@@ -2,7 +2,7 @@
 * camsi_bias.spice    Reference mirror and per-range bias voltages
 * ==============================================================================
 
-.subckt camsi_bias VDD VSS IREF ENB RHI VBP VBPC VBN VBNC VBA VXREF
+.subckt camsi_bias VDD VSS IREF ENB RHI VBP VBPC VBPM VBN VBNC VBNS VBA VXREF
 
 * ------------------------------------------------------------------------------
 * Local control
@@ -15,11 +15,12 @@ xirn  RLO  RHI VSS VSS sg13_hv_nmos w=1u  l=0.45u as=0.34p ad=0.34p ps=2.68u pd=
 * ------------------------------------------------------------------------------
 * IREF diode
 * ------------------------------------------------------------------------------
-* The pin reaches the diode through a gate that opens in power-down, where a
-* weak PMOS holds the pin at VDD against the reference's 10 Mohm shunt.
+* The pin reaches the diode through a gate that opens in power-down, where
+* the pin is held at VSS, so neither the reference's shunt nor a system sink
+* that stays on can draw supply current.
 xtrn  IREF ENL VBP VSS sg13_hv_nmos w=4u  l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xtrp  IREF ENB VBP VDD sg13_hv_pmos w=8u  l=0.4u  as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xpin  IREF ENL VDD VDD sg13_hv_pmos w=1u  l=2u    as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xpin  IREF ENB VSS VSS sg13_hv_nmos w=1u  l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * Same unit and cascode as the legs of the core, so both sit at one Vsd.
 * The other PMOS sources below only set bias voltages, so they are 10/1,
@@ -35,18 +36,40 @@ xmprc VBP  VBPC PR  VDD sg13_hv_pmos w=40u l=0.4u as=13.6p ad=13.6p ps=80.68u pd
 xmps  NSD  VBP  VDD VDD sg13_hv_pmos w=10u l=1u   as=3.4p ad=3.4p ps=20.68u pd=20.68u
 xmnsd NSD  NSD  VSS VSS sg13_hv_nmos w=12u l=4u   as=4.08p ad=4.08p ps=24.68u pd=24.68u
 
-* VBPC diode 5.5/2: VDD - 1.47 V at 25 uA, VDD - 1.81 V at 50 uA (tt)
+* VBPC diode 5.5/2: VDD - 1.47 V at 25 uA (tt). Every PMOS it cascodes runs
+* at 25 uA a unit in both ranges, so it is not switched.
 xmbpc VBPC VBPC VDD VDD sg13_hv_pmos w=5.5u l=2u  as=1.87p ad=1.87p ps=11.68u pd=11.68u
 xmsp1 VBPC NSD  VSS VSS sg13_hv_nmos w=12u l=4u   as=4.08p ad=4.08p ps=24.68u pd=24.68u
-xmsp2 SP2  NSD  VSS VSS sg13_hv_nmos w=12u l=4u   as=4.08p ad=4.08p ps=24.68u pd=24.68u
-xssp  VBPC RHI  SP2 VSS sg13_hv_nmos w=4u  l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * ------------------------------------------------------------------------------
-* VXREF
+* VBPM and VXREF
 * ------------------------------------------------------------------------------
-* 46/2 near weak inversion gives Vsg 0.95 V at 25 uA
-xmxr  VXREF VXREF VDD VDD sg13_hv_pmos w=46u l=2u as=15.6p ad=15.6p ps=92.68u pd=92.68u
-xmsx  VXREF NSD  VSS VSS sg13_hv_nmos w=12u l=4u  as=4.08p ad=4.08p ps=24.68u pd=24.68u
+* The mirror cascodes see 2I to 4I, so VBPM comes from a short diode at I
+* whose Vsg tracks the cascode's Vt and the mirror's Vdsat together. The
+* high range adds width, because its full-scale density is four times the
+* low range's at the same width.
+xmbm1 VBPM VBPM VDD VDD sg13_hv_pmos w=2.4u l=0.4u  as=0.82p ad=0.82p ps=5.48u pd=5.48u
+xmbm2 BM2  VBPM VDD VDD sg13_hv_pmos w=0.8u l=0.4u  as=0.27p ad=0.27p ps=2.28u pd=2.28u
+xsbm  VBPM RLO  BM2 VDD sg13_hv_pmos w=4u  l=0.4u  as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmsm1 VBPM NSD  VSS VSS sg13_hv_nmos w=12u l=4u   as=4.08p ad=4.08p ps=24.68u pd=24.68u
+xmsm2 SM2  NSD  VSS VSS sg13_hv_nmos w=36u l=4u   as=12.2p ad=12.2p ps=72.68u pd=72.68u
+xssm  VBPM RHI  SM2 VSS sg13_hv_nmos w=8u  l=0.45u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+
+* X must sit a little below where M7's cascode leaves saturation, which is
+* VBPM plus that cascode's Vt. A weak-inversion follower of the same length
+* in its own well lifts VBPM by slightly less than one Vt.
+xmxs  PX   VBP  VDD VDD sg13_hv_pmos w=10u l=5u   as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xmxc  VXREF VBPC PX VDD sg13_hv_pmos w=10u l=0.4u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xmxf  VSS  VBPM VXREF VXREF sg13_hv_pmos w=80u l=0.4u as=27.2p ad=27.2p ps=160.68u pd=160.68u
+
+* ------------------------------------------------------------------------------
+* VBNS
+* ------------------------------------------------------------------------------
+* The sink legs run at 25 uA a unit in both ranges. A long 5/5 diode sits
+* near 1.3 V at every corner, which leaves the sinks about 0.5 V.
+xmps2 PS   VBP  VDD VDD sg13_hv_pmos w=10u l=1u   as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xmpsc VBNS VBPC PS  VDD sg13_hv_pmos w=40u l=0.4u as=13.6p ad=13.6p ps=80.68u pd=80.68u
+xmbns VBNS VBNS VSS VSS sg13_hv_nmos w=5u  l=5u   as=1.7p ad=1.7p ps=10.68u pd=10.68u
 
 * ------------------------------------------------------------------------------
 * VBNC
@@ -56,8 +79,8 @@ xmsx  VXREF NSD  VSS VSS sg13_hv_nmos w=12u l=4u  as=4.08p ad=4.08p ps=24.68u pd
 * adds width through a drain switch instead of adding current.
 xmpb  PB   VBP  VDD VDD sg13_hv_pmos w=10u l=1u   as=3.4p ad=3.4p ps=20.68u pd=20.68u
 xmpbc VBNC VBPC PB  VDD sg13_hv_pmos w=40u l=0.4u as=13.6p ad=13.6p ps=80.68u pd=80.68u
-xmbn1 VBNC VBNC VSS VSS sg13_hv_nmos w=2.2u l=5u  as=0.75p ad=0.75p ps=5.08u  pd=5.08u
-xmbn2 BN2  VBNC VSS VSS sg13_hv_nmos w=6.8u l=5u  as=2.31p ad=2.31p ps=14.28u pd=14.28u
+xmbn1 VBNC VBNC VSS VSS sg13_hv_nmos w=2.6u l=5u  as=0.88p ad=0.88p ps=5.88u  pd=5.88u
+xmbn2 BN2  VBNC VSS VSS sg13_hv_nmos w=5.4u l=5u  as=1.84p ad=1.84p ps=11.48u pd=11.48u
 xsbn  VBNC RLO  BN2 VSS sg13_hv_nmos w=4u  l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * ------------------------------------------------------------------------------
@@ -66,7 +89,7 @@ xsbn  VBNC RLO  BN2 VSS sg13_hv_nmos w=4u  l=0.45u as=1.36p ad=1.36p ps=8.68u pd
 * Cascoded diode, the same unit and cascode as the sink legs on OUT
 xmpn  PN   VBP  VDD VDD sg13_hv_pmos w=40u l=4u   as=13.6p ad=13.6p ps=80.68u pd=80.68u
 xmpnc VBN  VBPC PN  VDD sg13_hv_pmos w=40u l=0.4u as=13.6p ad=13.6p ps=80.68u pd=80.68u
-xmnrc VBN  VBNC NR  VSS sg13_hv_nmos w=40u l=0.45u as=13.6p ad=13.6p ps=80.68u pd=80.68u
+xmnrc VBN  VBNS NR  VSS sg13_hv_nmos w=40u l=0.45u as=13.6p ad=13.6p ps=80.68u pd=80.68u
 xmnr  NR   VBN  VSS VSS sg13_hv_nmos w=24u l=8u   as=8.16p ad=8.16p ps=48.68u pd=48.68u
 
 * ------------------------------------------------------------------------------
@@ -103,9 +126,11 @@ xkvbn VBN  KICKB VDD VDD sg13_hv_pmos w=2.5u l=6u as=0.85p ad=0.85p ps=5.68u pd=
 * ------------------------------------------------------------------------------
 xcbp  VBP  ENL VDD VDD sg13_hv_pmos w=2u  l=0.4u  as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xcbpc VBPC ENL VDD VDD sg13_hv_pmos w=2u  l=0.4u  as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xcbpm VBPM ENL VDD VDD sg13_hv_pmos w=2u  l=0.4u  as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xcnsd NSD  ENB VSS VSS sg13_hv_nmos w=1u  l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xcbn  VBN  ENB VSS VSS sg13_hv_nmos w=1u  l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xcbnc VBNC ENB VSS VSS sg13_hv_nmos w=1u  l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xcbns VBNS ENB VSS VSS sg13_hv_nmos w=1u  l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xcba  VBA  ENB VSS VSS sg13_hv_nmos w=1u  l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * ------------------------------------------------------------------------------
@@ -113,8 +138,10 @@ xcba  VBA  ENB VSS VSS sg13_hv_nmos w=1u  l=0.45u as=0.34p ad=0.34p ps=2.68u pd=
 * ------------------------------------------------------------------------------
 cw_vbp  VBP  VSS 80f
 cw_vbpc VBPC VSS 80f
+cw_vbpm VBPM VSS 80f
 cw_vbn  VBN  VSS 80f
 cw_vbnc VBNC VSS 80f
+cw_vbns VBNS VSS 80f
 cw_vba  VBA  VSS 40f
 cw_vxr  VXREF VSS 40f
 

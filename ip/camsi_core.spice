@@ -5,25 +5,35 @@
 * Clock-Feedthrough Cancellation Technique for Current-Mode T/H Circuits,
 * section 3.2.4. Junction areas are W x 0.34u per side for one finger.
 
-.subckt camsi_core VDD VSS IN OUT X PHI PHIB VBP VBPC VBN VBNC RHI RHIB ENB
+.subckt camsi_core VDD VSS IN OUT X PHI PHIB VBP VBPC VBPM VBN VBNC VBNS RHI RHIB ENB
 
 * ------------------------------------------------------------------------------
 * Memory devices
 * ------------------------------------------------------------------------------
-* Unit 28/5: 140 um^2 keeps the M1/M3/M5 share of offset near 1% of 25 uA,
-* W/L 5.6 keeps Vgs under 1.5 V at 200 uA, and four units on G1 leave
-* acquisition under 100 ns on the slow corner.
-xm1   IN  G1 VSS VSS sg13_hv_nmos w=28u l=5u as=9.52p ad=9.52p ps=56.68u pd=56.68u
-xm3   D3  G3 VSS VSS sg13_hv_nmos w=28u l=5u as=9.52p ad=9.52p ps=56.68u pd=56.68u
-xm5a  D5  G5 VSS VSS sg13_hv_nmos w=28u l=5u as=9.52p ad=9.52p ps=56.68u pd=56.68u
-xm5b  D5  G5 VSS VSS sg13_hv_nmos w=28u l=5u as=9.52p ad=9.52p ps=56.68u pd=56.68u
+* Unit 14/5. M1 and M3 are two units and M5 four, so that the three share
+* one common centroid. 140 um^2 a device keeps the memory share of offset
+* near 1% of 25 uA, W/L 2.8 a unit keeps Vgs under 1.5 V at 200 uA, and the
+* eight units on G1 leave acquisition under 100 ns on the slow corner.
+xm1a  IN  G1 VSS VSS sg13_hv_nmos w=14u l=5u as=4.76p ad=4.76p ps=28.68u pd=28.68u
+xm1b  IN  G1 VSS VSS sg13_hv_nmos w=14u l=5u as=4.76p ad=4.76p ps=28.68u pd=28.68u
+xm3a  D3  G3 VSS VSS sg13_hv_nmos w=14u l=5u as=4.76p ad=4.76p ps=28.68u pd=28.68u
+xm3b  D3  G3 VSS VSS sg13_hv_nmos w=14u l=5u as=4.76p ad=4.76p ps=28.68u pd=28.68u
+xm5a  D5  G5 VSS VSS sg13_hv_nmos w=14u l=5u as=4.76p ad=4.76p ps=28.68u pd=28.68u
+xm5b  D5  G5 VSS VSS sg13_hv_nmos w=14u l=5u as=4.76p ad=4.76p ps=28.68u pd=28.68u
+xm5c  D5  G5 VSS VSS sg13_hv_nmos w=14u l=5u as=4.76p ad=4.76p ps=28.68u pd=28.68u
+xm5d  D5  G5 VSS VSS sg13_hv_nmos w=14u l=5u as=4.76p ad=4.76p ps=28.68u pd=28.68u
 
-* Cascodes, one 80/0.45 unit per memory unit. M1's carries only the leg
-* current, so it is two thirds as wide and matches the others at mid-scale.
-xmc1  G1  VBNC IN VSS sg13_hv_nmos w=53u l=0.45u as=18.0p ad=18.0p ps=106.68u pd=106.68u
-xmc3  X   VBNC D3 VSS sg13_hv_nmos w=80u l=0.45u as=27.2p ad=27.2p ps=160.68u pd=160.68u
-xmc5a D6  VBNC D5 VSS sg13_hv_nmos w=80u l=0.45u as=27.2p ad=27.2p ps=160.68u pd=160.68u
-xmc5b D6  VBNC D5 VSS sg13_hv_nmos w=80u l=0.45u as=27.2p ad=27.2p ps=160.68u pd=160.68u
+* Cascodes, one 40/0.45 unit per memory unit. M1's carries only the leg
+* current, so its units are two thirds as wide and match the others at
+* mid-scale.
+xmc1a G1  VBNC IN VSS sg13_hv_nmos w=26.5u l=0.45u as=9.01p ad=9.01p ps=53.68u pd=53.68u
+xmc1b G1  VBNC IN VSS sg13_hv_nmos w=26.5u l=0.45u as=9.01p ad=9.01p ps=53.68u pd=53.68u
+xmc3a X   VBNC D3 VSS sg13_hv_nmos w=40u l=0.45u as=13.6p ad=13.6p ps=80.68u pd=80.68u
+xmc3b X   VBNC D3 VSS sg13_hv_nmos w=40u l=0.45u as=13.6p ad=13.6p ps=80.68u pd=80.68u
+xmc5a D6  VBNC D5 VSS sg13_hv_nmos w=40u l=0.45u as=13.6p ad=13.6p ps=80.68u pd=80.68u
+xmc5b D6  VBNC D5 VSS sg13_hv_nmos w=40u l=0.45u as=13.6p ad=13.6p ps=80.68u pd=80.68u
+xmc5c D6  VBNC D5 VSS sg13_hv_nmos w=40u l=0.45u as=13.6p ad=13.6p ps=80.68u pd=80.68u
+xmc5d D6  VBNC D5 VSS sg13_hv_nmos w=40u l=0.45u as=13.6p ad=13.6p ps=80.68u pd=80.68u
 
 * ------------------------------------------------------------------------------
 * Sampling switches and dummies
@@ -53,16 +63,18 @@ xcgh  VSS GH   VSS VSS sg13_hv_nmos w=10u l=11u as=3.4p ad=3.4p ps=20.68u pd=20.
 * ------------------------------------------------------------------------------
 * PMOS mirror M6/M7
 * ------------------------------------------------------------------------------
-* 250/2.5: Vsd(sat) 0.45 V at 400 uA, which leaves room for the cascode below
-* VDD - 0.95 V at X. 625 um^2 holds the mirror's share of offset near 0.9%,
-* which is three times its own mismatch because it carries 3I at mid-scale.
-xm6   S6  D6  VDD VDD sg13_hv_pmos w=250u l=2.5u as=85p ad=85p ps=500.68u pd=500.68u
-xm7   S7  D6  VDD VDD sg13_hv_pmos w=250u l=2.5u as=85p ad=85p ps=500.68u pd=500.68u
+* Units 125/2.5, two a side, interdigitated about a common centre. Vsd(sat)
+* 0.45 V at 400 uA leaves room for the cascode below X. 625 um^2 a side
+* holds the mirror's share of offset near 0.9%, three times its own
+* mismatch because it carries 3I at mid-scale.
+xm6a  S6  D6  VDD VDD sg13_hv_pmos w=125u l=2.5u as=42.5p ad=42.5p ps=250.68u pd=250.68u
+xm6b  S6  D6  VDD VDD sg13_hv_pmos w=125u l=2.5u as=42.5p ad=42.5p ps=250.68u pd=250.68u
+xm7a  S7  D6  VDD VDD sg13_hv_pmos w=125u l=2.5u as=42.5p ad=42.5p ps=250.68u pd=250.68u
+xm7b  S7  D6  VDD VDD sg13_hv_pmos w=125u l=2.5u as=42.5p ad=42.5p ps=250.68u pd=250.68u
 
-* 60/0.4 is narrow on purpose: its larger Vsg keeps M6's cascode saturated
-* at 50 uA, where M6 itself is almost in weak inversion.
-xmc6  D6  VBPC S6 VDD sg13_hv_pmos w=60u l=0.4u as=20.4p ad=20.4p ps=120.68u pd=120.68u
-xmc7  X   VBPC S7 VDD sg13_hv_pmos w=60u l=0.4u as=20.4p ad=20.4p ps=120.68u pd=120.68u
+* Wide cascodes on their own bias VBPM, near 0.2 V of Vdsat at 400 uA
+xmc6  D6  VBPM S6 VDD sg13_hv_pmos w=160u l=0.4u as=54.4p ad=54.4p ps=320.68u pd=320.68u
+xmc7  X   VBPM S7 VDD sg13_hv_pmos w=160u l=0.4u as=54.4p ad=54.4p ps=320.68u pd=320.68u
 
 * ------------------------------------------------------------------------------
 * Input legs into G1
@@ -91,14 +103,14 @@ xmns1 NS1 VBN  VSS VSS sg13_hv_nmos w=24u l=8u as=8.16p ad=8.16p ps=48.68u pd=48
 xmns2 NS2 VBN  VSS VSS sg13_hv_nmos w=24u l=8u as=8.16p ad=8.16p ps=48.68u pd=48.68u
 xmns3 NS3 VBN  VSS VSS sg13_hv_nmos w=24u l=8u as=8.16p ad=8.16p ps=48.68u pd=48.68u
 xmns4 NS4 VBN  VSS VSS sg13_hv_nmos w=24u l=8u as=8.16p ad=8.16p ps=48.68u pd=48.68u
-xmnc1 OUT VBNC NS1 VSS sg13_hv_nmos w=40u l=0.45u as=13.6p ad=13.6p ps=80.68u pd=80.68u
+xmnc1 OUT VBNS NS1 VSS sg13_hv_nmos w=40u l=0.45u as=13.6p ad=13.6p ps=80.68u pd=80.68u
 xmnc2 OUT NGH  NS2 VSS sg13_hv_nmos w=40u l=0.45u as=13.6p ad=13.6p ps=80.68u pd=80.68u
 xmnc3 OUT NGH  NS3 VSS sg13_hv_nmos w=40u l=0.45u as=13.6p ad=13.6p ps=80.68u pd=80.68u
 xmnc4 OUT NGH  NS4 VSS sg13_hv_nmos w=40u l=0.45u as=13.6p ad=13.6p ps=80.68u pd=80.68u
 
-* NGH follows VBNC in the high range and VSS in the low range
-xtnn  VBNC RHI  NGH VSS sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xtnp  VBNC RHIB NGH VDD sg13_hv_pmos w=4u l=0.4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* NGH follows VBNS in the high range and VSS in the low range
+xtnn  VBNS RHI  NGH VSS sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xtnp  VBNS RHIB NGH VDD sg13_hv_pmos w=4u l=0.4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xtnd  NGH  RHIB VSS VSS sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * ------------------------------------------------------------------------------
