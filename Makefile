@@ -2,10 +2,15 @@
 # Makefile    Tables, benches, tests and sign-off of CAMSI
 # ==============================================================================
 
-PYTHON  ?= python3
-SIGNOFF ?= signoff
-CONFIG  := signoff/camsi.toml
-RANGE   ?= hi
+PYTHON     ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python3
+SIGNOFF    ?= signoff
+CONFIG     := signoff/camsi.toml
+RANGE      ?= hi
+CORNER     ?= tt
+
+# make check signs these off in this order, the drawn core first
+CONFIGS := signoff/camsi_core.toml signoff/camsi.toml signoff/camsi_schematic.toml
 
 BENCHES := typ error thd droop acq wake power pd stb
 CORNERS := tt,slow_cold,fast_hot
@@ -18,7 +23,7 @@ else
 $(error RANGE must be hi or lo, not $(RANGE))
 endif
 
-.PHONY: all tables typ corners mc layout model long datasheet test check
+.PHONY: all tables typ corners crossings mc layout gds rules model long datasheet test check
 
 all: check
 
@@ -37,14 +42,34 @@ typ:
 corners:
 	$(SIGNOFF) sim $(CONFIG) $(BENCHES) --corner $(CORNERS) --samples 0 --out build/corners
 
+crossings:
+	$(SIGNOFF) run signoff/camsi_crossings.toml
+
 mc:
-	$(SIGNOFF) sim $(CONFIG) offset --samples 30 --out build/mc
+	$(SIGNOFF) sim $(CONFIG) offset --corner $(CORNER) --samples 30 --out build/mc/$(CORNER)
+
+# ------------------------------------------------------------------------------
+# Layout of the core
+# ------------------------------------------------------------------------------
+# The kit's PCells need KLayout's own Python; placement and wiring need gdstk.
+layout:
+	$(PYTHON_EXE) layout/pcells.py
+	$(MAKE) gds
+	$(MAKE) rules
+	$(SIGNOFF) extract signoff/camsi_core.toml camsi_core
+	$(PYTHON) layout/coupling.py build/extracted/camsi_core.spice
+
+gds:
+	$(PYTHON) layout/camsi_core.py
+
+rules:
+	$(PYTHON) layout/rules.py build/gds/camsi_core.gds --cell camsi_core
 
 # ------------------------------------------------------------------------------
 # Parts not built yet
 # ------------------------------------------------------------------------------
 # Each fails until its part exists, as signoff/pending lists.
-layout model long datasheet:
+model long datasheet:
 	@echo "make $@: not built yet, see signoff/pending" >&2
 	@exit 1
 
@@ -54,10 +79,9 @@ layout model long datasheet:
 test:
 	$(PYTHON) -m pytest -q tests
 
-check: test
+check: test rules
 	@status=0; \
-	for config in signoff/*.toml; do \
-	  case $$config in *.limits.toml) continue ;; esac; \
+	for config in $(CONFIGS); do \
 	  echo "== $(SIGNOFF) run $$config"; \
 	  $(SIGNOFF) run $$config || status=1; \
 	done; \

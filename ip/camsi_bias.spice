@@ -25,8 +25,8 @@ xpin  IREF ENB VSS VSS sg13_hv_nmos w=1u  l=0.45u as=0.34p ad=0.34p ps=2.68u pd=
 * Same unit and cascode as the legs of the core, so both sit at one Vsd.
 * The other PMOS sources below only set bias voltages, so they are 10/1,
 * which keeps VBP light for the wake.
-xmpr  PR   VBP  VDD VDD sg13_hv_pmos w=40u l=4u   as=13.6p ad=13.6p ps=80.68u pd=80.68u
-xmprc VBP  VBPC PR  VDD sg13_hv_pmos w=40u l=0.4u as=13.6p ad=13.6p ps=80.68u pd=80.68u
+xmpr  PR   VBP  VDD VDD sg13_hv_pmos w=40u l=4u   ng=2 as=13.6p ad=7.6p ps=81.36u pd=40.76u
+xmprc VBP  VBPC PR  VDD sg13_hv_pmos w=40u l=0.4u ng=2 as=13.6p ad=7.6p ps=81.36u pd=40.76u
 
 * ------------------------------------------------------------------------------
 * Start-up path and VBPC
@@ -87,10 +87,10 @@ xsbn  VBNC RLO  BN2 VSS sg13_hv_nmos w=4u  l=0.45u as=1.36p ad=1.36p ps=8.68u pd
 * VBN
 * ------------------------------------------------------------------------------
 * Cascoded diode, the same unit and cascode as the sink legs on OUT
-xmpn  PN   VBP  VDD VDD sg13_hv_pmos w=40u l=4u   as=13.6p ad=13.6p ps=80.68u pd=80.68u
-xmpnc VBN  VBPC PN  VDD sg13_hv_pmos w=40u l=0.4u as=13.6p ad=13.6p ps=80.68u pd=80.68u
-xmnrc VBN  VBNS NR  VSS sg13_hv_nmos w=40u l=0.45u as=13.6p ad=13.6p ps=80.68u pd=80.68u
-xmnr  NR   VBN  VSS VSS sg13_hv_nmos w=24u l=8u   as=8.16p ad=8.16p ps=48.68u pd=48.68u
+xmpn  PN   VBP  VDD VDD sg13_hv_pmos w=40u l=4u   ng=2 as=13.6p ad=7.6p ps=81.36u pd=40.76u
+xmpnc VBN  VBPC PN  VDD sg13_hv_pmos w=40u l=0.4u ng=2 as=13.6p ad=7.6p ps=81.36u pd=40.76u
+xmnrc VBN  VBNS NR  VSS sg13_hv_nmos w=40u l=0.45u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
+xmnr  NR   VBN  VSS VSS sg13_hv_nmos w=24u l=8u   ng=2 as=8.16p ad=4.56p ps=49.36u pd=24.76u
 
 * ------------------------------------------------------------------------------
 * VBA

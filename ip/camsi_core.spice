@@ -3,7 +3,8 @@
 * ==============================================================================
 * Memory pair M1/M3, double M5 and mirror M6/M7 follow the cell of the thesis
 * Clock-Feedthrough Cancellation Technique for Current-Mode T/H Circuits,
-* section 3.2.4. Junction areas are W x 0.34u per side for one finger.
+* section 3.2.4. Finger counts and junction areas are those of the drawn
+* layout (layout/camsi_core.py).
 
 .subckt camsi_core VDD VSS IN OUT X PHI PHIB VBP VBPC VBPM VBN VBNC VBNS RHI RHIB ENB
 
@@ -14,26 +15,26 @@
 * one common centroid. 140 um^2 a device keeps the memory share of offset
 * near 1% of 25 uA, W/L 2.8 a unit keeps Vgs under 1.5 V at 200 uA, and the
 * eight units on G1 leave acquisition under 100 ns on the slow corner.
-xm1a  IN  G1 VSS VSS sg13_hv_nmos w=14u l=5u as=4.76p ad=4.76p ps=28.68u pd=28.68u
-xm1b  IN  G1 VSS VSS sg13_hv_nmos w=14u l=5u as=4.76p ad=4.76p ps=28.68u pd=28.68u
-xm3a  D3  G3 VSS VSS sg13_hv_nmos w=14u l=5u as=4.76p ad=4.76p ps=28.68u pd=28.68u
-xm3b  D3  G3 VSS VSS sg13_hv_nmos w=14u l=5u as=4.76p ad=4.76p ps=28.68u pd=28.68u
-xm5a  D5  G5 VSS VSS sg13_hv_nmos w=14u l=5u as=4.76p ad=4.76p ps=28.68u pd=28.68u
-xm5b  D5  G5 VSS VSS sg13_hv_nmos w=14u l=5u as=4.76p ad=4.76p ps=28.68u pd=28.68u
-xm5c  D5  G5 VSS VSS sg13_hv_nmos w=14u l=5u as=4.76p ad=4.76p ps=28.68u pd=28.68u
-xm5d  D5  G5 VSS VSS sg13_hv_nmos w=14u l=5u as=4.76p ad=4.76p ps=28.68u pd=28.68u
+xm1a  IN  G1 VSS VSS sg13_hv_nmos w=14u l=5u ng=2 as=4.76p ad=2.66p ps=29.36u pd=14.76u
+xm1b  IN  G1 VSS VSS sg13_hv_nmos w=14u l=5u ng=2 as=4.76p ad=2.66p ps=29.36u pd=14.76u
+xm3a  D3  G3 VSS VSS sg13_hv_nmos w=14u l=5u ng=2 as=4.76p ad=2.66p ps=29.36u pd=14.76u
+xm3b  D3  G3 VSS VSS sg13_hv_nmos w=14u l=5u ng=2 as=4.76p ad=2.66p ps=29.36u pd=14.76u
+xm5a  D5  G5 VSS VSS sg13_hv_nmos w=14u l=5u ng=2 as=4.76p ad=2.66p ps=29.36u pd=14.76u
+xm5b  D5  G5 VSS VSS sg13_hv_nmos w=14u l=5u ng=2 as=4.76p ad=2.66p ps=29.36u pd=14.76u
+xm5c  D5  G5 VSS VSS sg13_hv_nmos w=14u l=5u ng=2 as=4.76p ad=2.66p ps=29.36u pd=14.76u
+xm5d  D5  G5 VSS VSS sg13_hv_nmos w=14u l=5u ng=2 as=4.76p ad=2.66p ps=29.36u pd=14.76u
 
 * Cascodes, one 40/0.45 unit per memory unit. M1's carries only the leg
 * current, so its units are two thirds as wide and match the others at
 * mid-scale.
-xmc1a G1  VBNC IN VSS sg13_hv_nmos w=26.5u l=0.45u as=9.01p ad=9.01p ps=53.68u pd=53.68u
-xmc1b G1  VBNC IN VSS sg13_hv_nmos w=26.5u l=0.45u as=9.01p ad=9.01p ps=53.68u pd=53.68u
-xmc3a X   VBNC D3 VSS sg13_hv_nmos w=40u l=0.45u as=13.6p ad=13.6p ps=80.68u pd=80.68u
-xmc3b X   VBNC D3 VSS sg13_hv_nmos w=40u l=0.45u as=13.6p ad=13.6p ps=80.68u pd=80.68u
-xmc5a D6  VBNC D5 VSS sg13_hv_nmos w=40u l=0.45u as=13.6p ad=13.6p ps=80.68u pd=80.68u
-xmc5b D6  VBNC D5 VSS sg13_hv_nmos w=40u l=0.45u as=13.6p ad=13.6p ps=80.68u pd=80.68u
-xmc5c D6  VBNC D5 VSS sg13_hv_nmos w=40u l=0.45u as=13.6p ad=13.6p ps=80.68u pd=80.68u
-xmc5d D6  VBNC D5 VSS sg13_hv_nmos w=40u l=0.45u as=13.6p ad=13.6p ps=80.68u pd=80.68u
+xmc1a G1  VBNC IN VSS sg13_hv_nmos w=26.5u l=0.45u ng=4 as=7.022p ad=5.035p ps=41.87u pd=28.02u
+xmc1b G1  VBNC IN VSS sg13_hv_nmos w=26.5u l=0.45u ng=4 as=7.022p ad=5.035p ps=41.87u pd=28.02u
+xmc3a X   VBNC D3 VSS sg13_hv_nmos w=40u l=0.45u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
+xmc3b X   VBNC D3 VSS sg13_hv_nmos w=40u l=0.45u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
+xmc5a D6  VBNC D5 VSS sg13_hv_nmos w=40u l=0.45u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
+xmc5b D6  VBNC D5 VSS sg13_hv_nmos w=40u l=0.45u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
+xmc5c D6  VBNC D5 VSS sg13_hv_nmos w=40u l=0.45u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
+xmc5d D6  VBNC D5 VSS sg13_hv_nmos w=40u l=0.45u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
 
 * ------------------------------------------------------------------------------
 * Sampling switches and dummies
@@ -67,28 +68,28 @@ xcgh  VSS GH   VSS VSS sg13_hv_nmos w=10u l=11u as=3.4p ad=3.4p ps=20.68u pd=20.
 * 0.45 V at 400 uA leaves room for the cascode below X. 625 um^2 a side
 * holds the mirror's share of offset near 0.9%, three times its own
 * mismatch because it carries 3I at mid-scale.
-xm6a  S6  D6  VDD VDD sg13_hv_pmos w=125u l=2.5u as=42.5p ad=42.5p ps=250.68u pd=250.68u
-xm6b  S6  D6  VDD VDD sg13_hv_pmos w=125u l=2.5u as=42.5p ad=42.5p ps=250.68u pd=250.68u
-xm7a  S7  D6  VDD VDD sg13_hv_pmos w=125u l=2.5u as=42.5p ad=42.5p ps=250.68u pd=250.68u
-xm7b  S7  D6  VDD VDD sg13_hv_pmos w=125u l=2.5u as=42.5p ad=42.5p ps=250.68u pd=250.68u
+xm6a  S6  D6  VDD VDD sg13_hv_pmos w=125u l=2.5u ng=5 as=27.5p ad=27.5p ps=152.2u pd=152.2u
+xm6b  S6  D6  VDD VDD sg13_hv_pmos w=125u l=2.5u ng=5 as=27.5p ad=27.5p ps=152.2u pd=152.2u
+xm7a  S7  D6  VDD VDD sg13_hv_pmos w=125u l=2.5u ng=5 as=27.5p ad=27.5p ps=152.2u pd=152.2u
+xm7b  S7  D6  VDD VDD sg13_hv_pmos w=125u l=2.5u ng=5 as=27.5p ad=27.5p ps=152.2u pd=152.2u
 
 * Wide cascodes on their own bias VBPM, near 0.2 V of Vdsat at 400 uA
-xmc6  D6  VBPM S6 VDD sg13_hv_pmos w=160u l=0.4u as=54.4p ad=54.4p ps=320.68u pd=320.68u
-xmc7  X   VBPM S7 VDD sg13_hv_pmos w=160u l=0.4u as=54.4p ad=54.4p ps=320.68u pd=320.68u
+xmc6  D6  VBPM S6 VDD sg13_hv_pmos w=160u l=0.4u ng=8 as=36.4p ad=30.4p ps=203.6u pd=163.0u
+xmc7  X   VBPM S7 VDD sg13_hv_pmos w=160u l=0.4u ng=8 as=36.4p ad=30.4p ps=203.6u pd=163.0u
 
 * ------------------------------------------------------------------------------
 * Input legs into G1
 * ------------------------------------------------------------------------------
 * Unit 40/4 at 25 uA: Vsd(sat) 0.45 V and 160 um^2 for 0.2% matching. Unit 1
 * always runs, units 2 to 4 join in the high range through their cascode gates.
-xmpi1 PI1 VBP  VDD VDD sg13_hv_pmos w=40u l=4u as=13.6p ad=13.6p ps=80.68u pd=80.68u
-xmpi2 PI2 VBP  VDD VDD sg13_hv_pmos w=40u l=4u as=13.6p ad=13.6p ps=80.68u pd=80.68u
-xmpi3 PI3 VBP  VDD VDD sg13_hv_pmos w=40u l=4u as=13.6p ad=13.6p ps=80.68u pd=80.68u
-xmpi4 PI4 VBP  VDD VDD sg13_hv_pmos w=40u l=4u as=13.6p ad=13.6p ps=80.68u pd=80.68u
-xmpc1 G1  VBPC PI1 VDD sg13_hv_pmos w=40u l=0.4u as=13.6p ad=13.6p ps=80.68u pd=80.68u
-xmpc2 G1  PGH  PI2 VDD sg13_hv_pmos w=40u l=0.4u as=13.6p ad=13.6p ps=80.68u pd=80.68u
-xmpc3 G1  PGH  PI3 VDD sg13_hv_pmos w=40u l=0.4u as=13.6p ad=13.6p ps=80.68u pd=80.68u
-xmpc4 G1  PGH  PI4 VDD sg13_hv_pmos w=40u l=0.4u as=13.6p ad=13.6p ps=80.68u pd=80.68u
+xmpi1 PI1 VBP  VDD VDD sg13_hv_pmos w=40u l=4u ng=2 as=13.6p ad=7.6p ps=81.36u pd=40.76u
+xmpi2 PI2 VBP  VDD VDD sg13_hv_pmos w=40u l=4u ng=2 as=13.6p ad=7.6p ps=81.36u pd=40.76u
+xmpi3 PI3 VBP  VDD VDD sg13_hv_pmos w=40u l=4u ng=2 as=13.6p ad=7.6p ps=81.36u pd=40.76u
+xmpi4 PI4 VBP  VDD VDD sg13_hv_pmos w=40u l=4u ng=2 as=13.6p ad=7.6p ps=81.36u pd=40.76u
+xmpc1 G1  VBPC PI1 VDD sg13_hv_pmos w=40u l=0.4u ng=2 as=13.6p ad=7.6p ps=81.36u pd=40.76u
+xmpc2 G1  PGH  PI2 VDD sg13_hv_pmos w=40u l=0.4u ng=2 as=13.6p ad=7.6p ps=81.36u pd=40.76u
+xmpc3 G1  PGH  PI3 VDD sg13_hv_pmos w=40u l=0.4u ng=2 as=13.6p ad=7.6p ps=81.36u pd=40.76u
+xmpc4 G1  PGH  PI4 VDD sg13_hv_pmos w=40u l=0.4u ng=2 as=13.6p ad=7.6p ps=81.36u pd=40.76u
 
 * PGH follows VBPC in the high range and VDD in the low range
 xtpn  VBPC RHI  PGH VSS sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -99,14 +100,14 @@ xtpu  VDD  RHI  PGH VDD sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4
 * Output sink legs on OUT
 * ------------------------------------------------------------------------------
 * Unit 24/8 at 25 uA: 192 um^2 for 0.25% matching, Vds(sat) near 0.45 V
-xmns1 NS1 VBN  VSS VSS sg13_hv_nmos w=24u l=8u as=8.16p ad=8.16p ps=48.68u pd=48.68u
-xmns2 NS2 VBN  VSS VSS sg13_hv_nmos w=24u l=8u as=8.16p ad=8.16p ps=48.68u pd=48.68u
-xmns3 NS3 VBN  VSS VSS sg13_hv_nmos w=24u l=8u as=8.16p ad=8.16p ps=48.68u pd=48.68u
-xmns4 NS4 VBN  VSS VSS sg13_hv_nmos w=24u l=8u as=8.16p ad=8.16p ps=48.68u pd=48.68u
-xmnc1 OUT VBNS NS1 VSS sg13_hv_nmos w=40u l=0.45u as=13.6p ad=13.6p ps=80.68u pd=80.68u
-xmnc2 OUT NGH  NS2 VSS sg13_hv_nmos w=40u l=0.45u as=13.6p ad=13.6p ps=80.68u pd=80.68u
-xmnc3 OUT NGH  NS3 VSS sg13_hv_nmos w=40u l=0.45u as=13.6p ad=13.6p ps=80.68u pd=80.68u
-xmnc4 OUT NGH  NS4 VSS sg13_hv_nmos w=40u l=0.45u as=13.6p ad=13.6p ps=80.68u pd=80.68u
+xmns1 NS1 VBN  VSS VSS sg13_hv_nmos w=24u l=8u ng=2 as=8.16p ad=4.56p ps=49.36u pd=24.76u
+xmns2 NS2 VBN  VSS VSS sg13_hv_nmos w=24u l=8u ng=2 as=8.16p ad=4.56p ps=49.36u pd=24.76u
+xmns3 NS3 VBN  VSS VSS sg13_hv_nmos w=24u l=8u ng=2 as=8.16p ad=4.56p ps=49.36u pd=24.76u
+xmns4 NS4 VBN  VSS VSS sg13_hv_nmos w=24u l=8u ng=2 as=8.16p ad=4.56p ps=49.36u pd=24.76u
+xmnc1 OUT VBNS NS1 VSS sg13_hv_nmos w=40u l=0.45u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
+xmnc2 OUT NGH  NS2 VSS sg13_hv_nmos w=40u l=0.45u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
+xmnc3 OUT NGH  NS3 VSS sg13_hv_nmos w=40u l=0.45u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
+xmnc4 OUT NGH  NS4 VSS sg13_hv_nmos w=40u l=0.45u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
 
 * NGH follows VBNS in the high range and VSS in the low range
 xtnn  VBNS RHI  NGH VSS sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -121,16 +122,5 @@ xtnd  NGH  RHIB VSS VSS sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=
 xmby  IN  ENB  G1  VSS sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmpd6 D6  ENB  VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmpdx X   ENB  VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-
-* ------------------------------------------------------------------------------
-* Wire estimates
-* ------------------------------------------------------------------------------
-cw_g1  G1  VSS 60f
-cw_g3  G3  VSS 30f
-cw_g5  G5  VSS 60f
-cw_in  IN  VSS 80f
-cw_x   X   VSS 80f
-cw_d6  D6  VSS 40f
-cw_out OUT VSS 40f
 
 .ends camsi_core

@@ -1,0 +1,683 @@
+# ==============================================================================
+# camsi_core.py    Placement and wiring of the camsi_core layout
+# ==============================================================================
+
+import math
+import pathlib
+import sys
+
+import gdstk
+
+ROOT   = pathlib.Path(__file__).resolve().parent.parent
+PCELLS = ROOT / "build" / "pcells"
+OUTPUT = ROOT / "build" / "gds" / "camsi_core.gds"
+
+# ------------------------------------------------------------------------------
+# Device sizes
+# ------------------------------------------------------------------------------
+# name: (type, w, l, ng, drain, gate, source), w and l in um. pcells.py reads
+# this table too. Dummies have every terminal on their bulk net.
+
+DEVICES = {
+    # memory units and their cascodes
+    "xm1a":   ("n",  14,    5,    2, "IN",  "G1",   "VSS"),
+    "xm1b":   ("n",  14,    5,    2, "IN",  "G1",   "VSS"),
+    "xm3a":   ("n",  14,    5,    2, "D3",  "G3",   "VSS"),
+    "xm3b":   ("n",  14,    5,    2, "D3",  "G3",   "VSS"),
+    "xm5a":   ("n",  14,    5,    2, "D5",  "G5",   "VSS"),
+    "xm5b":   ("n",  14,    5,    2, "D5",  "G5",   "VSS"),
+    "xm5c":   ("n",  14,    5,    2, "D5",  "G5",   "VSS"),
+    "xm5d":   ("n",  14,    5,    2, "D5",  "G5",   "VSS"),
+    "xmc1a":  ("n",  26.5,  0.45, 4, "G1",  "VBNC", "IN"),
+    "xmc1b":  ("n",  26.5,  0.45, 4, "G1",  "VBNC", "IN"),
+    "xmc3a":  ("n",  40,    0.45, 4, "X",   "VBNC", "D3"),
+    "xmc3b":  ("n",  40,    0.45, 4, "X",   "VBNC", "D3"),
+    "xmc5a":  ("n",  40,    0.45, 4, "D6",  "VBNC", "D5"),
+    "xmc5b":  ("n",  40,    0.45, 4, "D6",  "VBNC", "D5"),
+    "xmc5c":  ("n",  40,    0.45, 4, "D6",  "VBNC", "D5"),
+    "xmc5d":  ("n",  40,    0.45, 4, "D6",  "VBNC", "D5"),
+    "dm_l":   ("n",  14,    5,    2, "VSS", "VSS",  "VSS"),
+    "dm_r":   ("n",  14,    5,    2, "VSS", "VSS",  "VSS"),
+    "dmc_l":  ("n",  40,    0.45, 4, "VSS", "VSS",  "VSS"),
+    "dmc_r":  ("n",  40,    0.45, 4, "VSS", "VSS",  "VSS"),
+    # switches, their dummies and the hold-phase load
+    "xm2":    ("n",  1,     0.45, 1, "G1",  "PHI",  "G3"),
+    "xm4":    ("n",  1,     0.45, 1, "G1",  "PHI",  "G5"),
+    "xmd3":   ("n",  0.5,   0.45, 1, "G3",  "PHIB", "G3"),
+    "xmd5":   ("n",  0.5,   0.45, 1, "G5",  "PHIB", "G5"),
+    "xm4x":   ("n",  1,     0.45, 1, "G1",  "VSS",  "G5"),
+    "xmd5x":  ("n",  0.5,   0.45, 1, "G5",  "VSS",  "G5"),
+    "ds_1":   ("n",  1,     0.45, 1, "VSS", "VSS",  "VSS"),
+    "ds_05":  ("n",  0.5,   0.45, 1, "VSS", "VSS",  "VSS"),
+    "xmgh":   ("n",  1,     0.45, 1, "G1",  "PHIB", "GH"),
+    "xcgh":   ("n",  10,    11,   1, "VSS", "GH",   "VSS"),
+    # power-down
+    "xmby":   ("n",  4,     0.45, 1, "IN",  "ENB",  "G1"),
+    "xmpd6":  ("n",  1,     0.45, 1, "D6",  "ENB",  "VSS"),
+    "xmpdx":  ("n",  1,     0.45, 1, "X",   "ENB",  "VSS"),
+    # mirror M6/M7 and its cascodes
+    "xm6a":   ("p",  125,   2.5,  5, "S6",  "D6",   "VDD"),
+    "xm6b":   ("p",  125,   2.5,  5, "S6",  "D6",   "VDD"),
+    "xm7a":   ("p",  125,   2.5,  5, "S7",  "D6",   "VDD"),
+    "xm7b":   ("p",  125,   2.5,  5, "S7",  "D6",   "VDD"),
+    "dp_l":   ("p",  125,   2.5,  5, "VDD", "VDD",  "VDD"),
+    "dp_r":   ("p",  125,   2.5,  5, "VDD", "VDD",  "VDD"),
+    "xmc6":   ("p",  160,   0.4,  8, "D6",  "VBPM", "S6"),
+    "xmc7":   ("p",  160,   0.4,  8, "X",   "VBPM", "S7"),
+    # input legs
+    "xmpi1":  ("p",  40,    4,    2, "PI1", "VBP",  "VDD"),
+    "xmpi2":  ("p",  40,    4,    2, "PI2", "VBP",  "VDD"),
+    "xmpi3":  ("p",  40,    4,    2, "PI3", "VBP",  "VDD"),
+    "xmpi4":  ("p",  40,    4,    2, "PI4", "VBP",  "VDD"),
+    "dpi_l":  ("p",  40,    4,    2, "VDD", "VDD",  "VDD"),
+    "dpi_r":  ("p",  40,    4,    2, "VDD", "VDD",  "VDD"),
+    "xmpc1":  ("p",  40,    0.4,  2, "G1",  "VBPC", "PI1"),
+    "xmpc2":  ("p",  40,    0.4,  2, "G1",  "PGH",  "PI2"),
+    "xmpc3":  ("p",  40,    0.4,  2, "G1",  "PGH",  "PI3"),
+    "xmpc4":  ("p",  40,    0.4,  2, "G1",  "PGH",  "PI4"),
+    "dpc_l":  ("p",  40,    0.4,  2, "VDD", "VDD",  "VDD"),
+    "dpc_r":  ("p",  40,    0.4,  2, "VDD", "VDD",  "VDD"),
+    "xtpp":   ("p",  4,     0.4,  1, "VBPC", "RHIB", "PGH"),
+    "xtpu":   ("p",  2,     0.4,  1, "VDD", "RHI",  "PGH"),
+    "xtnp":   ("p",  4,     0.4,  1, "VBNS", "RHIB", "NGH"),
+    # output sinks
+    "xmns1":  ("n",  24,    8,    2, "NS1", "VBN",  "VSS"),
+    "xmns2":  ("n",  24,    8,    2, "NS2", "VBN",  "VSS"),
+    "xmns3":  ("n",  24,    8,    2, "NS3", "VBN",  "VSS"),
+    "xmns4":  ("n",  24,    8,    2, "NS4", "VBN",  "VSS"),
+    "dns_l":  ("n",  24,    8,    2, "VSS", "VSS",  "VSS"),
+    "dns_r":  ("n",  24,    8,    2, "VSS", "VSS",  "VSS"),
+    "xmnc1":  ("n",  40,    0.45, 4, "OUT", "VBNS", "NS1"),
+    "xmnc2":  ("n",  40,    0.45, 4, "OUT", "NGH",  "NS2"),
+    "xmnc3":  ("n",  40,    0.45, 4, "OUT", "NGH",  "NS3"),
+    "xmnc4":  ("n",  40,    0.45, 4, "OUT", "NGH",  "NS4"),
+    "dnc_l":  ("n",  40,    0.45, 4, "VSS", "VSS",  "VSS"),
+    "dnc_r":  ("n",  40,    0.45, 4, "VSS", "VSS",  "VSS"),
+    "xtpn":   ("n",  2,     0.45, 1, "VBPC", "RHI", "PGH"),
+    "xtnn":   ("n",  2,     0.45, 1, "VBNS", "RHI", "NGH"),
+    "xtnd":   ("n",  2,     0.45, 1, "NGH", "RHIB", "VSS"),
+}
+
+# tie tile (w, l) in um, placed with a gap so that contacts of neighbours keep
+# their spacing
+TAP_TILE = (1, 2)
+TAP_GAP  = 0.1
+
+# ------------------------------------------------------------------------------
+# Layers and rules
+# ------------------------------------------------------------------------------
+
+ACTIV  = (1, 0)
+POLY   = (5, 0)
+CONT   = (6, 0)
+M1     = (8, 0)
+M2     = (10, 0)
+M3     = (30, 0)
+M4     = (50, 0)
+PSD    = (14, 0)
+NWELL  = (31, 0)
+TGO    = (44, 0)
+M2TEXT = (10, 25)
+
+TRACK     = 0.3     # signal track width
+POWER     = 0.8     # supply track width
+GAP       = 0.6     # track to track, clear of the wide-metal rule
+GATE_SIDE = 1.3     # last gate-side track centre to active edge
+DIFF_SIDE = 0.9     # last diffusion-side track centre to active edge
+RING_GAP  = 1.6     # contents to the inner edge of a tie ring
+UNIT_GAP  = 1.0     # between NMOS units of one array
+TAP_ROOM  = 2.8     # between PMOS units, for an n-tap strip
+G3_TRIM   = -1.35   # half-length change of the G3 track
+
+# G3_TRIM brings the extracted C(G5)/C(G3) to 2.00. Read it again from
+# build/extracted/camsi_core.spice after any change near G3 or G5.
+
+# ------------------------------------------------------------------------------
+# Cell and helpers
+# ------------------------------------------------------------------------------
+
+top = gdstk.Cell("camsi_core")
+library = gdstk.Library("camsi", unit=1e-6, precision=1e-9)
+library.add(top)
+loaded = {}
+
+
+def cell(name):
+    if name not in loaded:
+        path = PCELLS / f"{name}.gds"
+        if not path.exists():
+            sys.exit(f"camsi_core.py: {path} is missing, run layout/pcells.py first")
+        source = gdstk.read_gds(str(path))
+        for each in source.cells:
+            if each.name == name:
+                loaded[name] = each
+                library.add(each)
+                break
+        else:
+            sys.exit(f"camsi_core.py: {path} holds no cell {name}")
+    return loaded[name]
+
+
+def rect(layer, x1, y1, x2, y2):
+    top.add(gdstk.rectangle((min(x1, x2), min(y1, y2)), (max(x1, x2), max(y1, y2)),
+                            layer=layer[0], datatype=layer[1]))
+
+
+def via(kind, x, y):
+    top.add(gdstk.Reference(cell(f"via_{kind}"), (x, y)))
+
+
+def snap(value):
+    return round(value / 0.005) * 0.005
+
+
+class Track:
+    def __init__(self, net, y, width):
+        self.net, self.y, self.width = net, y, width
+        self.xs = []
+        self.taps = []
+
+    def tap(self, x):
+        # a Via1 closer than the via spacing becomes a Metal1 bridge
+        for other in self.taps:
+            if abs(other - x) < 0.45:
+                rect(M1, min(x, other) - 0.145, self.y - 0.145, max(x, other) + 0.145, self.y + 0.145)
+                return
+        via("12", x, self.y)
+        self.taps.append(x)
+        self.xs.append(x)
+
+    def draw(self):
+        if not self.xs:
+            return
+        rect(M2, min(self.xs) - 0.3, self.y - self.width / 2,
+             max(self.xs) + 0.3, self.y + self.width / 2)
+
+
+tracks = []
+
+
+def channel(y, nets):
+    # tracks stacked upward from y, returned by net with the top edge
+    found = {}
+    for net in nets:
+        width = POWER if net in ("VSS", "VDD") else TRACK
+        y += width / 2
+        track = Track(net, snap(y), width)
+        tracks.append(track)
+        found.setdefault(net, []).append(track)
+        y += width / 2 + GAP
+    return found, y - GAP
+
+
+# ------------------------------------------------------------------------------
+# Devices
+# ------------------------------------------------------------------------------
+
+class Device:
+    def __init__(self, name, x, y, gate_top, swap=False):
+        kind, w, l, ng, drain, gate, source = DEVICES[name]
+        self.name, self.kind, self.l, self.ng = name, kind, l, ng
+        self.finger = w / ng
+        self.pitch = l + 0.38
+        self.width = ng * self.pitch + 0.3
+        self.x, self.y, self.gate_top = x, y, gate_top
+        self.gate = gate
+        nets = [source if i % 2 == 0 else drain for i in range(ng + 1)]
+        if swap:
+            nets.reverse()
+        self.columns = [(snap(x + i * self.pitch + 0.15), net) for i, net in enumerate(nets)]
+        self.top = y + self.finger
+        pcell = f"{'nmosHV' if kind == 'n' else 'pmosHV'}_w{w}_l{l}_ng{ng}".replace(".", "p")
+        if gate_top:
+            top.add(gdstk.Reference(cell(pcell), (x, y)))
+        else:
+            top.add(gdstk.Reference(cell(pcell), (x, self.top), x_reflection=True))
+        self.draw_gate()
+
+    def draw_gate(self):
+        # The PCell's poly ends 0.18 um past the active area, so a bar joins
+        # the fingers there and carries the contacts.
+        x1 = self.x + 0.34
+        x2 = self.x + (self.ng - 1) * self.pitch + 0.34 + self.l
+        sign = 1 if self.gate_top else -1
+        edge = self.top if self.gate_top else self.y
+        rect(POLY, x1, edge + sign * 0.18, x2, edge + sign * 0.62)
+        count = int((x2 - x1 - 0.30) / 0.36) + 1
+        start = (x1 + x2) / 2 - (count - 1) * 0.18 - 0.08
+        for i in range(count):
+            cx = snap(start + i * 0.36)
+            rect(CONT, cx, edge + sign * 0.32, cx + 0.16, edge + sign * 0.48)
+        left, right = start - 0.05, start + (count - 1) * 0.36 + 0.21
+        if right - left < 0.36:
+            middle = (left + right) / 2
+            left, right = middle - 0.18, middle + 0.18
+        rect(M1, snap(left), edge + sign * 0.27, snap(right), edge + sign * 0.53)
+        self.strap = edge + sign * 0.40
+        self.gate_x = snap((x1 + x2) / 2)
+
+    def connect(self, over, diffusion, gate):
+        # source and drain columns, through Metal1 to tracks outside the active area
+        for x, net in self.columns:
+            if net in over:
+                track = over[net][0]
+            elif net in diffusion:
+                track = diffusion[net][0]
+            else:
+                raise SystemExit(f"camsi_core.py: no track for {self.name} {net}")
+            inside = self.y + 0.2 < track.y < self.top - 0.2
+            if not inside and self.gate_top:
+                assert track.y < self.y, (self.name, net)
+                rect(M1, x - 0.08, track.y - 0.145, x + 0.08, self.y + 0.1)
+            elif not inside:
+                assert track.y > self.top, (self.name, net)
+                rect(M1, x - 0.08, self.top - 0.1, x + 0.08, track.y + 0.145)
+            track.tap(x)
+        if self.gate not in gate:
+            raise SystemExit(f"camsi_core.py: no gate track for {self.name} {self.gate}")
+
+        # gate strap
+        track = gate[self.gate][0]
+        x = self.gate_x
+        rect(M1, x - 0.15, self.strap, x + 0.15, track.y)
+        rect(M1, x - 0.15, track.y - 0.145, x + 0.15, track.y + 0.145)
+        track.tap(x)
+
+    def box(self):
+        low = self.y - (0.7 if not self.gate_top else 0.6)
+        high = self.top + (0.7 if self.gate_top else 0.6)
+        return (self.x - 0.7, low, self.x + self.width + 0.7, high)
+
+
+def row(names, x, pitch, y, gate_top, band=None, gap=None):
+    # left to right, top-aligned in the band when the gate is on top
+    placed = []
+    for name in names:
+        yy = y + band - finger(name) if (band and gate_top) else y
+        device = Device(name, snap(x), snap(yy), gate_top)
+        placed.append(device)
+        x += pitch if gap is None else device.width + gap
+    return placed
+
+
+def riser(net, x, *links, ends=()):
+    ys = []
+    for track in links:
+        assert track.net == net, (net, track.net)
+        via("23", x, track.y)
+        track.xs.append(x)
+        ys.append(track.y)
+    for y in ends:
+        via("34", x, y)
+        ys.append(y)
+    rect(M3, x - 0.15, min(ys) - 0.15, x + 0.15, max(ys) + 0.15)
+
+
+def jog(y, x1, x2):
+    rect(M4, x1 - 0.15, y - 0.15, x2 + 0.15, y + 0.15)
+
+
+def label(net, track):
+    x = (min(track.xs) + max(track.xs)) / 2
+    top.add(gdstk.Label(net, (x, track.y), layer=M2TEXT[0], texttype=M2TEXT[1]))
+
+
+def span(name):
+    _, w, l, ng, *_ = DEVICES[name]
+    return ng * (l + 0.38) + 0.3
+
+
+def finger(name):
+    _, w, l, ng, *_ = DEVICES[name]
+    return w / ng
+
+
+def bounds(boxes):
+    return (min(b[0] for b in boxes), min(b[1] for b in boxes),
+            max(b[2] for b in boxes), max(b[3] for b in boxes))
+
+
+# ------------------------------------------------------------------------------
+# Tie rings
+# ------------------------------------------------------------------------------
+
+def ring(kind, inner):
+    side, length = TAP_TILE
+    step = length + TAP_GAP
+    x0, y0 = inner[0] - RING_GAP - side, inner[1] - RING_GAP - side
+    across = int((inner[2] - inner[0] + 2 * RING_GAP - TAP_GAP) / step) + 1
+    up = int((inner[3] - inner[1] + 2 * RING_GAP + 2 * side) / step) + 1
+    width = 2 * side + TAP_GAP + across * step
+    height = up * step - TAP_GAP
+    tile = cell(f"{kind}tap_tile")
+    for i in range(up):
+        top.add(gdstk.Reference(tile, (x0, y0 + i * step)))
+        top.add(gdstk.Reference(tile, (x0 + width - side, y0 + i * step)))
+    for i in range(across):
+        x = x0 + side + TAP_GAP + i * step
+        top.add(gdstk.Reference(tile, (x + length, y0), rotation=math.pi / 2))
+        top.add(gdstk.Reference(tile, (x + length, y0 + height - side),
+                                rotation=math.pi / 2))
+    outer = (x0, y0, x0 + width, y0 + height)
+    hole = (x0 + side, y0 + side, x0 + width - side, y0 + height - side)
+    for layer, grow in ((ACTIV, 0), (M1, -0.08)):
+        frame(layer, outer, hole, grow)
+    if kind == "p":
+        frame(PSD, outer, hole, 0.03)
+    return outer, hole
+
+
+def frame(layer, outer, hole, grow):
+    x1, y1, x2, y2 = outer[0] - grow, outer[1] - grow, outer[2] + grow, outer[3] + grow
+    h1, h2, h3, h4 = hole[0] + grow, hole[1] + grow, hole[2] - grow, hole[3] - grow
+    rect(layer, x1, y1, h1, y2)
+    rect(layer, h3, y1, x2, y2)
+    rect(layer, h1, y1, h3, h2)
+    rect(layer, h1, h4, h3, y2)
+
+
+def strip(kind, x, y1, y2, supplies):
+    side, length = TAP_TILE
+    step = length + TAP_GAP
+    count = int((y2 - y1 + TAP_GAP) / step) + 1
+    x0 = snap(x - side / 2)
+    tile = cell(f"{kind}tap_tile")
+    for i in range(count):
+        top.add(gdstk.Reference(tile, (x0, y1 + i * step)))
+    y2 = y1 + count * step - TAP_GAP
+    rect(ACTIV, x0, y1, x0 + side, y2)
+    rect(M1, x0 + 0.08, y1 + 0.08, x0 + side - 0.08, y2 - 0.08)
+    if kind == "p":
+        rect(PSD, x0 - 0.03, y1 - 0.03, x0 + side + 0.03, y2 + 0.03)
+    for track in supplies:
+        assert y1 + 0.3 < track.y < y2 - 0.3, (x, track.net)
+        track.tap(snap(x))
+
+
+def to_ring(track, outer, hole):
+    for x in ((outer[0] + hole[0]) / 2, (outer[2] + hole[2]) / 2):
+        track.tap(snap(x))
+
+
+# ==============================================================================
+# N1: memory, cascodes and switches
+# ==============================================================================
+
+N1_X = 0.0
+N1_Y = 0.0
+UNIT = span("xm1a") + TAP_ROOM
+
+ch_b, y = channel(N1_Y, ["PHIB", "PHI", "VSS"])
+y_switch = y + GATE_SIDE
+memory_end = N1_X + 9 * UNIT + span("xm1a")
+centre = (N1_X + memory_end) / 2
+
+# switches of G3 on the right, their mirror images on G5 to the left
+switch_right = [("xm2", 1.0), ("xmd3", 4.0), ("ds_1", 7.0), ("ds_05", 10.0)]
+switch_left  = [("xm4", 1.0), ("xmd5", 4.0), ("xm4x", 7.0), ("xmd5x", 10.0)]
+switches = []
+for name, offset in switch_right:
+    switches.append(Device(name, snap(centre + offset), snap(y_switch), False))
+for name, offset in switch_left:
+    switches.append(Device(name, snap(centre - offset - span(name)), snap(y_switch), False,
+                           swap=True))
+xmgh = Device("xmgh", snap(memory_end + 1.5), snap(y_switch), False)
+switch_top = y_switch + max(finger(d.name) for d in switches + [xmgh])
+
+ch_a, y = channel(switch_top + DIFF_SIDE - TRACK / 2,
+                  ["VSS", "G5", "VSS", "G3", "VSS", "G1", "VSS", "GH"])
+y_memory = y + GATE_SIDE
+order = ["dm_l", "xm5a", "xm1a", "xm3a", "xm5b", "xm5c", "xm3b", "xm1b", "xm5d", "dm_r"]
+memory = row(order, N1_X, UNIT, y_memory, False)
+over_memory, _ = channel(y_memory + finger("xm1a") / 2 - POWER / 2, ["VSS"])
+
+ch_c, y = channel(y_memory + finger("xm1a") + DIFF_SIDE - TRACK / 2, ["IN", "D3", "D5"])
+y_cascode = y + DIFF_SIDE
+cascode_order = ["dmc_l", "xmc5a", "xmc1a", "xmc3a", "xmc5b", "xmc5c", "xmc3b", "xmc1b",
+                 "xmc5d", "dmc_r"]
+cascode_band = max(finger(name) for name in cascode_order)
+cascodes = [Device(name, snap(N1_X + i * UNIT + (span("xm1a") - span(name)) / 2),
+                   snap(y_cascode), True)
+            for i, name in enumerate(cascode_order)]
+extras = row(["xmby", "xmpd6", "xmpdx", "xcgh"], memory_end + 1.6, 0, y_cascode, True,
+             band=cascode_band, gap=1.6)
+over_cascode, _ = channel(y_cascode + 0.6, ["G1", "X", "D6", "VSS"])
+ch_d, y = channel(y_cascode + cascode_band + GATE_SIDE - TRACK / 2, ["VSS", "VBNC", "ENB", "GH"])
+
+for device in switches:
+    device.connect({}, ch_a, ch_b)
+
+# G1 of the hold-phase switch stays off the main G1 track, which then ends
+# inside the memory row and crosses as many G3 as G5 stubs.
+g1_local = Track("G1", ch_a["G1"][0].y, TRACK)
+tracks.append(g1_local)
+xmgh.connect({}, {"G1": [g1_local], "GH": ch_a["GH"]}, ch_b)
+switches.append(xmgh)
+for device in memory:
+    device.connect(over_memory, ch_c, ch_a)
+for device in cascodes + extras:
+    device.connect(over_cascode, ch_c, ch_d)
+
+# Substrate ties between the memory units keep every N+ point of the
+# memory and cascode rows within 20 um of a tie (LU.b).
+for i in range(1, len(order)):
+    strip("p", N1_X + i * UNIT - TAP_ROOM / 2, y_memory, y_cascode + cascode_band,
+          [over_memory["VSS"][0], over_cascode["VSS"][0]])
+
+n1_inner = bounds([d.box() for d in switches + memory + cascodes + extras]
+                  + [(N1_X, N1_Y, N1_X, y)])
+n1_outer, n1_hole = ring("p", n1_inner)
+rect(TGO, n1_hole[0] + 0.6, n1_hole[1] + 0.6, n1_hole[2] - 0.6, n1_hole[3] - 0.6)
+for track in tracks:
+    if track.net == "VSS":
+        to_ring(track, n1_outer, n1_hole)
+
+# G1 and GH between the rows
+g1_riser_x = snap(memory_end + 0.55)
+riser("G1", memory[order.index("xm1b")].gate_x, ch_a["G1"][0], over_cascode["G1"][0])
+riser("GH", snap(extras[-1].gate_x + 1.0), ch_a["GH"][0], ch_d["GH"][0])
+
+# G3 runs half the length of G5, so G5 carries twice the wiring of G3
+g5, g3 = ch_a["G5"][0], ch_a["G3"][0]
+half = (max(g5.xs) - min(g5.xs)) / 4 + G3_TRIM
+g3.xs += [snap(centre - half), snap(centre + half)]
+n1_tracks = list(tracks)
+
+# ==============================================================================
+# N2: output sinks and the NGH selector
+# ==============================================================================
+
+N2_X = n1_outer[2] + 4.0 + RING_GAP + 1
+SINK = span("xmns1") + UNIT_GAP
+
+ch_l, y = channel(N1_Y, ["VSS", "VBN"])
+y_sink = y + GATE_SIDE
+sinks = row(["dns_l", "xmns1", "xmns2", "xmns3", "xmns4", "dns_r"], N2_X, SINK, y_sink, False)
+over_sink, _ = channel(y_sink + finger("xmns1") / 2 - POWER / 2, ["VSS"])
+
+ch_m, y = channel(y_sink + finger("xmns1") + DIFF_SIDE - TRACK / 2, ["NS1", "NS2", "NS3", "NS4"])
+y_sinkc = y + DIFF_SIDE
+sink_order = ["dnc_l", "xmnc1", "xmnc2", "xmnc3", "xmnc4", "dnc_r"]
+sink_band = max(finger(name) for name in sink_order)
+sink_cascodes = [Device(name, snap(N2_X + i * SINK + (span("xmns1") - span(name)) / 2),
+                        snap(y_sinkc), True)
+                 for i, name in enumerate(sink_order)]
+aux_n = row(["xtpn", "xtnn", "xtnd"], N2_X + 6 * SINK + 0.6, 0, y_sinkc, True,
+            band=sink_band, gap=1.6)
+over_sinkc, _ = channel(y_sinkc + 0.6, ["OUT", "VBPC", "PGH", "VBNS", "NGH", "VSS"])
+ch_n, y = channel(y_sinkc + sink_band + GATE_SIDE - TRACK / 2,
+                  ["VSS", "VBNS", "NGH", "RHI", "RHIB"])
+
+for device in sinks:
+    device.connect(over_sink, ch_m, ch_l)
+for device in sink_cascodes + aux_n:
+    device.connect(over_sinkc, ch_m, ch_n)
+
+n2_inner = bounds([d.box() for d in sinks + sink_cascodes + aux_n] + [(N2_X, N1_Y, N2_X, y)])
+n2_outer, n2_hole = ring("p", n2_inner)
+rect(TGO, n2_hole[0] + 0.6, n2_hole[1] + 0.6, n2_hole[2] - 0.6, n2_hole[3] - 0.6)
+n2_tracks = tracks[len(n1_tracks):]
+for track in n2_tracks:
+    if track.net == "VSS":
+        to_ring(track, n2_outer, n2_hole)
+
+aux_end = aux_n[-1].x + aux_n[-1].width
+riser("VBNS", snap(aux_end + 1.2), over_sinkc["VBNS"][0], ch_n["VBNS"][0])
+riser("NGH", snap(aux_end + 2.2), over_sinkc["NGH"][0], ch_n["NGH"][0])
+
+# ==============================================================================
+# P1: mirror M6/M7 and its cascodes
+# ==============================================================================
+
+P_Y = max(n1_outer[3], n2_outer[3]) + 5.0 + RING_GAP
+MIRROR = span("xm6a") + TAP_ROOM
+p1_left = N1_X + 2.0
+
+ch_e, y = channel(P_Y, ["VBPM"])
+y_mc = y + GATE_SIDE
+mirror_centre = p1_left + 3 * MIRROR - TAP_ROOM / 2
+mirror_cascodes = [Device("xmc6", snap(mirror_centre + 1.5), snap(y_mc), False),
+                   Device("xmc7", snap(mirror_centre - 1.5 - span("xmc7")), snap(y_mc), False)]
+mc_band = max(finger("xmc6"), finger("xmc7"))
+over_mc, _ = channel(y_mc + mc_band / 2 - 1.0, ["D6", "X", "VDD"])
+
+ch_f, y = channel(y_mc + mc_band + DIFF_SIDE - TRACK / 2, ["S6", "S7"])
+y_mirror = y + DIFF_SIDE
+mirror = row(["dp_l", "xm6a", "xm7a", "xm7b", "xm6b", "dp_r"], p1_left, MIRROR, y_mirror, True)
+over_mirror, _ = channel(y_mirror + finger("xm6a") / 2 - POWER / 2, ["VDD"])
+ch_g, y = channel(y_mirror + finger("xm6a") + GATE_SIDE - TRACK / 2, ["VDD", "D6"])
+
+for device in mirror_cascodes:
+    device.connect(over_mc, ch_f, ch_e)
+for device in mirror:
+    device.connect(over_mirror, ch_f, ch_g)
+
+# n-tap strips between the units keep every P+ area near a well tie (LU.a)
+for i in range(1, 6):
+    strip("n", p1_left + i * MIRROR - TAP_ROOM / 2, y_mc, y_mirror + finger("xm6a"),
+          [over_mc["VDD"][0], over_mirror["VDD"][0]])
+
+p1_inner = bounds([d.box() for d in mirror_cascodes + mirror] + [(p1_left, P_Y, p1_left, y)])
+p1_outer, p1_hole = ring("n", p1_inner)
+rect(TGO, p1_hole[0] + 0.6, p1_hole[1] + 0.6, p1_hole[2] - 0.6, p1_hole[3] - 0.6)
+rect(NWELL, p1_outer[0] - 0.24, p1_outer[1] - 0.24, p1_outer[2] + 0.24, p1_outer[3] + 0.24)
+p1_tracks = tracks[len(n1_tracks) + len(n2_tracks):]
+for track in p1_tracks:
+    if track.net == "VDD":
+        to_ring(track, p1_outer, p1_hole)
+riser("D6", snap(p1_left - 0.3), over_mc["D6"][0], ch_g["D6"][0])
+
+# ==============================================================================
+# P2: input legs and the PGH selector
+# ==============================================================================
+
+LEG = span("xmpi1") + TAP_ROOM
+p2_left = N2_X
+
+ch_h, y = channel(P_Y, ["VBPC", "PGH", "VDD"])
+y_legc = y + GATE_SIDE
+legc_order = ["dpc_l", "xmpc1", "xmpc2", "xmpc3", "xmpc4", "dpc_r"]
+legc_band = max(finger(name) for name in legc_order)
+leg_cascodes = [Device(name, snap(p2_left + i * LEG + (span("xmpi1") - span(name)) / 2),
+                       snap(y_legc), False)
+                for i, name in enumerate(legc_order)]
+over_legc, _ = channel(y_legc + legc_band / 2, ["G1", "VDD"])
+
+ch_i, y = channel(y_legc + legc_band + DIFF_SIDE - TRACK / 2, ["PI1", "PI2", "PI3", "PI4"])
+y_leg = y + DIFF_SIDE
+legs = row(["dpi_l", "xmpi1", "xmpi2", "xmpi3", "xmpi4", "dpi_r"], p2_left, LEG, y_leg, True)
+over_leg, _ = channel(y_leg + finger("xmpi1") / 2 - POWER / 2, ["VDD"])
+
+ch_j, y = channel(y_leg + finger("xmpi1") + GATE_SIDE - TRACK / 2,
+                  ["VDD", "VBP", "VBPC", "PGH", "VBNS", "NGH"])
+y_aux = y + DIFF_SIDE
+aux_p = row(["xtpp", "xtpu", "xtnp"], p2_left + 2.0, 0, y_aux, True, gap=2.0)
+aux_band = max(finger(d.name) for d in aux_p)
+ch_k, y = channel(y_aux + aux_band + GATE_SIDE - TRACK / 2, ["RHI", "RHIB"])
+
+for device in leg_cascodes:
+    device.connect(over_legc, ch_i, ch_h)
+for device in legs:
+    device.connect(over_leg, ch_i, ch_j)
+for device in aux_p:
+    device.connect({}, ch_j, ch_k)
+
+for i in range(1, 6):
+    strip("n", p2_left + i * LEG - TAP_ROOM / 2, y_legc, y_leg + finger("xmpi1"),
+          [over_legc["VDD"][0], over_leg["VDD"][0]])
+
+p2_inner = bounds([d.box() for d in leg_cascodes + legs + aux_p] + [(p2_left, P_Y, p2_left, y)])
+p2_outer, p2_hole = ring("n", p2_inner)
+rect(TGO, p2_hole[0] + 0.6, p2_hole[1] + 0.6, p2_hole[2] - 0.6, p2_hole[3] - 0.6)
+rect(NWELL, p2_outer[0] - 0.24, p2_outer[1] - 0.24, p2_outer[2] + 0.24, p2_outer[3] + 0.24)
+p2_tracks = tracks[len(n1_tracks) + len(n2_tracks) + len(p1_tracks):]
+for track in p2_tracks:
+    if track.net == "VDD":
+        to_ring(track, p2_outer, p2_hole)
+
+# ==============================================================================
+# Links between groups
+# ==============================================================================
+
+# X and D6 from the mirror cascodes down to the memory cascodes
+riser("X", snap(mirror_cascodes[1].x - 1.5), over_mc["X"][0], over_cascode["X"][0])
+riser("D6", snap(mirror_cascodes[0].x + mirror_cascodes[0].width + 1.5),
+      over_mc["D6"][0], over_cascode["D6"][0])
+
+# G1 from the input legs across to the memory cascodes
+route_y = snap((max(n1_outer[3], n2_outer[3]) + min(p1_outer[1], p2_outer[1])) / 2)
+g1_leg_x = snap(leg_cascodes[0].x - 1.5)
+riser("G1", g1_leg_x, over_legc["G1"][0], ends=[route_y])
+riser("G1", g1_riser_x, g1_local, over_cascode["G1"][0], ends=[route_y])
+jog(route_y, g1_riser_x, g1_leg_x)
+
+# selector nets between N2 and P2, right of both rings
+edge = max(n2_outer[2], p2_outer[2]) + 1.5
+for i, (net, lower, upper) in enumerate([
+        ("VBPC", [over_sinkc["VBPC"][0]], [ch_h["VBPC"][0], ch_j["VBPC"][0]]),
+        ("PGH",  [over_sinkc["PGH"][0]],  [ch_h["PGH"][0], ch_j["PGH"][0]]),
+        ("VBNS", [ch_n["VBNS"][0]],       [ch_j["VBNS"][0]]),
+        ("NGH",  [ch_n["NGH"][0]],        [ch_j["NGH"][0]]),
+        ("RHI",  [ch_n["RHI"][0]],        [ch_k["RHI"][0]]),
+        ("RHIB", [ch_n["RHIB"][0]],       [ch_k["RHIB"][0]])]):
+    riser(net, snap(edge + i * 1.0), *lower, *upper)
+
+# supplies between neighbouring rings
+rect(M2, n1_outer[2] - 0.9, N1_Y + 3.0, n2_outer[0] + 0.9, N1_Y + 3.8)
+for x in ((n1_outer[2] + n1_hole[2]) / 2, (n2_outer[0] + n2_hole[0]) / 2):
+    via("12", snap(x), N1_Y + 3.4)
+bar_y = snap(p1_outer[3] - 0.5)
+rect(M2, p1_outer[2] - 0.9, bar_y - 0.4, p2_outer[0] + 0.9, bar_y + 0.4)
+for x in ((p1_outer[2] + p1_hole[2]) / 2, (p2_outer[0] + p2_hole[0]) / 2):
+    via("12", snap(x), bar_y)
+
+# ==============================================================================
+# Tracks, labels and output
+# ==============================================================================
+
+for track in tracks:
+    track.draw()
+
+labels = [
+    ("VSS",  over_memory["VSS"][0]), ("VDD",  over_mirror["VDD"][0]),
+    ("IN",   ch_c["IN"][0]),         ("OUT",  over_sinkc["OUT"][0]),
+    ("X",    over_cascode["X"][0]),  ("PHI",  ch_b["PHI"][0]),
+    ("PHIB", ch_b["PHIB"][0]),       ("VBP",  ch_j["VBP"][0]),
+    ("VBPC", ch_h["VBPC"][0]),       ("VBPM", ch_e["VBPM"][0]),
+    ("VBN",  ch_l["VBN"][0]),        ("VBNC", ch_d["VBNC"][0]),
+    ("VBNS", ch_n["VBNS"][0]),       ("RHI",  ch_n["RHI"][0]),
+    ("RHIB", ch_n["RHIB"][0]),       ("ENB",  ch_d["ENB"][0]),
+    ("G1",   ch_a["G1"][0]),         ("G3",   ch_a["G3"][0]),
+    ("G5",   ch_a["G5"][0]),         ("D3",   ch_c["D3"][0]),
+    ("D5",   ch_c["D5"][0]),         ("D6",   over_cascode["D6"][0]),
+    ("S6",   ch_f["S6"][0]),         ("S7",   ch_f["S7"][0]),
+    ("GH",   ch_d["GH"][0]),         ("PGH",  ch_h["PGH"][0]),
+    ("NGH",  ch_n["NGH"][0]),
+]
+for net, track in labels:
+    label(net, track)
+
+OUTPUT.parent.mkdir(parents=True, exist_ok=True)
+library.write_gds(str(OUTPUT))
+(x1, y1), (x2, y2) = top.bounding_box()
+print(f"camsi_core {x2 - x1:.2f} x {y2 - y1:.2f} um, {OUTPUT}")
