@@ -31,7 +31,8 @@ ibp   VBP  0 25u
 xbp   PR   VBP  VDD VDD sg13_hv_pmos w=40u l=4u   ng=2 as=13.6p ad=7.6p ps=81.36u pd=40.76u
 xbpcc VBP  VBPC PR  VDD sg13_hv_pmos w=40u l=0.4u ng=2 as=13.6p ad=7.6p ps=81.36u pd=40.76u
 ibpm  VBPM 0 {ibias}
-xbpm  VBPM VBPM VDD VDD sg13_hv_pmos w=3.2u l=0.4u as=1.09p ad=1.09p ps=7.08u pd=7.08u
+xbpm  VBPM VBPM RBM VDD sg13_hv_pmos w=3.2u l=0.4u as=1.09p ad=1.09p ps=7.08u pd=7.08u
+xbrm  RBM  0    VDD VDD sg13_hv_pmos w=19u l=1u as=6.46p ad=6.46p ps=39.68u pd=39.68u
 ibns  VDD  VBNS 25u
 xbns  VBNS VBNS 0 0 sg13_hv_nmos w=5u  l=5u   as=1.7p ad=1.7p ps=10.68u pd=10.68u
 ibn   VDD  VBN  25u

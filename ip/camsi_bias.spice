@@ -47,10 +47,13 @@ xmsp1 VBPC NSD  VSS VSS sg13_hv_nmos w=12u l=4u   as=4.08p ad=4.08p ps=24.68u pd
 * The mirror cascodes see 2I to 4I, so VBPM comes from a short diode at I
 * whose Vsg tracks the cascode's Vt and the mirror's Vdsat together. The
 * high range adds width, because its full-scale density is four times the
-* low range's at the same width.
-xmbm1 VBPM VBPM VDD VDD sg13_hv_pmos w=2.4u l=0.4u  as=0.82p ad=0.82p ps=5.48u pd=5.48u
-xmbm2 BM2  VBPM VDD VDD sg13_hv_pmos w=0.8u l=0.4u  as=0.27p ad=0.27p ps=2.28u pd=2.28u
+* low range's at the same width. The triode PMOS under it is a quarter of
+* the mirror's source degeneration at a quarter of its full-scale current,
+* so VBPM follows the same drop.
+xmbm1 VBPM VBPM RBM VDD sg13_hv_pmos w=2.4u l=0.4u  as=0.82p ad=0.82p ps=5.48u pd=5.48u
+xmbm2 BM2  VBPM RBM VDD sg13_hv_pmos w=0.8u l=0.4u  as=0.27p ad=0.27p ps=2.28u pd=2.28u
 xsbm  VBPM RLO  BM2 VDD sg13_hv_pmos w=4u  l=0.4u  as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xrbm  RBM  VSS  VDD VDD sg13_hv_pmos w=19u l=1u as=6.46p ad=6.46p ps=39.68u pd=39.68u
 xmsm1 VBPM NSD  VSS VSS sg13_hv_nmos w=12u l=4u   as=4.08p ad=4.08p ps=24.68u pd=24.68u
 xmsm2 SM2  NSD  VSS VSS sg13_hv_nmos w=36u l=4u   as=12.2p ad=12.2p ps=72.68u pd=72.68u
 xssm  VBPM RHI  SM2 VSS sg13_hv_nmos w=8u  l=0.45u as=2.72p ad=2.72p ps=16.68u pd=16.68u
@@ -127,6 +130,7 @@ xkvbn VBN  KICKB VDD VDD sg13_hv_pmos w=2.5u l=6u as=0.85p ad=0.85p ps=5.68u pd=
 xcbp  VBP  ENL VDD VDD sg13_hv_pmos w=2u  l=0.4u  as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xcbpc VBPC ENL VDD VDD sg13_hv_pmos w=2u  l=0.4u  as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xcbpm VBPM ENL VDD VDD sg13_hv_pmos w=2u  l=0.4u  as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xcxr  VXREF ENL VDD VDD sg13_hv_pmos w=2u  l=0.4u  as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xcnsd NSD  ENB VSS VSS sg13_hv_nmos w=1u  l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xcbn  VBN  ENB VSS VSS sg13_hv_nmos w=1u  l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xcbnc VBNC ENB VSS VSS sg13_hv_nmos w=1u  l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u

@@ -13,8 +13,9 @@
 * ------------------------------------------------------------------------------
 * Unit 14/5. M1 and M3 are two units and M5 four, so that the three share
 * one common centroid. 140 um^2 a device keeps the memory share of offset
-* near 1% of 25 uA, W/L 2.8 a unit keeps Vgs under 1.5 V at 200 uA, and the
-* eight units on G1 leave acquisition under 100 ns on the slow corner.
+* near 0.7% of 25 uA, W/L 2.8 a unit keeps Vgs under 1.5 V at 200 uA, which
+* leaves the switches their overdrive on the slow corner, and the eight
+* units on G1 leave acquisition under 90 ns there.
 xm1a  IN  G1 VSS VSS sg13_hv_nmos w=14u l=5u ng=2 as=4.76p ad=2.66p ps=29.36u pd=14.76u
 xm1b  IN  G1 VSS VSS sg13_hv_nmos w=14u l=5u ng=2 as=4.76p ad=2.66p ps=29.36u pd=14.76u
 xm3a  D3  G3 VSS VSS sg13_hv_nmos w=14u l=5u ng=2 as=4.76p ad=2.66p ps=29.36u pd=14.76u
@@ -65,13 +66,19 @@ xcgh  VSS GH   VSS VSS sg13_hv_nmos w=10u l=11u as=3.4p ad=3.4p ps=20.68u pd=20.
 * PMOS mirror M6/M7
 * ------------------------------------------------------------------------------
 * Units 125/2.5, two a side, interdigitated about a common centre. Vsd(sat)
-* 0.45 V at 400 uA leaves room for the cascode below X. 625 um^2 a side
-* holds the mirror's share of offset near 0.9%, three times its own
-* mismatch because it carries 3I at mid-scale.
-xm6a  S6  D6  VDD VDD sg13_hv_pmos w=125u l=2.5u ng=5 as=27.5p ad=27.5p ps=152.2u pd=152.2u
-xm6b  S6  D6  VDD VDD sg13_hv_pmos w=125u l=2.5u ng=5 as=27.5p ad=27.5p ps=152.2u pd=152.2u
-xm7a  S7  D6  VDD VDD sg13_hv_pmos w=125u l=2.5u ng=5 as=27.5p ad=27.5p ps=152.2u pd=152.2u
-xm7b  S7  D6  VDD VDD sg13_hv_pmos w=125u l=2.5u ng=5 as=27.5p ad=27.5p ps=152.2u pd=152.2u
+* 0.45 V at 400 uA leaves room for the cascode below X. In the low range
+* they run near weak inversion, where gm/I is highest, so each unit has a
+* PMOS in deep triode (gate on VSS, about 400 ohm) in its source. It drops
+* 80 mV at full scale and divides the mirror's Vt mismatch by about 1.4,
+* and its own mismatch is small because its overdrive is the whole supply.
+xm6a  S6  D6  R6A VDD sg13_hv_pmos w=125u l=2.5u ng=5 as=27.5p ad=27.5p ps=152.2u pd=152.2u
+xr6a  R6A VSS VDD VDD sg13_hv_pmos w=38u l=1u ng=2 as=12.92p ad=7.22p ps=77.36u pd=38.76u
+xm6b  S6  D6  R6B VDD sg13_hv_pmos w=125u l=2.5u ng=5 as=27.5p ad=27.5p ps=152.2u pd=152.2u
+xr6b  R6B VSS VDD VDD sg13_hv_pmos w=38u l=1u ng=2 as=12.92p ad=7.22p ps=77.36u pd=38.76u
+xm7a  S7  D6  R7A VDD sg13_hv_pmos w=125u l=2.5u ng=5 as=27.5p ad=27.5p ps=152.2u pd=152.2u
+xr7a  R7A VSS VDD VDD sg13_hv_pmos w=38u l=1u ng=2 as=12.92p ad=7.22p ps=77.36u pd=38.76u
+xm7b  S7  D6  R7B VDD sg13_hv_pmos w=125u l=2.5u ng=5 as=27.5p ad=27.5p ps=152.2u pd=152.2u
+xr7b  R7B VSS VDD VDD sg13_hv_pmos w=38u l=1u ng=2 as=12.92p ad=7.22p ps=77.36u pd=38.76u
 
 * Wide cascodes on their own bias VBPM, near 0.2 V of Vdsat at 400 uA
 xmc6  D6  VBPM S6 VDD sg13_hv_pmos w=160u l=0.4u ng=8 as=36.4p ad=30.4p ps=203.6u pd=163.0u

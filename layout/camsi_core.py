@@ -55,13 +55,19 @@ DEVICES = {
     "xmby":   ("n",  4,     0.45, 1, "IN",  "ENB",  "G1"),
     "xmpd6":  ("n",  1,     0.45, 1, "D6",  "ENB",  "VSS"),
     "xmpdx":  ("n",  1,     0.45, 1, "X",   "ENB",  "VSS"),
-    # mirror M6/M7 and its cascodes
-    "xm6a":   ("p",  125,   2.5,  5, "S6",  "D6",   "VDD"),
-    "xm6b":   ("p",  125,   2.5,  5, "S6",  "D6",   "VDD"),
-    "xm7a":   ("p",  125,   2.5,  5, "S7",  "D6",   "VDD"),
-    "xm7b":   ("p",  125,   2.5,  5, "S7",  "D6",   "VDD"),
+    # mirror M6/M7, its source degeneration and cascodes
+    "xm6a":   ("p",  125,   2.5,  5, "S6",  "D6",   "R6A"),
+    "xm6b":   ("p",  125,   2.5,  5, "S6",  "D6",   "R6B"),
+    "xm7a":   ("p",  125,   2.5,  5, "S7",  "D6",   "R7A"),
+    "xm7b":   ("p",  125,   2.5,  5, "S7",  "D6",   "R7B"),
     "dp_l":   ("p",  125,   2.5,  5, "VDD", "VDD",  "VDD"),
     "dp_r":   ("p",  125,   2.5,  5, "VDD", "VDD",  "VDD"),
+    "xr6a":   ("p",  38,    1,    2, "R6A", "VSS",  "VDD"),
+    "xr6b":   ("p",  38,    1,    2, "R6B", "VSS",  "VDD"),
+    "xr7a":   ("p",  38,    1,    2, "R7A", "VSS",  "VDD"),
+    "xr7b":   ("p",  38,    1,    2, "R7B", "VSS",  "VDD"),
+    "dr_l":   ("p",  38,    1,    2, "VDD", "VDD",  "VDD"),
+    "dr_r":   ("p",  38,    1,    2, "VDD", "VDD",  "VDD"),
     "xmc6":   ("p",  160,   0.4,  8, "D6",  "VBPM", "S6"),
     "xmc7":   ("p",  160,   0.4,  8, "X",   "VBPM", "S7"),
     # input legs
@@ -127,7 +133,7 @@ DIFF_SIDE = 0.9     # last diffusion-side track centre to active edge
 RING_GAP  = 1.6     # contents to the inner edge of a tie ring
 UNIT_GAP  = 1.0     # between NMOS units of one array
 TAP_ROOM  = 2.8     # between PMOS units, for an n-tap strip
-G3_TRIM   = -1.35   # half-length change of the G3 track
+G3_TRIM   = -1.25   # half-length change of the G3 track
 
 # G3_TRIM brings the extracted C(G5)/C(G3) to 2.00. Read it again from
 # build/extracted/camsi_core.spice after any change near G3 or G5.
@@ -412,9 +418,11 @@ y_switch = y + GATE_SIDE
 memory_end = N1_X + 9 * UNIT + span("xm1a")
 centre = (N1_X + memory_end) / 2
 
-# switches of G3 on the right, their mirror images on G5 to the left
-switch_right = [("xm2", 1.0), ("xmd3", 4.0), ("ds_1", 7.0), ("ds_05", 10.0)]
-switch_left  = [("xm4", 1.0), ("xmd5", 4.0), ("xm4x", 7.0), ("xmd5x", 10.0)]
+# Switches of G3 on the right, their mirror images on G5 to the left. The
+# outer pair stays clear of the gate straps of xm5b and xm5c, which come down
+# to the G5 track past the top of the switch columns.
+switch_right = [("xm2", 1.0), ("xmd3", 4.0), ("ds_1", 8.5), ("ds_05", 11.5)]
+switch_left  = [("xm4", 1.0), ("xmd5", 4.0), ("xm4x", 8.5), ("xmd5x", 11.5)]
 switches = []
 for name, offset in switch_right:
     switches.append(Device(name, snap(centre + offset), snap(y_switch), False))
@@ -544,28 +552,62 @@ over_mc, _ = channel(y_mc + mc_band / 2 - 1.0, ["D6", "X", "VDD"])
 ch_f, y = channel(y_mc + mc_band + DIFF_SIDE - TRACK / 2, ["S6", "S7"])
 y_mirror = y + DIFF_SIDE
 mirror = row(["dp_l", "xm6a", "xm7a", "xm7b", "xm6b", "dp_r"], p1_left, MIRROR, y_mirror, True)
-over_mirror, _ = channel(y_mirror + finger("xm6a") / 2 - POWER / 2, ["VDD"])
-ch_g, y = channel(y_mirror + finger("xm6a") + GATE_SIDE - TRACK / 2, ["VDD", "D6"])
+ch_g, y = channel(y_mirror + finger("xm6a") + GATE_SIDE - TRACK / 2, ["VDD", "D6", "VSS"])
+
+# degeneration row, each device centred over its own mirror unit
+y_degeneration = y + GATE_SIDE
+degeneration_left = p1_left + (span("xm6a") - span("xr6a")) / 2
+degeneration = row(["dr_l", "xr6a", "xr7a", "xr7b", "xr6b", "dr_r"], degeneration_left,
+                   MIRROR, y_degeneration, False)
+over_degeneration, _ = channel(y_degeneration + 0.7 * finger("xr6a") - POWER / 2, ["VDD"])
+p1_top = y_degeneration + finger("xr6a")
+
+# Each mirror unit has its own source track and each degeneration device its
+# own drain track, joined by a Metal3 riser. The dummies' source tracks are VDD
+# and tie to the outer n-tap strips.
+source_y = snap(y_mirror + finger("xm6a") / 2)
+drain_y = snap(y_degeneration + 0.3 * finger("xr6a"))
+dummy_sources = []
+unit_sources = {}
+for unit, resistor in zip(mirror, degeneration):
+    net = unit.columns[0][1]
+    lower = Track(net, source_y, POWER)
+    tracks.append(lower)
+    unit.connect({net: [lower]}, ch_f, ch_g)
+    if net == "VDD":
+        dummy_sources.append(lower)
+        resistor.connect(over_degeneration, {}, ch_g)
+        continue
+    unit_sources[net] = lower
+    upper = Track(net, drain_y, POWER)
+    tracks.append(upper)
+    resistor.connect({net: [upper], "VDD": over_degeneration["VDD"]}, {}, ch_g)
+    riser(net, resistor.columns[1][0], upper, lower)
 
 for device in mirror_cascodes:
     device.connect(over_mc, ch_f, ch_e)
-for device in mirror:
-    device.connect(over_mirror, ch_f, ch_g)
 
 # n-tap strips between the units keep every P+ area near a well tie (LU.a)
+outer_strips = {1: dummy_sources[0], 5: dummy_sources[-1]}
 for i in range(1, 6):
-    strip("n", p1_left + i * MIRROR - TAP_ROOM / 2, y_mc, y_mirror + finger("xm6a"),
-          [over_mc["VDD"][0], over_mirror["VDD"][0]])
+    supplies = [over_mc["VDD"][0], over_degeneration["VDD"][0]]
+    if i in outer_strips:
+        supplies.append(outer_strips[i])
+    strip("n", p1_left + i * MIRROR - TAP_ROOM / 2, y_mc, p1_top, supplies)
 
-p1_inner = bounds([d.box() for d in mirror_cascodes + mirror] + [(p1_left, P_Y, p1_left, y)])
+p1_inner = bounds([d.box() for d in mirror_cascodes + mirror + degeneration]
+                  + [(p1_left, P_Y, p1_left, p1_top)])
 p1_outer, p1_hole = ring("n", p1_inner)
 rect(TGO, p1_hole[0] + 0.6, p1_hole[1] + 0.6, p1_hole[2] - 0.6, p1_hole[3] - 0.6)
 rect(NWELL, p1_outer[0] - 0.24, p1_outer[1] - 0.24, p1_outer[2] + 0.24, p1_outer[3] + 0.24)
 p1_tracks = tracks[len(n1_tracks) + len(n2_tracks):]
 for track in p1_tracks:
-    if track.net == "VDD":
+    if track.net == "VDD" and track not in dummy_sources:
         to_ring(track, p1_outer, p1_hole)
 riser("D6", snap(p1_left - 0.3), over_mc["D6"][0], ch_g["D6"][0])
+
+# degeneration gates to VSS of N1
+riser("VSS", snap(p1_left - 0.9), ch_d["VSS"][0], ch_g["VSS"][0])
 
 # ==============================================================================
 # P2: input legs and the PGH selector
@@ -646,7 +688,7 @@ for i, (net, lower, upper) in enumerate([
 rect(M2, n1_outer[2] - 0.9, N1_Y + 3.0, n2_outer[0] + 0.9, N1_Y + 3.8)
 for x in ((n1_outer[2] + n1_hole[2]) / 2, (n2_outer[0] + n2_hole[0]) / 2):
     via("12", snap(x), N1_Y + 3.4)
-bar_y = snap(p1_outer[3] - 0.5)
+bar_y = snap(min(p1_outer[3], p2_outer[3]) - 0.5)
 rect(M2, p1_outer[2] - 0.9, bar_y - 0.4, p2_outer[0] + 0.9, bar_y + 0.4)
 for x in ((p1_outer[2] + p1_hole[2]) / 2, (p2_outer[0] + p2_hole[0]) / 2):
     via("12", snap(x), bar_y)
@@ -659,7 +701,7 @@ for track in tracks:
     track.draw()
 
 labels = [
-    ("VSS",  over_memory["VSS"][0]), ("VDD",  over_mirror["VDD"][0]),
+    ("VSS",  over_memory["VSS"][0]), ("VDD",  over_degeneration["VDD"][0]),
     ("IN",   ch_c["IN"][0]),         ("OUT",  over_sinkc["OUT"][0]),
     ("X",    over_cascode["X"][0]),  ("PHI",  ch_b["PHI"][0]),
     ("PHIB", ch_b["PHIB"][0]),       ("VBP",  ch_j["VBP"][0]),
@@ -673,7 +715,7 @@ labels = [
     ("S6",   ch_f["S6"][0]),         ("S7",   ch_f["S7"][0]),
     ("GH",   ch_d["GH"][0]),         ("PGH",  ch_h["PGH"][0]),
     ("NGH",  ch_n["NGH"][0]),
-]
+] + [(net, track) for net, track in sorted(unit_sources.items())]
 for net, track in labels:
     label(net, track)
 
