@@ -36,7 +36,7 @@ covers it. "Not yet" names the part of the work that will cover it.
        so a fixed-tau model reads 4 dB better than the transistors.
      - serious
      - THD budget with a dynamic line; the model's tau follows the level.
-     - thd; model agreement not yet (model issue)
+     - thd; model agreement not yet (the model is listed in signoff/pending)
    * - 3
      - Held error: the signed mean over nine levels is the mid-scale error,
        so a gain error of +-0.7% passes.
@@ -91,9 +91,8 @@ covers it. "Not yet" names the part of the work that will cover it.
      - One VBNC cannot keep every cascode saturated over 25 to 200 uA.
      - serious
      - VBNC, VBPC and the amplifier bias are set per range.
-     - typ prints the cascode margins at every corner. The first sign-off
-       run shows M6's and M7's cascodes and the sink cascode below
-       saturation at fast_hot, so this stays open (signoff/pending).
+     - cascode_saturation row of signoff/camsi_schematic.toml, after the
+       repair of R5 in section 3
    * - 12
      - Injection residual beta dV^2 larger than the limit without dummies.
      - serious
@@ -112,13 +111,15 @@ covers it. "Not yet" names the part of the work that will cover it.
      - Corner crossings listed the wrong case.
      - moderate
      - Crossings are ff 85 C 3.0 V, ss 85 C 3.0 V, ff -40 C 3.6 V and ff
-       devices with wcs passives.
-     - not yet (corners issue)
+       devices with wcs passives, with ss devices and bcs passives added.
+     - ``make crossings`` (signoff/camsi_crossings.toml), outside CI;
+       figures in doc/design_notes.md, section 16
    * - 15
      - VXREF window too narrow at 400 uA.
      - moderate
-     - VXREF = VDD - 0.95 V.
-     - typ at slow_cold: every cascode margin positive in both ranges
+     - VXREF = VDD - 0.95 V in the first cut, replaced by the scheme of
+       R5 and R10 in section 3.
+     - cascode_saturation
    * - 16
      - Droop start value taken while the mirror still settles.
      - moderate
@@ -181,6 +182,145 @@ their state in this design.
      - The two layout rules (LU.b and wide-line spacing) have no check of
        the project's own.
      - serious
-     - A script measuring both on the drawn GDS, with a known-bad case, is
-       part of the layout work.
-     - not yet (layout issue, listed in signoff/pending)
+     - layout/rules.py measures both on the drawn GDS and fails on a
+       violation. It found nine N+ points of the first memory row 22 um
+       from a tie, which the kit's deck passed, and substrate-tie strips
+       now run between the memory units.
+     - ``make layout`` and ``make check``; tests/test_rules.py builds a
+       known-bad and a known-good layout for each rule
+
+3 Review of the first landing
+=============================
+
+The first landing was read and simulated at the three corners and at four
+crossings. The findings below were repaired in the landing that drew the
+core. Figures marked extracted come from the sign-off runs of that landing
+(``make check``, core extracted, 2026-12-24), figures marked schematic from
+``signoff sim`` runs named in doc/design_notes.md.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R5
+     - Held error at fast_hot, high range, a gain error growing to -0.44%
+       at full scale, and -0.49% at ff, 85 C, 3.0 V. M6's and M7's
+       cascodes and the sink cascode sat up to 0.22 V below Vdsat,
+       because VBPC came from a diode at a fixed current, VXREF from a
+       46/2 diode whose Vsg tracks Vt rather than Vdsat, and the sink
+       cascode shared VBNC.
+     - serious
+     - The mirror cascodes (now 160/0.4) get VBPM from a short diode at I,
+       switched in width with the range. VXREF is VBPM lifted by a
+       weak-inversion follower in its own well, so X sits just below where
+       M7's cascode leaves saturation. The sinks get VBNS from a 5/5
+       diode near 1.3 V at every corner. {R5_FIGURES}
+     - cascode_saturation row of signoff/camsi_schematic.toml (tt,
+       slow_cold, fast_hot and ff, 85 C, 3.0 V); held_error
+   * - R6
+     - Power-down 301 to 369 nA at 85 C, almost all of it the weak PMOS
+       that held IREF at VDD against the reference's shunt.
+     - serious (stretch)
+     - IREF is held at VSS by an NMOS in power-down. {R6_FIGURES}
+     - powerdown_stretch; wake_lo
+   * - R7
+     - Offset sigma 1.40% against 1.5%, with 30 samples estimating sigma
+       only to about 13%.
+     - moderate
+     - Shares measured by group (doc/design_notes.md, section 14): memory
+       55%, mirror 33%, legs and sinks 12%. The memory is bound by
+       acquisition, so each mirror unit got a PMOS in deep triode in its
+       source, and VBPM follows its drop. {R7_FIGURES}
+     - offset_sigma_lo; acquisition_lo
+   * - R8
+     - After the layout key, typ's device probes and stb's injection into
+       G1 would not exist, and a failed measure could leave stb's initial
+       1000 degrees.
+     - serious
+     - Every net a bench probes is labelled in the GDS (G1, G3, G5, D3,
+       D5, D6, S6, S7, GH, PGH, NGH, R6A to R7B). Each measure in a loop
+       is removed before it runs, so a failed one stops the run. The Vds
+       and Vdsat printout moved to benches/saturation.sp, which only
+       signoff/camsi_schematic.toml runs, with the core on its schematic.
+     - stb and typ on the extracted core; cascode_saturation
+   * - R9
+     - Holding X at M6's gate with uncascoded M6/M7 puts X near 1.4 V at
+       slow_cold, full scale, high range.
+     - serious
+     - Not taken. The mirror stays cascoded.
+     - cascode_saturation (pass device and amplifier headroom)
+   * - R10
+     - A 46/2 VXREF diode leaves about 0.8 V at ff, 85 C, while M7 and its
+       cascode need about 0.78 V of Vdsat at 400 uA.
+     - serious
+     - As R5: VXREF follows VBPM, which follows the mirror's Vdsat and the
+       cascode's Vt.
+     - cascode_saturation
+   * - R11
+     - A one-row core with single M1 and M3 has no common centroid, and
+       G5's strap past M1 couples G1 to G5 more than to G3.
+     - serious
+     - M1 and M3 are two units and M5 four, in one row (dummy M5 M1 M3 M5
+       M5 M3 M1 M5 dummy) with the cascodes above in the same order. G1,
+       G3 and G5 run between VSS shields, G3 over half G5's length.
+       {R11_FIGURES}
+     - layout/coupling.py in ``make layout``; droop_lo extracted
+   * - R12
+     - A model whose delay is only C(G1) dVgs1/dI reads about 4 dB away
+       from the transistors.
+     - serious
+     - Belongs to the model, which is not built yet.
+     - not yet (signoff/pending)
+
+4 Review of the bias and mirror change
+======================================
+
+The repairs of R5 and R7 changed the plan's bias scheme and the mirror, so
+one fresh reviewer read the specification, the plan and the proposed
+change, and worked its cases by hand. The proposal then still carried 8/6
+memory units, which the schematic runs had already shown to cost THD at
+slow_cold (-49.0 dBc, doc/design_notes.md, section 14) and which were
+dropped before the layout was signed off.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - 8/6 memory units at 200 uA sit at the edge of saturation at ff,
+       85 C, high range, full scale, with VBNC unchanged.
+     - moderate
+     - The memory stays 14/5 with the old VBNC.
+     - cascode_saturation; thd_hi
+   * - F2
+     - With VBNS near 1.3 V the sink stack cannot reach the plan's 0.5 V
+       lower compliance of OUT.
+     - moderate
+     - The README states the compliance that the sink stack and the pass
+       device really need, measured at every corner: {OUT_WINDOW}.
+     - cascode_saturation (sink cascode and pass device margins)
+   * - F3
+     - X near OUT + 0.3 V at ff, 85 C, 3.0 V, high range, with OUT at
+       1.6 V.
+     - moderate
+     - No change. The measured pass-device margin sets the upper end of
+       the OUT compliance in the README.
+     - cascode_saturation
+   * - F4
+     - By hand, the degeneration gives gm R of about 0.12 in the low range
+       and would hardly lower the offset.
+     - moderate
+     - Simulation disagrees: the same 30 samples read 1.44% without it and
+       1.19% with it (schematic). The triode devices also divide the
+       mirror's length mismatch, which the hand estimate leaves out.
+     - offset_sigma_lo

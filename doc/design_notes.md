@@ -1,10 +1,14 @@
 # CAMSI design notes
 
-Each entry is a failure met while designing, with its cause and fix. Every
-figure is from the schematic. Runs named `sim` are `signoff sim
-signoff/camsi.toml BENCH --corner C`; the sign-off run is `signoff run
-signoff/camsi.toml` of 2026-12-24. Figures from scratch decks or from copies
-of the tree, which are not committed, say so where they appear.
+Each entry is a failure met while designing, with its cause and fix. Runs
+named `sim` are `signoff sim signoff/camsi.toml BENCH --corner C`. Entries
+1 to 10 come from the first landing, whose figures are all from the
+schematic and whose sign-off run is the first `signoff run
+signoff/camsi.toml` of 2026-12-24. Entries 11 on come from the landing that
+drew the core. Its sign-off run is `make check` of 2026-12-24 with the core
+extracted (called the extracted sign-off run below), and runs on copies of
+the tree under a scratch folder, which are not committed, are called
+scratch runs. Each figure says which run made it.
 
 ## 1 Mirror in triode at full scale
 
@@ -96,14 +100,14 @@ run shows M6's and M7's cascodes below saturation at fast_hot (down to
 -0.22 V at the high range's full scale), the sink cascode at -0.13 V there,
 and M7's cascode at -0.04 V at tt in the high range. Every row still holds at
 fast_hot, the worst being held_error at -0.44%. VBPC and VBNC must track the
-fast corner better. This stays open for the corner work.
+fast corner better. The repair is entry 11.
 
 ## 9 Power-down current
 
 The power-down stretch row reads 301 to 369 nA at 85 C. Most of it is the
 weak PMOS that holds IREF at VDD while the reference's 10 Mohm shunt draws
 0.33 uA from it. A current-limited pull-up would meet 100 nA at the cost of
-a pin that sits well below VDD. The row is a stretch row and stays open.
+a pin that sits well below VDD. The repair is entry 12.
 
 ## 10 Run time
 
