@@ -219,14 +219,17 @@ core. Figures marked extracted come from the sign-off runs of that landing
        switched in width with the range. VXREF is VBPM lifted by a
        weak-inversion follower in its own well, so X sits just below where
        M7's cascode leaves saturation. The sinks get VBNS from a 5/5
-       diode near 1.3 V at every corner. {R5_FIGURES}
+       diode near 1.3 V at every corner. Worst margin 96 mV (schematic configuration of the sign-off), held
+       error -0.155% at worst (extracted) and -0.149% at ff, 85 C, 3.0 V
+       (schematic, ``make crossings``).
      - cascode_saturation row of signoff/camsi_schematic.toml (tt,
        slow_cold, fast_hot and ff, 85 C, 3.0 V); held_error
    * - R6
      - Power-down 301 to 369 nA at 85 C, almost all of it the weak PMOS
        that held IREF at VDD against the reference's shunt.
      - serious (stretch)
-     - IREF is held at VSS by an NMOS in power-down. {R6_FIGURES}
+     - IREF is held at VSS by an NMOS in power-down. powerdown_stretch 16.9 nA at worst and wake_lo 434.5 ns
+       (extracted).
      - powerdown_stretch; wake_lo
    * - R7
      - Offset sigma 1.40% against 1.5%, with 30 samples estimating sigma
@@ -235,7 +238,9 @@ core. Figures marked extracted come from the sign-off runs of that landing
      - Shares measured by group (doc/design_notes.md, section 14): memory
        55%, mirror 33%, legs and sinks 12%. The memory is bound by
        acquisition, so each mirror unit got a PMOS in deep triode in its
-       source, and VBPM follows its drop. {R7_FIGURES}
+       source, and VBPM follows its drop. Offset sigma 1.00% at tt (extracted, 30 samples), 1.09% at
+       slow_cold and 0.93% at fast_hot (``make mc``), acquisition 90.6 ns
+       at slow_cold (extracted).
      - offset_sigma_lo; acquisition_lo
    * - R8
      - After the layout key, typ's device probes and stb's injection into
@@ -268,7 +273,8 @@ core. Figures marked extracted come from the sign-off runs of that landing
      - M1 and M3 are two units and M5 four, in one row (dummy M5 M1 M3 M5
        M5 M3 M1 M5 dummy) with the cascodes above in the same order. G1,
        G3 and G5 run between VSS shields, G3 over half G5's length.
-       {R11_FIGURES}
+       C(G1,G5) - C(G1,G3) = 0.15 fF, C(G5)/C(G3) of the wiring 1.999
+       (``make layout``), droop_lo -0.112% at worst (extracted).
      - layout/coupling.py in ``make layout``; droop_lo extracted
    * - R12
      - A model whose delay is only C(G1) dVgs1/dI reads about 4 dB away
@@ -307,7 +313,7 @@ dropped before the layout was signed off.
        lower compliance of OUT.
      - moderate
      - The README states the compliance that the sink stack and the pass
-       device really need, measured at every corner: {OUT_WINDOW}.
+       device really need, measured at every corner: 0.85 to 1.60 V.
      - cascode_saturation (sink cascode and pass device margins)
    * - F3
      - X near OUT + 0.3 V at ff, 85 C, 3.0 V, high range, with OUT at

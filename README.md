@@ -12,8 +12,11 @@ Clock-Feedthrough Cancellation Technique for Current-Mode T/H Circuits
 double-width M5, and the PMOS mirror M6/M7 subtracts their currents, so the
 first-order term of the injected charge cancels in the held output. The
 photodiode enters at M1's drain, the source of M1's cascode, so its 2 pF stays
-off the memory gate G1. Bias, clock driver, regulated-cascode output and wake
-network are plain.
+off the memory gate G1. M1 and M3 are two units and M5 four, drawn about
+one common centroid, and each mirror unit has a PMOS in deep triode in its
+source, which lowers the mirror's share of offset. Bias, clock driver,
+regulated-cascode output and wake network are plain. The core is drawn
+(layout/camsi_core.py) and signed off from its extracted layout.
 
 ```
               IREF        RANGE  EN              CLK
@@ -21,7 +24,8 @@ network are plain.
            +----v-----+  +--v-----v---+       +----v-----+
            |camsi_bias |<-+ camsi_wake +------>| camsi_clk|
            +----+------+  +-----+------+       +----+-----+
-   VBP VBPC VBN VBNC VBA VXREF  | ENB RHI RHIB      | PHI PHIB
+   VBP VBPC VBPM VBN VBNC VBNS  | ENB RHI RHIB      | PHI PHIB
+   VBA VXREF    |               |                   |
                 |               |                   |
   IN ---------->+---------------v-------------------v----+
   photodiode    | camsi_core: input legs, M1..M7, dummies |
@@ -36,31 +40,49 @@ network are plain.
 
 The table below holds the worst figure of each row of the specification over
 the corners tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C) and fast_hot (ff,
-3.6 V, 85 C). Every figure comes from the schematic (no layout is drawn yet)
-in the sign-off run `signoff run signoff/camsi.toml` of 2026-12-24, whose
+3.6 V, 85 C). camsi_core is simulated from its extracted layout and the other
+blocks from their schematics. The sign-off command's own table calls these
+rows met on the schematic, because four of the five blocks are. Every figure comes from the sign-off run
+`make check` of 2026-12-24 (`signoff run signoff/camsi.toml`), whose
 per-corner values are in build/signoff/camsi/spec/values.csv after a run.
 
-| Row                      | Limit           | Worst figure | Where                    | Source    |
-|--------------------------|-----------------|--------------|--------------------------|-----------|
-| function_typ             | at most 2%      | 0.17%        | tt, high range           | schematic |
-| function_corners         | at most 2%      | 0.44%        | fast_hot, high range     | schematic |
-| thd_hi                   | at most -50 dBc | -59.6 dBc    | fast_hot (tt -63.3 dBc)  | schematic |
-| held_error               | within 0.5%     | -0.44%       | fast_hot, high range     | schematic |
-| offset_sigma_lo          | at most 1.5%    | 1.40%        | tt, 30 samples           | schematic |
-| droop_lo                 | within 0.5%     | -0.018%      | slow_cold at 85 C        | schematic |
-| acquisition_lo           | at most 100 ns  | 89.2 ns      | slow_cold                | schematic |
-| wake_lo                  | at most 500 ns  | 434.5 ns     | slow_cold                | schematic |
-| power_hi                 | at most 5 mW    | 3.51 mW      | tt                       | schematic |
-| rgc_phase_margin         | at least 45 deg | 63.3 deg     | fast_hot, high range     | schematic |
-| input_phase_margin       | at least 45 deg | 59.9 deg     | fast_hot, low range      | schematic |
-| model_thd_agreement      | at most 3 dB    | not measured | the model is not built   | none      |
-| thd_hi_stretch (stretch) | at most -60 dBc | -59.6 dBc    | fast_hot                 | schematic |
-| powerdown_stretch (stretch) | at most 100 nA | 369 nA   | fast_hot at 85 C         | schematic |
+| Row                         | Limit           | Worst figure | Where                        | Source              |
+|-----------------------------|-----------------|--------------|------------------------------|---------------------|
+| function_typ                | at most 2%      | 0.135%       | tt, high range               | extracted core      |
+| function_corners            | at most 2%      | 0.155%       | slow_cold, high range        | extracted core      |
+| thd_hi                      | at most -50 dBc | -61.0 dBc    | fast_hot (tt -62.7 dBc)      | extracted core      |
+| held_error                  | within 0.5%     | -0.155%      | slow_cold, high range        | extracted core      |
+| offset_sigma_lo             | at most 1.5%    | 1.00%        | tt, 30 samples               | extracted core      |
+| droop_lo                    | within 0.5%     | -0.112%      | slow_cold at 85 C            | extracted core      |
+| acquisition_lo              | at most 100 ns  | 90.6 ns      | slow_cold                    | extracted core      |
+| wake_lo                     | at most 500 ns  | 434.5 ns     | slow_cold                    | extracted core      |
+| power_hi                    | at most 5 mW    | 3.82 mW      | tt                           | extracted core      |
+| rgc_phase_margin            | at least 45 deg | 62.0 deg     | fast_hot, high range         | extracted core      |
+| input_phase_margin          | at least 45 deg | 60.9 deg     | fast_hot, low range          | extracted core      |
+| model_thd_agreement         | at most 3 dB    | not measured | the model is not built       | none                |
+| thd_hi_stretch (stretch)    | at most -60 dBc | -61.0 dBc    | fast_hot                     | extracted core      |
+| powerdown_stretch (stretch) | at most 100 nA  | 16.9 nA      | fast_hot at 85 C             | extracted core      |
 
-The THD row asks for the extracted core. Until the core is drawn it is judged
-on the schematic, and signoff/pending says so. Noise figures are not given
-yet; they will come from .noise and be labelled as estimates, because ngspice
-has no periodic noise analysis.
+Two configurations of the project's own go with it. signoff/camsi_core.toml
+signs off the drawn core: zero DRC errors, an LVS match, and the held error
+of the core alone with the bench's own bias, -0.381% at worst (tt, high
+range). signoff/camsi_schematic.toml keeps the whole circuit on its
+schematic, where device probes exist, and holds every cascode and the device
+under it at least 50 mV above Vdsat at dark and full scale in both ranges,
+at the three corners and at ff, 85 C, 3.0 V. The worst margin is 96 mV (M7,
+ff, 85 C, 3.0 V, low range).
+
+The specification states acquisition and wake at the slow corner, and both
+take longer when hot. With the core extracted, acquisition to 0.1% reads
+98.9 ns at tt and 107.9 ns at fast_hot, and wake reads 504.5 ns at both,
+when EN rises just before a CLK fall (`signoff sim` of 2026-12-24,
+doc/design_notes.md, section 18). The corner crossings and the offset at the
+other corners are recorded in sections 16 and 17 of the same notes, and the
+crossing misses stand in signoff/pending.
+
+Noise figures are not given yet. They will come
+from .noise and be labelled as estimates, because ngspice has no periodic
+noise analysis.
 
 ## 2 Pins
 
@@ -70,29 +92,43 @@ The top cell camsi in ip/camsi.spice has the following pins.
 |-------|-----------|------------------------|---------------------------------------------------|
 | VDD   | supply    | 3.0 to 3.6 V           | single supply                                     |
 | VSS   | supply    | 0 V                    | ground and substrate                              |
-| IREF  | input     | about VDD - 1.2 V      | 25 uA drawn out by the system's reference sink    |
+| IREF  | input     | about VDD - 1.2 V      | 25 uA drawn out by the system's reference sink; held at VSS while EN is low |
 | IN    | input     | 0.3 to 1.0 V           | photocurrent into the pin, 0 to I                 |
-| OUT   | output    | about 1.0 to 1.6 V     | held current out of the pin, 0 to I               |
+| OUT   | output    | 0.85 to 1.6 V          | held current out of the pin, 0 to I               |
 | CLK   | input     | CMOS at VDD, 4 MHz     | high tracks, low holds                            |
 | EN    | input     | CMOS at VDD            | low powers down, high wakes                       |
 | RANGE | input     | CMOS at VDD            | low sets I = 25 uA, high sets I = 100 uA          |
 
+The OUT range is the compliance of the sink stack below OUT and of the
+regulated-cascode pass device above it, with 50 mV kept on every device at
+every corner and at ff, 85 C, 3.0 V, where both ends are tightest.
+
 ## 3 Use
 
-On a fresh machine with ngspice, the IHP SG13G2 kit under PDK_ROOT and the
-sign-off command `signoff` on the path, two commands cover normal use.
+On a fresh machine with ngspice, Magic, netgen, KLayout's Python
+($PYTHON_EXE), the IHP SG13G2 kit under PDK_ROOT and the sign-off command
+`signoff` on the path, three commands cover normal use.
 
-| Command            | What it does                                                         |
-|--------------------|----------------------------------------------------------------------|
-| `make typ RANGE=hi` | runs the whole circuit at typical (RANGE=lo for the 25 uA range)     |
-| `make check`       | pytest, then `signoff run` on every configuration in signoff/, then prints signoff/pending |
+| Command             | What it does                                                          |
+|---------------------|-----------------------------------------------------------------------|
+| `make layout`       | makes the kit's PCells, draws build/gds/camsi_core.gds, checks LU.b and the wide-line metal spacing, extracts the core and prints its memory-gate capacitances |
+| `make typ RANGE=hi` | runs the whole circuit at typical (RANGE=lo for the 25 uA range)      |
+| `make check`        | pytest and the rule check, then `signoff run` on signoff/camsi_core.toml, signoff/camsi.toml and signoff/camsi_schematic.toml, then prints signoff/pending |
 
-`make tables` sweeps the sg13_hv devices into tables/, `make corners` runs
-every bench at the three corners and `make mc` runs the offset row's 30
-mismatch samples. `make layout`, `make model`, `make long` and
-`make datasheet` fail with a message until their parts are built.
-`.ci/run` installs numpy, matplotlib and pytest into a fresh virtual
-environment and runs `make tables` and `make check`.
+The following targets are run by hand and their results recorded in
+doc/design_notes.md.
+
+| Command                   | What it does                                                    |
+|---------------------------|-----------------------------------------------------------------|
+| `make tables`             | sweeps the sg13_hv devices into tables/                         |
+| `make corners`            | runs every bench of signoff/camsi.toml at the three corners     |
+| `make crossings`          | signs off signoff/camsi_crossings.toml, the corner crossings    |
+| `make mc CORNER=slow_cold` | runs the offset row's 30 mismatch samples at one corner (tt by default) |
+
+`make model`, `make long` and `make datasheet` fail with a message until
+their parts are built. `.ci/run` installs numpy, matplotlib, pytest, gdstk
+and klayout into a fresh virtual environment and runs `make tables`,
+`make layout` and `make check`.
 
 The project needs the sign-off command `signoff`, which is installed on the
 machine and is not part of this repository. Only a run whose last line is
@@ -107,12 +143,15 @@ OpenROAD flow, logic fault) have nothing to judge.
 
 ## 4 Repository
 
+The repository is laid out as follows.
+
 | Folder     | Contents                                                          |
 |------------|-------------------------------------------------------------------|
 | ip/        | one hand-written SPICE subcircuit a block, and the top level       |
-| benches/   | one ngspice deck a row, parts/ for the photodiode, next stage and reference, blocks/ for block testbenches |
+| layout/    | the gdstk script of camsi_core, its PCell maker, the rule and coupling checks, and the plot script |
+| benches/   | one ngspice deck a row, parts/ for the photodiode, next stage, reference and staircase, blocks/ for block testbenches |
 | camsi/     | raw-file reader, held samples, spectrum and THD, worst picks      |
 | tables/    | gm/ID and delay sweeps of sg13_hv devices and their generator     |
-| signoff/   | sign-off configuration, the locked limits and the pending list    |
-| tests/     | pytest cases and tests/cases/                                     |
-| doc/       | design review table and design notes                              |
+| signoff/   | sign-off configurations, the locked limits and the pending list   |
+| tests/     | pytest cases, tests/cases/ and the planted faults in tests/faults/ |
+| doc/       | design review table, design notes and the core's layout plot (camsi_core_layout.png) |

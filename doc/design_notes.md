@@ -5,10 +5,11 @@ named `sim` are `signoff sim signoff/camsi.toml BENCH --corner C`. Entries
 1 to 10 come from the first landing, whose figures are all from the
 schematic and whose sign-off run is the first `signoff run
 signoff/camsi.toml` of 2026-12-24. Entries 11 on come from the landing that
-drew the core. Its sign-off run is `make check` of 2026-12-24 with the core
-extracted (called the extracted sign-off run below), and runs on copies of
-the tree under a scratch folder, which are not committed, are called
-scratch runs. Each figure says which run made it.
+drew the core. Its sign-off run is `signoff run` on signoff/camsi_core.toml,
+signoff/camsi.toml and signoff/camsi_schematic.toml, as `make check` runs
+them, of 2026-12-24 with the core extracted (called the extracted sign-off
+run below). Runs on copies of the tree under a scratch folder, which are not
+committed, are called scratch runs. Each figure says which run made it.
 
 ## 1 Mirror in triode at full scale
 
@@ -115,3 +116,185 @@ The sign-off run took 30.4 CPU-minutes and 4.7 minutes on 8 cores
 (2026-12-24). With the planted fault, which reruns the acquisition row, the
 whole of .ci/run took 5.7 minutes on a clean clone. The THD deck (18.3 us) takes about 137 s a corner, and the
 offset row's 30 samples take 13 to 18 s each.
+
+## 11 Mirror and sink cascodes at the corners
+
+Entry 8 left M6's and M7's cascodes and the sink cascode below saturation at
+fast_hot. VBPC came from one diode at a fixed current while the mirror runs
+from 2I to 4I, VXREF came from a 46/2 diode whose Vsg follows Vt and falls to
+about 0.8 V at ff and 85 C while M7 and its cascode need about 0.78 V of
+Vdsat at 400 uA, and the sink cascode shared VBNC with the memory cascodes.
+No single cascode gate voltage could fit both.
+
+The mirror cascodes now have their own gate net VBPM, from a 2.4/0.4 diode at
+I with 0.8/0.4 added in the high range, and are 160/0.4 wide. VXREF is VBPM
+lifted by an 80/0.4 follower in weak inversion in its own well, so X sits a
+little below VBPM plus the cascode's Vt, where M7's cascode would leave
+saturation, and the margin of that cascode no longer depends on VBPM at all.
+VBPC serves only units at 25 uA and is no longer switched. The sinks get VBNS
+from a 5/5 diode, which sits near 1.3 V at every corner. The first cut of
+this scheme left M1's cascode at 28 mV at fast_hot in the high range (`signoff
+sim signoff/camsi_schematic.toml saturation` at tt, slow_cold, fast_hot and
+ff, 85 C, 3.0 V). A wider high-range VBNC diode (2.6/5), a narrower low-range
+one (8/5 in all), a narrower VBPM diode and a wider follower brought every
+margin to 69 mV or more in the same run.
+
+In the extracted sign-off run the cascode_saturation row reads 96 mV at worst
+(M7 at ff, 85 C, 3.0 V, low range), and the held error lies between -0.155%
+(slow_cold, high range) and +0.134%. The crossing ff, 85 C, 3.0 V, which read
+-0.49% on the first landing, reads -0.164% on the schematic (`signoff sim
+signoff/camsi_crossings.toml error --corner fast_hot_low`, before the mirror
+degeneration of entry 14).
+
+The sink stack and the pass device fix the compliance of OUT. From the
+margins of the same saturation run, with 50 mV kept on every device, OUT may
+lie between 0.85 V (ff, 85 C, high range) and 1.60 V (ff, 85 C, 3.0 V, high
+range, full scale).
+
+## 12 Power-down current
+
+The weak PMOS that held IREF at VDD fed the reference's 10 Mohm shunt (entry
+9), and against a system sink that stays on it would have drawn the whole
+25 uA. IREF is now held at VSS by an NMOS while EN is low. The
+powerdown_stretch row reads 3.3 to 16.9 nA at 85 C in the extracted sign-off
+run, and wake_lo still reads 434.5 ns.
+
+## 13 Finger count of the bias replicas
+
+The first extraction of the drawn core read a held error of +1.43% in both
+ranges (`sim` error at tt, core extracted), the same in percent of I at every
+level. The schematic had just taken the layout's finger counts (ng=2 for the
+leg and sink units), while the bias diodes that set their currents (xmpr,
+xmpn, xmnr and their cascodes) were still single fingers. The narrower
+fingers moved the units' Vt, and the sinks carried 98.85 uA against 100 uA
+(operating point of the core bench, the same with the schematic and the
+extracted netlist). The bias replicas and the core bench's diodes now carry
+the same fingers and junction areas as the units they set. The core bench
+went from +1.41% to -0.31% and the error bench to -0.167% at worst (`sim`
+error at tt, slow_cold and fast_hot, core extracted).
+
+## 14 Held offset, second round
+
+The offset share of each matched group was measured on copies of the tree
+with the first landing's core. Setting mm_ok=0 on every device outside a
+group changes which random draws the group's devices receive, so those
+sigmas did not add up (root-sum-square 1.06% against 1.45% with every device
+mismatched). The shares below instead take each device's own draws of the
+30 sign-off samples (delvto, factuo, w and l, read back from ngspice), rerun
+each group alone with them, and fit the offset as a linear function of the
+draws, which gives the sigma expected from the kit's mismatch constants.
+
+| Group                         | Sigma, same draws | Expected sigma | Share |
+|-------------------------------|-------------------|----------------|-------|
+| memory M1, M3, M5             | 1.10%             | 0.95%          | 55%   |
+| mirror M6, M7                 | 0.83%             | 0.73%          | 33%   |
+| sink units against their diode| 0.29%             | 0.35%          | 8%    |
+| leg units against their diode | 0.30%             | 0.26%          | 4%    |
+| cascodes, switches, the rest  | 0.06%             | not fitted     | 0.1%  |
+
+The expected total is 1.28%. Over three sets of 30 seeds the first landing
+read 1.45%, 1.58% and 0.94%, so one 30-sample figure can land anywhere in
+about 1.2% to 1.6% for that design. Of the mirror's 0.73%, 0.40% comes from
+the kit's length draw of 3 nm on L = 2.5 um, which more width does not
+reduce.
+
+The memory is bound by acquisition, because its gate capacitance is G1's
+load. The attempts are below, each a scratch run on the schematic (offset at
+tt with the sign-off's 30 samples, acquisition at slow_cold in the low range).
+
+| Attempt | Change                                                    | Offset sigma | Acquisition | Other                                  |
+|---------|-----------------------------------------------------------|--------------|-------------|----------------------------------------|
+| 3       | none (this landing's bias, 14/5 memory units)             | 1.44%        | 84.7 ns     |                                        |
+| 4       | mirror units 175/3.5 (twice the area)                      | 1.32%        | 113.0 ns    | acquisition missed                     |
+| 5       | leg and sink units at twice the area                       | not run      | 84.6 ns     | wake 504.5 ns at slow_cold, missed     |
+| 6       | memory units 8/6, strong inversion at a lower gm/I         | 1.34%        | 82.4 ns     | memory out of saturation until VBNC rose |
+| 7       | 6 with VBNC raised and a triode PMOS in each mirror source | 1.13%        | 85.8 ns     | THD -49.0 dBc at slow_cold, missed     |
+| 8       | 14/5 memory units with the mirror degeneration of 7        | 1.19%        | 86.7 ns     | THD -67.9 dBc at slow_cold             |
+
+Attempt 7 lost THD because the higher Vgs of the 8/6 units at full scale in
+the high range leaves the sampling switches little overdrive at 3.0 V.
+Attempt 8 is the design. Each mirror unit has a 38/1 PMOS with its gate on
+VSS in its source, about 400 ohm, which drops 80 mV at full scale and
+divides every current error of the unit, whether from Vt or from length, by
+1 + gm R. Its own mismatch is small, because its overdrive is nearly the
+whole supply. The VBPM diode has a 19/1 copy at a quarter of the mirror's
+full-scale current, so VBPM follows the drop. In the extracted sign-off run
+the offset row reads 1.00% (30 samples) and acquisition 90.6 ns at
+slow_cold, under the 95 ns aimed for with the core extracted.
+
+## 15 Drawn core
+
+layout/camsi_core.py places the kit's PCells and wires them on Metal1 to
+Metal3. The first drawing passed the kit's DRC while the project's own
+layout/rules.py found nine N+ points of the memory row 22 um from the nearest
+tie (LU.b). The kit's deck asks only whether an N+ region touches a tie grown
+by 20 um, which amounts to its nearest edge, and a test layout with a 30 um
+N+ strip 25 um from its only tie passed the kit's latch-up table. The same
+holds for M1.e: two 0.5 um Metal1 lines 5 um long at 0.20 um passed the
+kit's Metal1 table. Both were run with the kit's run_drc.py on the test
+layouts of tests/test_rules.py. Substrate-tie strips now run between the
+memory units, and the farthest N+ point lies 18.65 um from a tie.
+
+In the extracted netlist the half-width dummies, whose source and drain are
+one net, carry source areas of 11.5 um^2 (G3) and 23.4 um^2 (G5) with
+perimeters near 100 and 190 um, far more than their drawn diffusion. Why the
+extraction assigns these areas was not traced. The extra junction adds
+roughly 20 fF to G3 and 40 fF to G5, in the ratio the cell needs, and it is
+simulated as written.
+
+The wiring capacitances, printed by layout/coupling.py in `make layout`, are
+C(G1,G5) = 0.71 fF and C(G1,G3) = 0.55 fF, 0.15 fF apart, and C(G5)/C(G3) of
+the wiring is 1.999. droop_lo reads -0.112% at worst in the extracted
+sign-off run, against -0.036% on the schematic before the layout (`sim`
+droop at the three corners). The difference was not traced further, and it
+is a fifth of the limit.
+
+## 16 Corner crossings
+
+`make crossings` ran signoff/camsi_crossings.toml on 2026-12-24, with every
+block on its schematic, because its saturation row reads device probes. Its
+corners are the crossings that the ranges allow: ff at 85 C and 3.0 V
+(fast_hot_low), ss at 85 C and 3.0 V (slow_hot_low), ff at -40 C and 3.6 V
+(fast_cold_high), ff devices with wcs passives at 85 C and 3.6 V (fast_wcs)
+and ss devices with bcs passives at -40 C and 3.0 V (slow_bcs). The table
+gives the worst figure of each row over both ranges.
+
+| Row                 | fast_hot_low | slow_hot_low | fast_cold_high | fast_wcs | slow_bcs |
+|---------------------|--------------|--------------|----------------|----------|----------|
+| function (%)        | 0.149        | 0.280        | 0.347          | 0.113    | 0.156    |
+| held error (%)      | -0.149       | -0.280       | -0.348         | +0.112   | -0.156   |
+| acquisition (ns)    | 108.1        | 111.8        | 81.9           | 104.3    | 86.6     |
+| wake (ns)           | 504.5        | 504.5        | 434.5          | 504.5    | 434.5    |
+
+The saturation row holds at every crossing, 96 mV at worst (fast_hot_low,
+low range). The regulated-cascode loop keeps 61.0 degrees or more and the
+input loop 59.9 degrees or more at every crossing. Held error and function
+hold everywhere. Two rows miss, and both miss only where the specification
+does not state them. Acquisition is stated at the slow corner at -40 C, and
+every crossing at 85 C takes longer than 100 ns. The likely cause is the
+memory's gm at a given current, which falls with mobility, so G1 settles
+more slowly. This was not isolated in a separate run. Wake is stated at the slow
+corner, and at the 85 C crossings the hold that starts 255 ns after EN,
+with EN 5 ns before a CLK fall, reads 2.4% high. VBP settles there with a
+time constant near 40 ns and is still 4 mV low at the end of the track
+before that hold, which by hand raises the leg current by about 0.8 uA, as
+much as the held error (scratch run of wake at fast_hot_low with the bias
+nets saved). A weaker
+wake kick on VBP and VBN (0.6/6 and 1.5/6, or 1/9 and 2.5/9) changed
+neither figure (scratch runs at slow_cold and fast_hot_low). Both misses are
+listed in signoff/pending with their figures.
+
+## 17 Offset at the other corners
+
+`make mc CORNER=slow_cold` and `make mc CORNER=fast_hot` ran the offset
+row's 30 samples with the core extracted on 2026-12-24. The sigmas are
+1.09% at slow_cold and 0.93% at fast_hot, against 1.00% at tt in the
+extracted sign-off run.
+
+## 18 Acquisition and wake at the other corners
+
+The acquisition and wake rows are judged at slow_cold alone, as the
+specification states them. With the core extracted (`sim` acq and wake at
+tt and fast_hot, 2026-12-24), acquisition reads 98.9 ns at tt and 107.9 ns
+at fast_hot, and wake 504.5 ns at both, for the reasons of entry 16. A user
+who needs 0.1% within 100 ns at 85 C must allow one more clock period.
