@@ -105,8 +105,9 @@ covers it. "Not yet" names the part of the work that will cover it.
      - CI time at the plan's rate.
      - serious
      - Budget of 50 CPU-minutes, the THD deck timed at the first landing.
-     - The sign-off run of 2026-12-24 took 30.4 CPU-minutes; the THD deck
-       137 s a corner (doc/design_notes.md)
+     - The first landing's sign-off took 30.4 CPU-minutes. With the core
+       extracted, .ci/run took 12.5 minutes on 8 cores
+       (doc/design_notes.md, section 10)
    * - 14
      - Corner crossings listed the wrong case.
      - moderate

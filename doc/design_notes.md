@@ -112,10 +112,14 @@ a pin that sits well below VDD. The repair is entry 12.
 
 ## 10 Run time
 
-The sign-off run took 30.4 CPU-minutes and 4.7 minutes on 8 cores
-(2026-12-24). With the planted fault, which reruns the acquisition row, the
-whole of .ci/run took 5.7 minutes on a clean clone. The THD deck (18.3 us) takes about 137 s a corner, and the
-offset row's 30 samples take 13 to 18 s each.
+The first landing's sign-off took 30.4 CPU-minutes and 4.7 minutes on 8
+cores, and its .ci/run 5.7 minutes on a clean clone. With the core extracted
+the decks carry about three times as many devices, and .ci/run on a clean
+clone with an empty HOME took 12.5 minutes on 8 cores (2026-12-24), of which
+the specification rows of signoff/camsi.toml took 8.9 minutes and the
+planted acquisition fault, which rebuilds the GDS and reruns that row, 1.7
+minutes. By core count alone a 2-core machine would need about 50 minutes,
+inside the 120 minutes that CI allows but past the 30 minutes aimed for.
 
 ## 11 Mirror and sink cascodes at the corners
 
