@@ -151,7 +151,9 @@ signoff/camsi_crossings.toml error --corner fast_hot_low`, before the mirror
 degeneration of entry 14).
 
 The sink stack and the pass device fix the compliance of OUT. From the
-margins of the same saturation run, with 50 mV kept on every device, OUT may
+margins of the saturation row in the extracted sign-off run (that
+configuration keeps every block on its schematic), with 50 mV kept on every
+device, OUT may
 lie between 0.85 V (ff, 85 C, high range) and 1.60 V (ff, 85 C, 3.0 V, high
 range, full scale).
 
@@ -179,8 +181,10 @@ error at tt, slow_cold and fast_hot, core extracted).
 
 ## 14 Held offset, second round
 
-The offset share of each matched group was measured on copies of the tree
-with the first landing's core. Setting mm_ok=0 on every device outside a
+The offset share of each matched group was measured on scratch copies of
+the schematic with this landing's bias and split memory units, before the
+bias replicas took the units' fingers (entry 13) and before the mirror
+degeneration below. Setting mm_ok=0 on every device outside a
 group changes which random draws the group's devices receive, so those
 sigmas did not add up (root-sum-square 1.06% against 1.45% with every device
 mismatched). The shares below instead take each device's own draws of the
@@ -196,7 +200,7 @@ draws, which gives the sigma expected from the kit's mismatch constants.
 | leg units against their diode | 0.30%             | 0.26%          | 4%    |
 | cascodes, switches, the rest  | 0.06%             | not fitted     | 0.1%  |
 
-The expected total is 1.28%. Over three sets of 30 seeds the first landing
+The expected total is 1.28%. Over three sets of 30 seeds that schematic
 read 1.45%, 1.58% and 0.94%, so one 30-sample figure can land anywhere in
 about 1.2% to 1.6% for that design. Of the mirror's 0.73%, 0.40% comes from
 the kit's length draw of 3 nm on L = 2.5 um, which more width does not
