@@ -3,9 +3,11 @@
 # ==============================================================================
 
 import os
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
+from spicelib import RawRead, SpiceReadException
 
 
 class RawFileError(ValueError):
@@ -23,6 +25,16 @@ HEADER_KEYS = (
     "dimensions",
     "option",
 )
+NEEDED_KEYS = ("plotname", "flags", "no. variables", "no. points")
+
+
+@dataclass
+class _Plot:
+    number: int
+    names:  list
+    points: int
+    form:   str
+    held:   int = 0
 
 
 # ------------------------------------------------------------------------------
@@ -54,16 +66,62 @@ def read(path):
     except OSError as error:
         raise RawFileError(f"{path}: cannot read raw file ({error.strerror})") from None
 
-    source = _Source(path, content)
-    source.skip_blank()
-    if source.at_end():
-        raise RawFileError(f"{path}: raw file is empty")
+    # spicelib takes a wrong variable index, a short or long data section and
+    # trailing junk without complaint, so headers and sizes are checked first.
+    layout = _layout(path, content)
+    last = layout[-1]
 
-    while not source.at_end():
-        vectors = _read_plot(source)
-        source.skip_blank()
+    try:
+        raw = RawRead(path, traces_to_read=None, dialect="ngspice", verbose=False)
+        for plot in raw.plots:
+            plot.read_trace_data(plot.get_trace_names())
+    except (SpiceReadException, ValueError, KeyError, IndexError) as error:
+        if last.held < last.points:
+            raise _truncated(path, last, error) from error
+        if isinstance(error, ValueError) and last.form == "ASCII":
+            raise RawFileError(
+                f"{path}: non-numeric value or broken line in the ASCII data ({error})"
+            ) from error
+        raise RawFileError(f"{path}: spicelib cannot read the file ({error})") from error
+
+    if last.held < last.points:
+        raise _truncated(path, last, "the last line has no line end")
+    if len(raw.plots) != len(layout):
+        raise RawFileError(f"{path}: spicelib found {len(raw.plots)} plots where the headers hold {len(layout)}")
+
+    # RawRead's own accessors give the first plot, so the last is taken from its
+    # plot list. Traces are taken from .data because get_wave() returns the
+    # magnitude of the time axis.
+    plot = raw.plots[-1]
+    names = [name.lower() for name in plot.get_trace_names()]
+    if names != last.names:
+        raise RawFileError(f"{path}: spicelib read vectors {names}, the header lists {last.names}")
+
+    vectors = {}
+    for name, key in zip(plot.get_trace_names(), names):
+        data = np.asarray(plot.get_trace(name).data)
+        if np.iscomplexobj(data):
+            raise RawFileError(f"{path}: complex (AC) data is not supported, only real plots")
+        if data.size != last.points:
+            raise RawFileError(f"{path}: vector {key!r} holds {data.size} of {last.points} points")
+        vectors[key] = data.astype(float)
+
+    for name, data in vectors.items():
+        bad = np.flatnonzero(~np.isfinite(data))
+        if bad.size:
+            raise RawFileError(f"{path}: vector {name!r} holds {data[bad[0]]} at point {bad[0]}")
     return vectors
 
+
+def _truncated(path, plot, detail):
+    return RawFileError(
+        f"{path}: truncated {plot.form} data, {plot.held} of {plot.points} points ({detail})"
+    )
+
+
+# ------------------------------------------------------------------------------
+# Header and size checks
+# ------------------------------------------------------------------------------
 
 class _Source:
 
@@ -93,10 +151,41 @@ class _Source:
         raise RawFileError(f"{self.path}, line {number}: {message}")
 
 
-def _read_plot(source):
+def _layout(path, content):
+    """Check every plot's header and data size, and return the plots."""
+    source = _Source(path, content)
+    source.skip_blank()
+    if source.at_end():
+        raise RawFileError(f"{path}: raw file is empty")
+
+    plots = []
+    while not source.at_end():
+        if not content.startswith(b"Title:", source.position):
+            found = _shown(content[source.position:source.position + 40].decode("latin-1"))
+            if not plots:
+                raise RawFileError(f"{path}: raw file does not begin with 'Title:', found {found}")
+            previous = plots[-1]
+            raise RawFileError(
+                f"{path}: {len(content) - source.position} bytes after the {previous.points} points "
+                f"of plot {previous.number} do not start a new plot, found {found}"
+            )
+
+        plot = _header(source, len(plots) + 1)
+        if plot.form == "binary":
+            _binary_size(source, plot)
+        else:
+            _ascii_size(source, plot)
+        plots.append(plot)
+        source.skip_blank()
+
+        if plot.held < plot.points and not source.at_end():
+            raise RawFileError(f"{path}: plot {plot.number} holds {plot.held} of its {plot.points} points")
+    return plots
+
+
+def _header(source, number):
     path = source.path
 
-    # header
     fields = {}
     while True:
         line = source.line()
@@ -105,22 +194,22 @@ def _read_plot(source):
         key, colon, value = line.partition(":")
         key = key.strip().lower()
         if not colon or key not in HEADER_KEYS + ("variables", "binary", "values"):
-            source.fail(f"cannot parse header line {line!r}")
+            source.fail(f"cannot parse header line {_shown(line)}")
         if key in ("binary", "values"):
             source.fail(f"'{line.strip()}' section comes before the 'Variables:' section")
         if key == "variables":
             if value.strip():
-                source.fail(f"cannot parse header line {line!r}")
+                source.fail(f"cannot parse header line {_shown(line)}")
             break
         fields.setdefault(key, value.strip())
 
-    for key in ("no. variables", "no. points"):
+    for key in NEEDED_KEYS:
         if key not in fields:
             raise RawFileError(f"{path}: header has no '{key.title()}:' line")
     count = _header_count(source, fields, "no. variables")
     points = _header_count(source, fields, "no. points")
 
-    flags = fields.get("flags", "real").lower().split()
+    flags = fields["flags"].lower().split()
     if "complex" in flags:
         raise RawFileError(f"{path}: complex (AC) data is not supported, only real plots")
     unknown = [flag for flag in flags if flag not in ("real", "padded")]
@@ -135,32 +224,21 @@ def _read_plot(source):
             raise RawFileError(f"{path}: file ends in the 'Variables:' section")
         tokens = line.split()
         if len(tokens) < 3 or tokens[0] != str(index):
-            source.fail(f"cannot parse variable {index} of {count} from {line!r}")
+            source.fail(f"cannot parse variable {index} of {count} from {_shown(line)}")
         name = tokens[1].lower()
         if name in names:
             source.fail(f"vector {name!r} appears twice")
         names.append(name)
 
-    # values
+    # data section
     line = source.line()
     if line is None:
         raise RawFileError(f"{path}: header has no 'Binary:' or 'Values:' section")
     section = line.strip().lower()
-    if section == "binary:":
-        data = _binary_values(source, points, count)
-    elif section == "values:":
-        data = _ascii_values(source, points, count)
-    else:
-        source.fail(f"expected 'Binary:' or 'Values:' after {count} variables, found {line!r}")
-
-    bad = np.argwhere(~np.isfinite(data))
-    if bad.size:
-        point, index = bad[0]
-        raise RawFileError(
-            f"{path}: vector {names[index]!r} holds {data[point, index]} at point {point}"
-        )
-
-    return {name: data[:, index].copy() for index, name in enumerate(names)}
+    if section not in ("binary:", "values:"):
+        source.fail(f"expected 'Binary:' or 'Values:' after {count} variables, found {_shown(line)}")
+    form = "binary" if section == "binary:" else "ASCII"
+    return _Plot(number, names, points, form)
 
 
 def _header_count(source, fields, key):
@@ -174,49 +252,33 @@ def _header_count(source, fields, key):
     return value
 
 
-def _binary_values(source, points, count):
-    size = 8 * points * count
-    start = source.position
-    block = source.content[start:start + size]
-    if len(block) < size:
-        held = len(block) // (8 * count)
-        raise RawFileError(
-            f"{source.path}: truncated binary data, {len(block)} of {size} bytes "
-            f"({held} of {points} points)"
+def _binary_size(source, plot):
+    record = 8 * len(plot.names)
+    block = source.content[source.position:source.position + record * plot.points]
+    plot.held = len(block) // record
+    source.position += len(block)
+
+
+def _ascii_size(source, plot):
+    """Count the values up to the next plot, ignoring a cut last line."""
+    content = source.content
+    end = content.find(b"\nTitle:", source.position)
+    end = len(content) if end < 0 else end + 1
+    lines = content[source.position:end].split(b"\n")[:-1]
+    values = sum(1 for line in lines if line.strip())
+
+    count = len(plot.names)
+    if values > count * plot.points:
+        source.fail(
+            f"ASCII data of plot {plot.number} holds {values} values, "
+            f"{count * plot.points} for its {plot.points} points were expected"
         )
-    source.position = start + size
-    return np.frombuffer(block, dtype="<f8").reshape(points, count)
+    plot.held = values // count
+    source.position = end
 
 
-def _ascii_values(source, points, count):
-    data = np.empty((points, count))
-    for point in range(points):
-        for index in range(count):
-            line = source.line()
-            while line is not None and not line.strip():
-                line = source.line()
-            if line is None:
-                raise RawFileError(
-                    f"{source.path}: truncated ASCII data, "
-                    f"ends in point {point} of {points}"
-                )
-
-            # each point opens with its index
-            tokens = line.split()
-            if index == 0:
-                if len(tokens) != 2 or tokens[0] != str(point):
-                    source.fail(f"expected index {point} and a value, found {line!r}")
-                text = tokens[1]
-            else:
-                if len(tokens) != 1:
-                    source.fail(f"expected one value, found {line!r}")
-                text = tokens[0]
-
-            try:
-                data[point, index] = float(text)
-            except ValueError:
-                source.fail(f"non-numeric value {text!r}")
-    return data
+def _shown(text, limit=40):
+    return repr(text if len(text) <= limit else text[:limit] + "...")
 
 
 # ------------------------------------------------------------------------------

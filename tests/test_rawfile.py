@@ -8,6 +8,7 @@ from pathlib import Path
 
 import numpy as np
 import pytest
+from spicelib import SpiceReadException
 
 from camsi import rawfile
 from camsi.rawfile import RawFileError
@@ -37,6 +38,14 @@ def damaged(tmp_path, source, old, new):
     path = tmp_path / f"damaged_{source.name}"
     path.write_bytes(content.replace(old, new, 1))
     return path
+
+
+def split_binary(source):
+    """Return the header up to and including 'Binary:', the data and the point count."""
+    content = source.read_bytes()
+    start = content.index(b"\nBinary:\n") + len(b"\nBinary:\n")
+    points = int(content.split(b"No. Points:")[1].split(b"\n")[0])
+    return content[:start], content[start:], points
 
 
 # ------------------------------------------------------------------------------
@@ -97,9 +106,74 @@ def test_non_numeric_ascii_value_raises(raw_files, tmp_path):
         rawfile.read(path)
 
 
+def test_binary_cut_in_data_raises(raw_files, tmp_path):
+    header, data, points = split_binary(raw_files["binary"])
+    record = len(data) // points
+    path = tmp_path / "cut.raw"
+    path.write_bytes(header + data[: 100 * record + 5])
+    with pytest.raises(RawFileError, match=f"truncated binary data, 100 of {points} points") as caught:
+        rawfile.read(path)
+    assert isinstance(caught.value.__cause__, SpiceReadException)
+
+
+@pytest.mark.parametrize("form", ["binary", "ascii"])
+def test_points_beyond_data_raise(raw_files, tmp_path, form):
+    _, _, points = split_binary(raw_files["binary"])
+    old = f"No. Points: {points}\n".encode()
+    path = damaged(tmp_path, raw_files[form], old, f"No. Points: {points + 50}\n".encode())
+    with pytest.raises(RawFileError, match=f"truncated .* data, {points} of {points + 50} points") as caught:
+        rawfile.read(path)
+    assert isinstance(caught.value.__cause__, SpiceReadException)
+
+
+@pytest.mark.parametrize(
+    "form, message",
+    [
+        ("binary", "do not start a new plot"),
+        ("ascii", "values, 300 for its 100 points were expected"),
+    ],
+)
+def test_points_short_of_data_raise(raw_files, tmp_path, form, message):
+    _, _, points = split_binary(raw_files["binary"])
+    path = damaged(tmp_path, raw_files[form], f"No. Points: {points}\n".encode(), b"No. Points: 100\n")
+    with pytest.raises(RawFileError, match=message):
+        rawfile.read(path)
+
+
+def test_random_bytes_after_header_raise(raw_files, tmp_path):
+    header, data, _ = split_binary(raw_files["binary"])
+    noise = np.random.default_rng(7).bytes(len(data) * 3 // 2)
+
+    path = tmp_path / "noise.raw"
+    path.write_bytes(header + noise)
+    with pytest.raises(RawFileError, match="do not start a new plot"):
+        rawfile.read(path)
+
+    variables = header[: header.index(b"Binary:")]
+    path.write_bytes(variables + noise)
+    with pytest.raises(RawFileError, match="expected 'Binary:' or 'Values:'"):
+        rawfile.read(path)
+
+
+def test_text_in_binary_section_raises(raw_files, tmp_path):
+    header, _, _ = split_binary(raw_files["binary"])
+    text = raw_files["ascii"].read_bytes().split(b"\nValues:\n")[1]
+    path = tmp_path / "text.raw"
+    path.write_bytes(header + text)
+    with pytest.raises(RawFileError, match="do not start a new plot"):
+        rawfile.read(path)
+
+
 def test_missing_file_raises(tmp_path):
     with pytest.raises(RawFileError, match="not found"):
         rawfile.read(tmp_path / "absent.raw")
+
+
+def test_empty_file_raises(tmp_path):
+    path = tmp_path / "empty.raw"
+    path.write_bytes(b"\n\n")
+    with pytest.raises(RawFileError, match="empty"):
+        rawfile.read(path)
 
 
 # ------------------------------------------------------------------------------
@@ -121,6 +195,31 @@ def test_last_plot_is_read(tmp_path):
     joined = tmp_path / "joined.raw"
     joined.write_bytes((tmp_path / "first.raw").read_bytes() + (tmp_path / "second.raw").read_bytes())
     np.testing.assert_array_equal(rawfile.read(joined)["iout"], [5.0, 6.0, 7.0])
+
+
+def test_last_plot_follows_ngspice_plot(raw_files, tmp_path):
+    rawfile.write(tmp_path / "short.raw", {"time": [0.0, 1.0], "iout": [1.0, 2.0]})
+    short = (tmp_path / "short.raw").read_bytes()
+    ascii_ = raw_files["ascii"].read_bytes()
+    joined = tmp_path / "joined.raw"
+
+    joined.write_bytes(short + ascii_)
+    vectors = rawfile.read(joined)
+    assert list(vectors) == ["time", "v(out)", "i(vsense)"]
+    np.testing.assert_array_equal(vectors["v(out)"], rawfile.read(raw_files["ascii"])["v(out)"])
+
+    joined.write_bytes(ascii_ + short)
+    np.testing.assert_array_equal(rawfile.read(joined)["iout"], [1.0, 2.0])
+
+
+def test_first_plot_points_beyond_data_raise(tmp_path):
+    rawfile.write(tmp_path / "first.raw", {"time": [0.0, 1.0], "iout": [1.0, 2.0]})
+    rawfile.write(tmp_path / "second.raw", {"time": [0.0, 1.0, 2.0], "iout": [5.0, 6.0, 7.0]})
+    first = (tmp_path / "first.raw").read_bytes().replace(b"No. Points: 2\n", b"No. Points: 4\n")
+    joined = tmp_path / "joined.raw"
+    joined.write_bytes(first + (tmp_path / "second.raw").read_bytes())
+    with pytest.raises(RawFileError, match="after the 4 points of plot 1 do not start a new plot"):
+        rawfile.read(joined)
 
 
 def test_nan_data_raises(tmp_path):
