@@ -46,7 +46,7 @@ vscale SCALE 0 {ibias}
 * Last exit from a 0.1% band around the settled output
 * ------------------------------------------------------------------------------
 .control
-save i(v.xnext.vsense) v(scale)
+save i(v.xnext.vsense) v(scale) i(v.xpd.vsense) v(clk)
 tran 0.2n 4.7u
 let band = 1e-3*v(scale)[0]
 meas tran final_up avg i(v.xnext.vsense) from=2.825u to=2.875u
@@ -60,6 +60,14 @@ let acq_down_ns = 1e9*(settle_down - 3.5005u)
 let acq_ns = max(acq_up_ns, acq_down_ns)
 print acq_up_ns acq_down_ns
 print acq_ns
+
+* record for the datasheet plot
+let iout = i(v.xnext.vsense)
+let iin = i(v.xpd.vsense)
+let clk = v(clk)
+let scale = v(scale)
+settype notype iout iin clk scale
+write acq.raw iout iin clk scale
 .endc
 
 .end

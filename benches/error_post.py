@@ -14,8 +14,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from camsi import held, rawfile, worst  # noqa: E402
 
 
-def level_errors(vectors, arguments):
-    """Error of each level in percent of the range's bias.
+def level_means(vectors, arguments):
+    """Held and tracked means of each level, and the range's bias.
 
     A level's held value is the mean of its last holds, its input the mean
     of the track ends just before them.
@@ -29,16 +29,22 @@ def level_errors(vectors, arguments):
         raise ValueError(f"the scale vector {arguments.scale!r} must be one positive value")
 
     time = vectors["time"]
-    errors = []
+    outputs = []
+    inputs = []
     for level in range(arguments.levels):
         ends = held.hold_ends(arguments.first_end + level * arguments.level_step, arguments.period, arguments.holds)
-        output = held.window_means(time, vectors[arguments.output], ends, arguments.window).mean()
-        tracked = held.window_means(time, vectors[arguments.input], ends - arguments.track_offset, arguments.window).mean()
-        errors.append(held.errors_pct(output, tracked, scale[0]))
-    return np.array(errors)
+        outputs.append(held.window_means(time, vectors[arguments.output], ends, arguments.window).mean())
+        inputs.append(held.window_means(time, vectors[arguments.input], ends - arguments.track_offset, arguments.window).mean())
+    return np.array(outputs), np.array(inputs), float(scale[0])
 
 
-def main():
+def level_errors(vectors, arguments):
+    """Error of each level in percent of the range's bias."""
+    outputs, inputs, scale = level_means(vectors, arguments)
+    return held.errors_pct(outputs, inputs, scale)
+
+
+def argument_parser():
     parser = argparse.ArgumentParser(description="Held error of the worst DC level in a raw file.")
     parser.add_argument("--raw", required=True, help="raw file, relative to $SIGNOFF_DIR")
     parser.add_argument("--output", default="iout", help="held output vector")
@@ -53,7 +59,11 @@ def main():
     parser.add_argument("--window", type=float, required=True, help="averaging window, s")
     parser.add_argument("--name", default="held_error_pct", help="printed figure name")
     parser.add_argument("--magnitude", action="store_true", help="print the worst error's magnitude, not its sign")
-    arguments = parser.parse_args()
+    return parser
+
+
+def main():
+    arguments = argument_parser().parse_args()
 
     try:
         errors = level_errors(rawfile.read(rawfile.in_run_folder(arguments.raw)), arguments)

@@ -13,7 +13,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from camsi import held, rawfile, spectrum  # noqa: E402
 
 
-def main():
+def argument_parser():
     parser = argparse.ArgumentParser(description="Distortion of held samples in a raw file.")
     parser.add_argument("--raw", required=True, help="raw file, relative to $SIGNOFF_DIR")
     parser.add_argument("--signal", required=True, help="vector name, e.g. iout")
@@ -23,7 +23,11 @@ def main():
     parser.add_argument("--cycles", type=int, required=True, help="tone periods in the record")
     parser.add_argument("--window", type=float, required=True, help="averaging window, s")
     parser.add_argument("--harmonics", type=int, default=9, help="highest harmonic in THD")
-    arguments = parser.parse_args()
+    return parser
+
+
+def main():
+    arguments = argument_parser().parse_args()
 
     try:
         vectors = rawfile.read(rawfile.in_run_folder(arguments.raw))

@@ -50,7 +50,7 @@ vscale SCALE 0 {ibias}
 * and 250 ns before EN falls. A hold starts at a CLK fall (125 ns + k 250 ns)
 * and its sample is the mean over its last 25 ns.
 .control
-save i(v.xnext.vsense) v(scale) v(in) v(vdd)
+save i(v.xnext.vsense) v(scale) v(in) v(vdd) i(v.xpd.vsense) v(en) v(clk)
 tran 0.5n 15u
 let band = 1e-2*v(scale)[0]
 let rise = vector(5)
@@ -96,6 +96,15 @@ meas tran in_min min v(in)
 meas tran in_max max v(in)
 let in_margin_v = min(in_min, vecmin(v(vdd)) - in_max)
 print in_min in_max in_margin_v
+
+* record for the datasheet plot
+let iout = i(v.xnext.vsense)
+let iin = i(v.xpd.vsense)
+let en = v(en)
+let clk = v(clk)
+let scale = v(scale)
+settype notype iout iin en clk scale
+write wake.raw iout iin en clk scale
 .endc
 
 .end

@@ -63,3 +63,34 @@ def errors_pct(held, reference, scale):
     if np.any(scale == 0):
         raise ValueError("scale must not be zero")
     return 100.0 * (np.asarray(held, dtype=float) - reference) / scale
+
+
+def crossings(time, signal, threshold):
+    """Return (time, rising) of every crossing of `threshold`, interpolated linearly."""
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    if time.ndim != 1 or signal.shape != time.shape or time.size < 2:
+        raise ValueError(f"time {time.shape} and signal {signal.shape} must be matching 1-D arrays of 2 points or more")
+
+    above = signal > threshold
+    edges = []
+    for index in np.flatnonzero(above[1:] != above[:-1]):
+        fraction = (threshold - signal[index]) / (signal[index + 1] - signal[index])
+        edges.append((float(time[index] + fraction * (time[index + 1] - time[index])), bool(above[index + 1])))
+    return edges
+
+
+def high_phases(time, signal, threshold):
+    """Return (start, end) of every stretch where `signal` lies above `threshold`.
+
+    A stretch cut by either end of the record is left out.
+    """
+    phases = []
+    start = None
+    for moment, rising in crossings(time, signal, threshold):
+        if rising:
+            start = moment
+        elif start is not None:
+            phases.append((start, moment))
+            start = None
+    return phases

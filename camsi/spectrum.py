@@ -25,6 +25,16 @@ def folded_bin(harmonic, cycles, size):
     return min(index, size - index)
 
 
+def amplitudes(samples):
+    """Return the peak amplitude of every bin from DC to size/2, mean removed."""
+    samples = np.asarray(samples, dtype=float)
+    size = samples.size
+    spectrum = np.abs(np.fft.rfft(samples - np.mean(samples))) * 2.0 / size
+    if size % 2 == 0:
+        spectrum[-1] /= 2.0
+    return spectrum
+
+
 def distortion(samples, cycles, harmonics=9):
     """Return the distortion of a coherent record holding `cycles` tone periods.
 
@@ -74,11 +84,7 @@ def distortion(samples, cycles, harmonics=9):
             + "; ".join(problems)
         )
 
-    # peak amplitude per bin
-    spectrum = np.abs(np.fft.rfft(samples - np.mean(samples))) * 2.0 / size
-    if size % 2 == 0:
-        spectrum[-1] /= 2.0
-
+    spectrum = amplitudes(samples)
     fundamental = spectrum[cycles]
     if fundamental == 0:
         raise ValueError(f"record holds no tone at bin {cycles}")
@@ -99,3 +105,39 @@ def distortion(samples, cycles, harmonics=9):
         harmonics_dbc=harmonics_dbc,
         bins=bins,
     )
+
+
+# ------------------------------------------------------------------------------
+# Noise of a coherent record
+# ------------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Dynamic:
+    snr_db: float
+    sinad_db: float
+    enob: float
+
+
+def dynamic_range(samples, cycles, harmonics=9):
+    """Return SNR, SINAD and ENOB of a coherent record.
+
+    Noise is every bin but DC, the fundamental and harmonics 2 to
+    `harmonics`. ENOB = (SINAD - 1.76 dB) / 6.02 dB.
+    """
+    result = distortion(samples, cycles, harmonics)
+    samples = np.asarray(samples, dtype=float)
+    size = samples.size
+    power = np.abs(np.fft.rfft(samples - np.mean(samples))) ** 2
+    if size % 2 == 0:
+        power[-1] /= 2.0
+    power[0] = 0.0
+
+    signal = power[cycles]
+    harmonic = sum(power[index] for index in set(result.bins.values()))
+    noise = np.sum(power) - signal - harmonic
+    if noise <= 0:
+        raise ValueError("the record holds no noise outside the tone and its harmonics")
+
+    snr = 10 * np.log10(signal / noise)
+    sinad = 10 * np.log10(signal / (noise + harmonic))
+    return Dynamic(float(snr), float(sinad), float((sinad - 1.76) / 6.02))

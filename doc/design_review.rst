@@ -36,7 +36,7 @@ covers it. "Not yet" names the part of the work that will cover it.
        so a fixed-tau model reads 4 dB better than the transistors.
      - serious
      - THD budget with a dynamic line; the model's tau follows the level.
-     - thd; model agreement not yet (the model is listed in signoff/pending)
+     - thd; model (row model_thd_agreement)
    * - 3
      - Held error: the signed mean over nine levels is the mid-scale error,
        so a gain error of +-0.7% passes.
@@ -281,8 +281,14 @@ core. Figures marked extracted come from the sign-off runs of that landing
      - A model whose delay is only C(G1) dVgs1/dI reads about 4 dB away
        from the transistors.
      - serious
-     - Belongs to the model, which is not built yet.
-     - not yet (signoff/pending)
+     - The model's delay is fitted from the held phase of a small tone at
+       five levels on the transistors, so the switches' delay and the
+       clock's are in it. With the delay held at its mid-scale value the
+       model reads -64.97 dBc against -62.66 dBc on the transistors with
+       the core extracted at tt, and with the fitted delay -62.32 dBc
+       (model bench in the sign-off run ``make check`` of 2026-12-24).
+     - model (row model_thd_agreement, figures thd_delta_db and
+       thd_static_only_dbc)
 
 4 Review of the bias and mirror change
 ======================================
@@ -331,3 +337,40 @@ dropped before the layout was signed off.
        1.19% with it (schematic). The triode devices also divide the
        mirror's length mismatch, which the hand estimate leaves out.
      - offset_sigma_lo
+
+5 Findings of the model and fault work
+======================================
+
+These came from building the model bench and the planted faults. They did
+not change the architecture, so no fresh review was held.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 10 30 16
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - The non-overlap gap of camsi_clk has no row. With each phase
+       waiting on the other's unloaded request node and the delay lines
+       left out, the gap closes to -0.09 to +0.12 ns (clk_tb on the
+       schematic at the three corners, scratch runs), and the held error
+       moves by less than 0.004% (core extracted), so no row
+       fails.
+     - minor
+     - None yet. The logic fault inverts the range select instead, which
+       function_typ catches. A row on clk_tb's gap_hold and gap_track (for
+       example at least 1 ns at every corner) would guard the gap.
+     - clk_tb by hand only (doc/design_notes.md, section 22)
+   * - M2
+     - The track-phase .noise of the extracted core integrated over the
+       whole sweep reads 0.69% of I, because the output density stays near
+       7 pA/rtHz up to 10 GHz (model bench, `sim` model at tt on
+       2026-12-24).
+     - moderate
+     - The estimate integrates to 1/(4 tau) and adds kT/C of G3 and G5
+       from charge steps on the gates (doc/design_notes.md, section 20).
+     - model (noise_sigma_na, labelled an estimate)

@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from camsi import rawfile
-from camsi.held import errors_pct, hold_ends, window_means
+from camsi.held import crossings, errors_pct, high_phases, hold_ends, window_means
 
 REFERENCE = 50e-6
 FIRST_END = 1.0e-6
@@ -165,3 +165,25 @@ def test_error_post_magnitude_under_own_name(tmp_path, post, printed, errors):
     result = post("error_post.py", arguments, tmp_path)
     assert result.returncode == 0, result.stderr
     assert printed(result.stdout) == {"worst_error_pct": pytest.approx(0.3, abs=1e-4)}
+
+
+# ------------------------------------------------------------------------------
+# Clock edges
+# ------------------------------------------------------------------------------
+
+def test_crossings_are_interpolated():
+    time = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    signal = np.array([0.0, 2.0, 2.0, 0.0, 0.0])
+    assert crossings(time, signal, 1.0) == [(0.5, True), (2.5, False)]
+
+
+def test_high_phases_leave_out_cut_stretches():
+    time = np.linspace(0, 9, 901)
+    signal = np.where((time % 4) < 2, 1.0, 0.0)
+    phases = high_phases(time, signal, 0.5)
+    assert phases == [pytest.approx((3.995, 5.995))]
+
+
+def test_crossings_need_matching_arrays():
+    with pytest.raises(ValueError):
+        crossings([0.0, 1.0], [0.0], 0.5)

@@ -119,3 +119,32 @@ def test_thd_post_needs_signoff_dir(post):
     result = post("thd_post.py", ["--raw", "thd.raw", *ARGUMENTS], None)
     assert result.returncode != 0
     assert "SIGNOFF_DIR" in result.stderr
+
+
+# ------------------------------------------------------------------------------
+# Noise of a coherent record
+# ------------------------------------------------------------------------------
+
+def test_white_noise_gives_known_snr():
+    from camsi.spectrum import dynamic_range
+
+    size, cycles, sigma = 1024, 113, 50e-9
+    phase = 2 * np.pi * cycles * np.arange(size) / size
+    record = OFFSET + AMPLITUDE * np.sin(phase) + sigma * np.random.default_rng(3).standard_normal(size)
+    result = dynamic_range(record, cycles)
+
+    expected = 10 * math.log10(AMPLITUDE**2 / 2 / sigma**2)
+    assert result.snr_db == pytest.approx(expected, abs=0.5)
+    assert result.enob == pytest.approx((result.sinad_db - 1.76) / 6.02, rel=1e-12)
+
+
+def test_harmonic_counts_in_sinad_not_snr():
+    from camsi.spectrum import dynamic_range
+
+    size, cycles = 1024, 113
+    phase = 2 * np.pi * cycles * np.arange(size) / size
+    noise = 1e-9 * np.random.default_rng(5).standard_normal(size)
+    clean = dynamic_range(OFFSET + AMPLITUDE * np.sin(phase) + noise, cycles)
+    distorted = dynamic_range(OFFSET + AMPLITUDE * (np.sin(phase) + 1e-3 * np.sin(2 * phase)) + noise, cycles)
+    assert distorted.snr_db == pytest.approx(clean.snr_db, abs=0.01)
+    assert distorted.sinad_db == pytest.approx(-10 * math.log10(10 ** (-clean.snr_db / 10) + 0.5e-6 / 0.5), abs=0.05)

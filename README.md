@@ -59,7 +59,7 @@ per-corner values are in build/signoff/camsi/spec/values.csv after a run.
 | power_hi                    | at most 5 mW    | 3.82 mW      | tt                           | extracted core      |
 | rgc_phase_margin            | at least 45 deg | 62.0 deg     | fast_hot, high range         | extracted core      |
 | input_phase_margin          | at least 45 deg | 60.9 deg     | fast_hot, low range          | extracted core      |
-| model_thd_agreement         | at most 3 dB    | not measured | the model is not built       | none                |
+| model_thd_agreement         | at most 3 dB    | 0.34 dB      | tt                           | model against extracted core |
 | thd_hi_stretch (stretch)    | at most -60 dBc | -61.0 dBc    | fast_hot                     | extracted core      |
 | powerdown_stretch (stretch) | at most 100 nA  | 16.9 nA      | fast_hot at 85 C             | extracted core      |
 
@@ -80,9 +80,21 @@ doc/design_notes.md, section 18). The corner crossings and the offset at the
 other corners are recorded in sections 16 and 17 of the same notes, and the
 crossing misses stand in signoff/pending.
 
-Noise figures are not given yet. They will come
-from .noise and be labelled as estimates, because ngspice has no periodic
-noise analysis.
+The model in camsi/model.py writes each held sample as the photocurrent seen
+through a track delay that follows the level, plus a static polynomial,
+settling, droop and noise. Its parameters come from the command bench model
+of signoff/camsi.toml, which runs its own decks on the same cells and the
+THD testbench. At tt the model's THD reads -62.32 dBc against -62.66 dBc on
+the transistors with the core extracted (sign-off run `make check` of
+2026-12-24, row model_thd_agreement), and `make model` of the same day at
+slow_cold and fast_hot reads 0.17 and 0.37 dB apart. On 1024-sample records
+at 441.4 kHz, `make long` of 2026-12-24 gives SFDR 63.2 dB, THD -62.3 dBc,
+SNR 51.6 dB and ENOB 8.2 at tt (model). The model's noise, 95 nA rms at tt
+in the same sign-off run, is an estimate, because ngspice has no periodic
+noise analysis and its devices are silent in transient. It is the
+track-phase output noise from .noise integrated to the track response's
+noise bandwidth, plus the sampled kT/C of G3 and G5. The datasheet
+(doc/datasheet.md) gives these figures at each corner.
 
 ## 2 Pins
 
@@ -112,7 +124,7 @@ On a fresh machine with ngspice, Magic, netgen, KLayout's Python
 | Command             | What it does                                                          |
 |---------------------|-----------------------------------------------------------------------|
 | `make layout`       | makes the kit's PCells, draws build/gds/camsi_core.gds, checks LU.b and the wide-line metal spacing, extracts the core and prints its memory-gate capacitances |
-| `make typ RANGE=hi` | runs the whole circuit at typical (RANGE=lo for the 25 uA range)      |
+| `make typ RANGE=hi` | runs the whole circuit at typical (RANGE=lo for the 25 uA range) and plots input, output and held samples into build/typ/typ.png |
 | `make check`        | pytest and the rule check, then `signoff run` on signoff/camsi_core.toml, signoff/camsi.toml and signoff/camsi_schematic.toml, then prints signoff/pending |
 
 The following targets are run by hand and their results recorded in
@@ -124,11 +136,16 @@ doc/design_notes.md.
 | `make corners`            | runs every bench of signoff/camsi.toml at the three corners     |
 | `make crossings`          | signs off signoff/camsi_crossings.toml, the corner crossings    |
 | `make mc CORNER=slow_cold` | runs the offset row's 30 mismatch samples at one corner (tt by default) |
+| `make model CORNER=tt,slow_cold,fast_hot` | fits the model at each corner given (tt by default) into build/model/ |
+| `make long`               | runs 1024-sample records on every fitted model and prints SFDR, THD, SNR and ENOB |
+| `make datasheet`          | writes doc/datasheet.md and its curves after `make check`, `make model` and `make long` |
 
-`make model`, `make long` and `make datasheet` fail with a message until
-their parts are built. `.ci/run` installs numpy, matplotlib, pytest, gdstk
-and klayout into a fresh virtual environment and runs `make tables`,
-`make layout` and `make check`.
+`make datasheet` also runs the power-down bench over temperature and the
+acquisition and wake benches into build/datasheet/, again only when a deck,
+a netlist or the GDS has changed, and stops with the name of any input that
+is missing. `.ci/run` installs numpy, matplotlib, pytest, gdstk, klayout
+and spicelib (which reads the ngspice raw files) into a fresh virtual
+environment and runs `make tables`, `make layout` and `make check`.
 
 The project needs the sign-off command `signoff`, which is installed on the
 machine and is not part of this repository. Only a run whose last line is
@@ -138,8 +155,20 @@ the run ends with SIGNOFF OPEN.
 CAMSI holds no synthesised logic. The kit's standard cells are thin-oxide
 1.2 V devices and every CAMSI device must be sg13_hv, so the non-overlap
 clock, enable gating and range select are hand-drawn hv CMOS gates inside
-camsi_clk and camsi_wake. The logic rows of the sign-off (Icarus reset test,
-OpenROAD flow, logic fault) have nothing to judge.
+camsi_clk and camsi_wake. The digital rows of the sign-off (Icarus reset
+test, OpenROAD flow) have nothing to judge. The planted logic fault inverts
+the range select in camsi_wake (tests/faults/range_select_inverted.patch),
+and function_typ catches it.
+
+Four planted faults in tests/faults/ are applied by the sign-off to copies
+of the project: the G5 gate of one memory unit drawn on G3 (caught by LVS)
+and the G5 dummy drawn at full width (caught by core_held_error, and seen
+by the model as an offset of +1.32% at tt, from `signoff sim` of the model
+bench on a patched copy, doc/design_notes.md, section 21) in
+signoff/camsi_core.toml, and
+the hold load switched by the track phase (caught by acquisition_lo) and
+the inverted range select in signoff/camsi.toml. The datasheet
+(doc/datasheet.md) lists what caught each in the last sign-off run.
 
 ## 4 Repository
 
@@ -149,9 +178,9 @@ The repository is laid out as follows.
 |------------|-------------------------------------------------------------------|
 | ip/        | one hand-written SPICE subcircuit a block, and the top level       |
 | layout/    | the gdstk script of camsi_core, its PCell maker, the rule and coupling checks, and the plot script |
-| benches/   | one ngspice deck a row, parts/ for the photodiode, next stage, reference and staircase, blocks/ for block testbenches |
-| camsi/     | raw-file reader, held samples, spectrum and THD, worst picks      |
+| benches/   | one ngspice deck a row, model/ for the model's decks, parts/ for the photodiode, next stage, reference and staircase, blocks/ for block testbenches, and the model, long-record and plot scripts |
+| camsi/     | the model and its fits, raw-file reader, held samples and clock edges, spectrum, THD and SNR, worst picks, readers of run logs, value tables and the pending list |
 | tables/    | gm/ID and delay sweeps of sg13_hv devices and their generator     |
 | signoff/   | sign-off configurations, the locked limits and the pending list   |
 | tests/     | pytest cases, tests/cases/ and the planted faults in tests/faults/ |
-| doc/       | design review table, design notes and the core's layout plot (camsi_core_layout.png) |
+| doc/       | datasheet and its generator (datasheet.py), design review table, design notes and the core's layout plot (camsi_core_layout.png) |

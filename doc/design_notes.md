@@ -306,3 +306,93 @@ specification states them. With the core extracted (`sim` acq and wake at
 tt and fast_hot, 2026-12-24), acquisition reads 98.9 ns at tt and 107.9 ns
 at fast_hot, and wake 504.5 ns at both, for the reasons of entry 16. A user
 who needs 0.1% within 100 ns at 85 C must allow one more clock period.
+
+## 19 Model without the level-dependent delay
+
+The model's first form held the track delay at one value, so only the
+static transfer (offset, gain and the second- and third-order terms from
+17 DC levels) made distortion. It read -64.97 dBc (model) against
+-62.66 dBc on the transistors with the core extracted, at tt, high range
+(model bench, `sim` model at tt on 2026-12-24, figure thd_static_only_dbc). The held phase of a small tone
+(5% of I) at five levels shows why: the delay from the photocurrent to the
+held sample falls from 8.26 ns at 5% of I to 7.62 ns at 95%, and this
+0.64 ns span leaves an HD2 near -67 dBc, in quadrature with the static one.
+The fitted quadratic delay brings the model to -62.32 dBc, 0.34 dB from the
+extracted transistors (HD2 -62.70 against -63.10 dBc, HD3 -73.00 against
+-72.86 dBc). The delay is taken from the transistors as a whole, so the
+input pole at G1, the switches' Ron C(G3) and the clock driver's edge
+timing are all in it and are not separated.
+
+## 20 Noise integrated to 10 GHz
+
+The first noise estimate integrated the output current noise of the track
+phase from 1 kHz to 10 GHz, the whole .noise sweep, and read 686 nA rms,
+0.69% of I (model bench at tt). The output density is near 13 pA/rtHz up
+to 30 MHz but stays near 7 pA/rtHz up to 10 GHz, which the held sample
+never sees. The estimate now integrates to the noise bandwidth of the
+track response, 1/(4 tau) with tau the mid-scale delay (32 MHz at tt), and
+adds the sampled kT/C of G3 and G5 taken from charge steps on the floating
+gates in hold: 65 nA from .noise and 68 nA from kT/C give 95 nA rms.
+ngspice's per-device noise summary of the extracted netlist did not give
+usable shares (device totals above the circuit's total), so the switches'
+own on-state noise in .noise was not separated from the rest. The figure
+stays an estimate and is labelled so.
+
+## 21 Planted dummy slip seen by the model
+
+The planted circuit fault (tests/faults/dummy_g5_full_width.patch) draws
+the G5 dummy at the switch's full width, in the schematic and the layout.
+signoff/camsi_core.toml catches it with the row core_held_error, which reads
++1.41% at tt, +1.14% at slow_cold and +1.65% at fast_hot on the extracted
+core, against -0.38%, -0.32% and -0.36% clean (`signoff run
+signoff/camsi_core.toml` on scratch copies). The model bench, run at tt
+on a scratch copy with the patch applied and the GDS rebuilt (`sim` model
+at tt on 2026-12-24), shows the slip in the fitted figures below, beside the
+clean fit of the same day.
+
+| Figure (model, tt)             | Clean      | Dummy slip |
+|--------------------------------|------------|------------|
+| offset_pct (e0)                | +0.061     | +1.323     |
+| residue_mid_pct (held - track) | -0.010     | +1.423     |
+| gain_error_pct (e1)            | -0.069     | +0.374     |
+| second_order_pct (e2)          | +0.069     | -0.145     |
+| thd_dbc                        | -62.32     | -59.02     |
+| thd_transistor_dbc             | -62.66     | -59.25     |
+
+The model still follows the transistors (0.23 dB apart), so a slip of the
+cancellation shows as a residue of injected charge that the fit reports,
+not as a disagreement of the model.
+
+## 22 Planted logic fault
+
+The first slips tried for the logic fault were in the non-overlap of
+camsi_clk, and no row sees them. With the delay lines fed from phi_request
+and phib_request in place of PHI and PHIB, the gap falls from 2.55 to
+2.58 ns to between 1.78 and 2.03 ns. With each request waiting on the other
+request node and the delay lines left out, it closes to between -0.09 and
++0.12 ns at the midpoint crossings (clk_tb on the schematic of camsi_clk at
+the three corners, scratch runs). Even the closed gap moves the held error
+by less than 0.004% at every corner and range (`sim` error on a scratch
+copy, core extracted), and no row judges the gap itself.
+
+A single slip in the enable gating cannot pass CLK in power-down, because
+both the arm request and the arm latch take EN. With the arm request's EN
+devices tied to CLK, PHI stays high and PHIB low through power-down, and
+only the supply current of camsi_clk there rises, from below 0.5 nA to 157
+to 293 nA (clk_tb on the schematic, scratch runs). Only powerdown_stretch could see that,
+and a stretch row gates nothing.
+
+The planted fault therefore inverts the range select of camsi_wake. The
+table below gives the worst error of the typ bench, which the function rows
+judge, without and with the fault (`sim` typ at the three corners with the
+core extracted, the fault on a scratch copy). The held_error row catches it as well, at -3.61%,
+-3.93% and -3.08% in the high range.
+
+| Corner    | Range | Clean  | With the fault |
+|-----------|-------|--------|----------------|
+| tt        | low   | 0.077% | 0.231%         |
+| tt        | high  | 0.135% | 3.61%          |
+| slow_cold | low   | 0.142% | 0.139%         |
+| slow_cold | high  | 0.155% | 3.93%          |
+| fast_hot  | low   | 0.134% | 0.300%         |
+| fast_hot  | high  | 0.075% | 3.08%          |
