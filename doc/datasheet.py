@@ -718,6 +718,20 @@ def check_pins():
     raise DatasheetError(f"{relative(TOP_LEVEL)}: no .subckt camsi line")
 
 
+def pending_sentence(keys):
+    """Say whose the open items of signoff/pending are: rows of a configuration, or unbuilt parts."""
+    if not keys:
+        return "signoff/pending holds no open item."
+    owners = []
+    for config in sorted({key.split(":")[0] for key in keys if ":" in key}):
+        runner = ", which `make crossings` runs outside CI" if config == "camsi_crossings" else ""
+        owners.append(f"rows of signoff/{config}.toml{runner}")
+    if any(":" not in key for key in keys):
+        owners.append("parts of the specification not built yet")
+    listed = owners[0] if len(owners) == 1 else "; ".join(owners[:-1]) + "; and " + owners[-1]
+    return f"The open items of signoff/pending are {listed}. They read as follows."
+
+
 def write(runs, corners):
     camsi = runs["camsi"]
     head = commit()
@@ -974,11 +988,11 @@ def write(runs, corners):
     add("")
     add(table(["Fault", "Configuration", "Status", "Caught by"], fault_rows))
     add("")
-    add("The open items of signoff/pending belong to signoff/camsi_crossings.toml, which `make crossings` "
-        "runs outside CI, or to parts not yet built. They read as follows.")
+    add(pending_sentence([key for key, _ in pending]))
     add("")
-    add(table(["Item", "Reason"], [[f"`{key}`", reason] for key, reason in pending]))
-    add("")
+    if pending:
+        add(table(["Item", "Reason"], [[f"`{key}`", reason] for key, reason in pending]))
+        add("")
     add("CAMSI holds no synthesised logic. Every device is sg13_hv, and the kit's standard cells are "
         "thin-oxide 1.2 V devices, so the non-overlap clock, enable gating and range select are drawn "
         "as hv CMOS gates. The Icarus reset test and the OpenROAD flow therefore have nothing to judge.")
