@@ -8,6 +8,7 @@ import os
 import re
 import subprocess
 import sys
+import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import replace
 from pathlib import Path
@@ -17,24 +18,23 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from camsi import fit, held, model, rawfile, spectrum  # noqa: E402
+import thd_post  # noqa: E402
+from camsi import fit, held, model, rawfile, records, spectrum  # noqa: E402
 
 DECKS   = ROOT / "benches" / "model"
 PARTS   = ROOT / "benches" / "parts"
 TOP     = ROOT / "ip" / "camsi.spice"
+CONFIG  = ROOT / "signoff" / "camsi.toml"
 LEVELS  = (0.05, 0.275, 0.5, 0.725, 0.95)
 WORKERS = 4
 
-# THD record, as benches/thd.sp and its post script in signoff/camsi.toml
-THD_FIRST_END = 2.5e-6
-THD_SAMPLES   = 64
-THD_CYCLES    = 7
-THD_TONE      = 437.5e3
-PERIOD        = 250e-9
-TRACK         = 125e-9
-WINDOW        = 25e-9
+# clock of the decks in benches/model and of benches/thd.sp
+PERIOD = 250e-9
+TRACK  = 125e-9
+WINDOW = 25e-9
 
 # timing of the decks in benches/model
+TONE_FREQUENCY  = 437.5e3        # Hz, the small tone of tone.sp
 DC_START        = 1e-6
 DC_DWELL        = 500e-9
 TONE_FIRST_END  = 1.5e-6
@@ -134,6 +134,13 @@ def simulate(name, source, params):
     return folder
 
 
+def thd_record():
+    """Return the THD bench's record as its post command in signoff/camsi.toml reads it."""
+    with CONFIG.open("rb") as handle:
+        config = tomllib.load(handle)
+    return records.post_arguments(config, "thd", thd_post)
+
+
 def run_all(vdd):
     common = {"vdd": vdd, "range_hi": 1}
     jobs = {
@@ -189,7 +196,7 @@ def delays(folders, bias):
     for index, level in enumerate(LEVELS):
         vectors = record(folders, f"tone{index}", "tone.raw")
         ends = TONE_FIRST_END + PERIOD * np.arange(TONE_SAMPLES)
-        lag, sine = fit.delay(ends - TRACK, means(vectors, "iout", ends), THD_TONE)
+        lag, sine = fit.delay(ends - TRACK, means(vectors, "iout", ends), TONE_FREQUENCY)
         found.append((level, lag, sine.amplitude / (TONE_AMPLITUDE * bias)))
     return np.array(found)
 
@@ -225,9 +232,10 @@ def track_noise(folders, bandwidth):
     return fit.integrated_noise(vectors["frequency"], vectors["onoise_spectrum"], NOISE_LOW, bandwidth)
 
 
-def transistor_samples(folders):
-    vectors = record(folders, "thd", "thd.raw")
-    return means(vectors, "iout", THD_FIRST_END + PERIOD * np.arange(THD_SAMPLES))
+def transistor_samples(folders, thd):
+    vectors = record(folders, "thd", thd.raw)
+    ends = held.hold_ends(thd.first_end, thd.period, thd.samples)
+    return held.window_means(vectors["time"], vectors[thd.signal.lower()], ends, thd.window)
 
 
 def report(folders, base):
@@ -275,12 +283,13 @@ def report(folders, base):
     parameters.save(base / "model_parameters.json")
 
     # THD of the model and of the transistors, same tone and record
-    instants = THD_FIRST_END - TRACK + PERIOD * np.arange(THD_SAMPLES)
-    signal = model.tone(bias, 0.5, THD_TONE)
-    modelled = spectrum.distortion(model.held_samples(parameters, signal, instants), THD_CYCLES)
+    thd = thd_record()
+    instants = held.hold_ends(thd.first_end, thd.period, thd.samples) - TRACK
+    signal = model.tone(bias, 0.5, thd.cycles / (thd.samples * thd.period))
+    modelled = spectrum.distortion(model.held_samples(parameters, signal, instants), thd.cycles, thd.harmonics)
     flat = replace(parameters, delay=(middle,))
-    static_only = spectrum.distortion(model.held_samples(flat, signal, instants), THD_CYCLES)
-    transistors = spectrum.distortion(transistor_samples(folders), THD_CYCLES)
+    static_only = spectrum.distortion(model.held_samples(flat, signal, instants), thd.cycles, thd.harmonics)
+    transistors = spectrum.distortion(transistor_samples(folders, thd), thd.cycles, thd.harmonics)
 
     print(f"model of {corner}, high range; noise is an estimate from .noise and kT/C")
     print("level     delay ns  gain")

@@ -4,7 +4,6 @@
 # ==============================================================================
 
 import argparse
-import shlex
 import subprocess
 import sys
 import tomllib
@@ -22,7 +21,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 import error_post  # noqa: E402
-from camsi import held, rawfile  # noqa: E402
+from camsi import held, rawfile, records  # noqa: E402
 
 CONFIG = ROOT / "signoff" / "camsi.toml"
 
@@ -32,13 +31,7 @@ def read_config():
     with CONFIG.open("rb") as handle:
         config = tomllib.load(handle)
     extracted = any(cell.get("name") == "camsi_core" and cell.get("layout") for cell in config.get("cell", []))
-    for bench in config.get("bench", []):
-        if bench["name"] == "typ":
-            words = shlex.split(bench.get("post", ""))
-            if len(words) < 2 or Path(words[1]).name != "error_post.py":
-                raise ValueError(f"{CONFIG.name}: the typ bench has no error_post.py post command")
-            return error_post.argument_parser().parse_args(words[2:]), "extracted" if extracted else "schematic"
-    raise ValueError(f"{CONFIG.name}: no bench named typ")
+    return records.post_arguments(config, "typ", error_post), "extracted" if extracted else "schematic"
 
 
 def run_folder(out, range_hi):

@@ -1,10 +1,11 @@
 # ==============================================================================
-# records.py    Readers of run logs, value tables and the pending list
+# records.py    Readers of run logs, value tables, post commands and the pending list
 # ==============================================================================
 
 import csv
 import math
 import re
+import shlex
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -46,6 +47,26 @@ def read_log_figure(path, name):
     except FileNotFoundError:
         raise RecordError(f"{path}: run log not found") from None
     return log_figure(text, name, str(path))
+
+
+# ------------------------------------------------------------------------------
+# Post commands of a sign-off configuration
+# ------------------------------------------------------------------------------
+
+def post_arguments(config, name, script):
+    """Parse the post command of bench `name` with the post script's own parser.
+
+    `config` is a loaded sign-off configuration, `script` the imported post
+    script, which must offer argument_parser().
+    """
+    for entry in config.get("bench", []):
+        if entry.get("name") != name:
+            continue
+        words = shlex.split(entry.get("post", ""))
+        if len(words) < 2 or Path(words[1]).name != f"{script.__name__}.py":
+            raise RecordError(f"bench {name!r} has no post command running {script.__name__}.py")
+        return script.argument_parser().parse_args(words[2:])
+    raise RecordError(f"the configuration has no bench {name!r}")
 
 
 # ------------------------------------------------------------------------------

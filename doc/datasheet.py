@@ -7,7 +7,6 @@ import datetime
 import io
 import json
 import math
-import shlex
 import subprocess
 import sys
 import tomllib
@@ -162,20 +161,12 @@ def commit():
     return f"{head} with uncommitted changes" if changes else head
 
 
-def bench(config, name):
-    for entry in config.get("bench", []):
-        if entry["name"] == name:
-            return entry
-    raise DatasheetError(f"the configuration has no bench {name!r}")
-
-
 def post_arguments(config, name, script):
     """Parse the post command of a bench with the post script's own parser."""
-    entry = bench(config, name)
-    words = shlex.split(entry.get("post", ""))
-    if len(words) < 2 or Path(words[1]).name != f"{script.__name__}.py":
-        raise DatasheetError(f"bench {name!r} has no post command running {script.__name__}.py")
-    return script.argument_parser().parse_args(words[2:])
+    try:
+        return records.post_arguments(config, name, script)
+    except records.RecordError as error:
+        raise DatasheetError(str(error)) from None
 
 
 def run_folder(base, corner, params=None):

@@ -357,7 +357,7 @@ not change the architecture, so no fresh review was held.
      - The non-overlap gap of camsi_clk has no row. With each phase
        waiting on the other's unloaded request node and the delay lines
        left out, the gap closes to -0.09 to +0.12 ns (clk_tb on the
-       schematic at the three corners, scratch runs), and the held error
+       schematic at the three corners, scratch runs of 2026-12-24), and the held error
        moves by less than 0.004% (core extracted), so no row
        fails.
      - minor

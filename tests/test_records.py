@@ -1,6 +1,9 @@
 # ==============================================================================
-# test_records.py    Run logs, value tables, worst picks and pending list
+# test_records.py    Run logs, value tables, post commands, worst picks and pending list
 # ==============================================================================
+
+import argparse
+import types
 
 import pytest
 
@@ -9,6 +12,7 @@ from camsi.records import (
     log_figure,
     margins,
     parse_where,
+    post_arguments,
     read_log_figure,
     read_pending,
     read_values,
@@ -159,3 +163,39 @@ def test_pending_row_without_reason_fails(tmp_path):
     path.write_text("camsi:spec:row\n")
     with pytest.raises(RecordError, match="gives no reason"):
         read_pending(path)
+
+
+# ------------------------------------------------------------------------------
+# Post commands
+# ------------------------------------------------------------------------------
+
+def post_script(name):
+    script = types.ModuleType(name)
+
+    def argument_parser():
+        parser = argparse.ArgumentParser()
+        parser.add_argument("--samples", type=int, required=True)
+        return parser
+
+    script.argument_parser = argument_parser
+    return script
+
+
+def test_post_arguments_parse_the_named_bench_only():
+    config = {"bench": [
+        {"name": "thd", "post": "python3 benches/thd_post.py --samples 64"},
+        {"name": "error", "post": "python3 benches/error_post.py --samples 8"},
+    ]}
+    assert post_arguments(config, "thd", post_script("thd_post")).samples == 64
+    assert post_arguments(config, "error", post_script("error_post")).samples == 8
+
+
+def test_post_arguments_of_another_script_fail():
+    config = {"bench": [{"name": "thd", "post": "python3 benches/error_post.py --samples 64"}]}
+    with pytest.raises(RecordError, match="no post command running thd_post.py"):
+        post_arguments(config, "thd", post_script("thd_post"))
+
+
+def test_post_arguments_of_a_missing_bench_fail():
+    with pytest.raises(RecordError, match="no bench 'thd'"):
+        post_arguments({"bench": [{"name": "typ"}]}, "thd", post_script("thd_post"))

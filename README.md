@@ -66,11 +66,11 @@ per-corner values are in build/signoff/camsi/spec/values.csv after a run.
 Two configurations of the project's own go with it. signoff/camsi_core.toml
 signs off the drawn core: zero DRC errors, an LVS match, and the held error
 of the core alone with the bench's own bias, -0.381% at worst (tt, high
-range). signoff/camsi_schematic.toml keeps the whole circuit on its
+range, extracted, same sign-off run). signoff/camsi_schematic.toml keeps the whole circuit on its
 schematic, where device probes exist, and holds every cascode and the device
 under it at least 50 mV above Vdsat at dark and full scale in both ranges,
 at the three corners and at ff, 85 C, 3.0 V. The worst margin is 96 mV (M7,
-ff, 85 C, 3.0 V, low range).
+ff, 85 C, 3.0 V, low range, schematic, same sign-off run).
 
 The specification states acquisition and wake at the slow corner, and both
 take longer when hot. With the core extracted, acquisition to 0.1% reads
@@ -164,7 +164,7 @@ Four planted faults in tests/faults/ are applied by the sign-off to copies
 of the project: the G5 gate of one memory unit drawn on G3 (caught by LVS)
 and the G5 dummy drawn at full width (caught by core_held_error, and seen
 by the model as an offset of +1.32% at tt, from `signoff sim` of the model
-bench on a patched copy, doc/design_notes.md, section 21) in
+bench on a patched copy of 2026-12-24, doc/design_notes.md, section 21) in
 signoff/camsi_core.toml, and
 the hold load switched by the track phase (caught by acquisition_lo) and
 the inverted range select in signoff/camsi.toml. The datasheet

@@ -327,12 +327,14 @@ timing are all in it and are not separated.
 
 The first noise estimate integrated the output current noise of the track
 phase from 1 kHz to 10 GHz, the whole .noise sweep, and read 686 nA rms,
-0.69% of I (model bench at tt). The output density is near 13 pA/rtHz up
+0.69% of I (model bench with the core extracted, `sim` model at tt on
+2026-12-24). The output density is near 13 pA/rtHz up
 to 30 MHz but stays near 7 pA/rtHz up to 10 GHz, which the held sample
 never sees. The estimate now integrates to the noise bandwidth of the
 track response, 1/(4 tau) with tau the mid-scale delay (32 MHz at tt), and
 adds the sampled kT/C of G3 and G5 taken from charge steps on the floating
-gates in hold: 65 nA from .noise and 68 nA from kT/C give 95 nA rms.
+gates in hold: 65 nA from .noise and 68 nA from kT/C give 95 nA rms
+(model, sign-off run `make check` of 2026-12-24, model bench at tt).
 ngspice's per-device noise summary of the extracted netlist did not give
 usable shares (device totals above the circuit's total), so the switches'
 own on-state noise in .noise was not separated from the rest. The figure
@@ -345,7 +347,7 @@ the G5 dummy at the switch's full width, in the schematic and the layout.
 signoff/camsi_core.toml catches it with the row core_held_error, which reads
 +1.41% at tt, +1.14% at slow_cold and +1.65% at fast_hot on the extracted
 core, against -0.38%, -0.32% and -0.36% clean (`signoff run
-signoff/camsi_core.toml` on scratch copies). The model bench, run at tt
+signoff/camsi_core.toml` on scratch copies, 2026-12-24). The model bench, run at tt
 on a scratch copy with the patch applied and the GDS rebuilt (`sim` model
 at tt on 2026-12-24), shows the slip in the fitted figures below, beside the
 clean fit of the same day.
@@ -371,21 +373,21 @@ and phib_request in place of PHI and PHIB, the gap falls from 2.55 to
 2.58 ns to between 1.78 and 2.03 ns. With each request waiting on the other
 request node and the delay lines left out, it closes to between -0.09 and
 +0.12 ns at the midpoint crossings (clk_tb on the schematic of camsi_clk at
-the three corners, scratch runs). Even the closed gap moves the held error
+the three corners, scratch runs of 2026-12-24). Even the closed gap moves the held error
 by less than 0.004% at every corner and range (`sim` error on a scratch
-copy, core extracted), and no row judges the gap itself.
+copy of 2026-12-24, core extracted), and no row judges the gap itself.
 
 A single slip in the enable gating cannot pass CLK in power-down, because
 both the arm request and the arm latch take EN. With the arm request's EN
 devices tied to CLK, PHI stays high and PHIB low through power-down, and
 only the supply current of camsi_clk there rises, from below 0.5 nA to 157
-to 293 nA (clk_tb on the schematic, scratch runs). Only powerdown_stretch could see that,
+to 293 nA (clk_tb on the schematic, scratch runs of 2026-12-24). Only powerdown_stretch could see that,
 and a stretch row gates nothing.
 
 The planted fault therefore inverts the range select of camsi_wake. The
 table below gives the worst error of the typ bench, which the function rows
 judge, without and with the fault (`sim` typ at the three corners with the
-core extracted, the fault on a scratch copy). The held_error row catches it as well, at -3.61%,
+core extracted, the fault on a scratch copy, 2026-12-24). The held_error row catches it as well, at -3.61%,
 -3.93% and -3.08% in the high range.
 
 | Corner    | Range | Clean  | With the fault |
