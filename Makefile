@@ -2,15 +2,19 @@
 # Makefile    Tables, benches, tests and sign-off of CAMSI
 # ==============================================================================
 
-PYTHON     ?= python3
-PYTHON_EXE ?= /opt/eda/bin/python3
-SIGNOFF    ?= signoff
-CONFIG     := signoff/camsi.toml
-RANGE      ?= hi
-CORNER     ?= tt
+# PDK_ROOT and PYTHON_EXE come from the environment
+VENV        := .venv
+HOST_PYTHON ?= python3
+PYTHON      ?= $(VENV)/bin/python
+SIGNOFF     ?= signoff
+CONFIG      := signoff/camsi.toml
+GDS         := build/gds/camsi_core.gds
+RANGE       ?= hi
+CORNER      ?= tt
 
-# make check signs these off in this order, the drawn core first
-CONFIGS := signoff/camsi_core.toml signoff/camsi.toml signoff/camsi_schematic.toml
+# make check signs off every configuration in signoff/, the drawn core first
+CONFIGS := signoff/camsi_core.toml \
+           $(filter-out signoff/camsi_core.toml %.limits.toml,$(sort $(wildcard signoff/*.toml)))
 
 BENCHES := typ error thd droop acq wake power pd stb
 CORNERS := tt,slow_cold,fast_hot
@@ -23,54 +27,99 @@ else
 $(error RANGE must be hi or lo, not $(RANGE))
 endif
 
-.PHONY: all tables typ corners crossings mc layout gds rules model long datasheet test check
+# The benches' post commands call python3, so the environment's bin folder
+# goes first on the path. Another PYTHON leaves .venv and the path alone.
+ifeq ($(PYTHON),$(VENV)/bin/python)
+PYTHON_READY := $(VENV)/requirements.txt
+export PATH  := $(CURDIR)/$(VENV)/bin:$(PATH)
+endif
+
+.PHONY: all venv tables typ corners crossings mc layout gds rules model long datasheet test check
 
 all: check
 
 # ------------------------------------------------------------------------------
+# Kit and KLayout's Python
+# ------------------------------------------------------------------------------
+# Placed at the top of a recipe, each expands to nothing or stops make.
+pdk_root_is   = PDK_ROOT must point at the folder that holds the IHP SG13G2 kit (ihp-sg13g2)
+python_exe_is = PYTHON_EXE must name KLayout's Python (a python3 that imports klayout.db), which makes the kit's PCells
+
+need_pdk_root   = $(if $(PDK_ROOT),$(if $(wildcard $(PDK_ROOT)/ihp-sg13g2),,$(error There is no $(PDK_ROOT)/ihp-sg13g2. $(pdk_root_is))),$(error PDK_ROOT is not set. $(pdk_root_is)))
+need_python_exe = $(if $(PYTHON_EXE),$(if $(shell command -v '$(PYTHON_EXE)'),,$(error $(PYTHON_EXE) is not a program. $(python_exe_is))),$(error PYTHON_EXE is not set. $(python_exe_is)))
+
+# ------------------------------------------------------------------------------
+# Python environment
+# ------------------------------------------------------------------------------
+# The copy of requirements.txt inside the environment is its stamp. A change
+# of pins updates the environment in place.
+venv: $(VENV)/requirements.txt
+
+$(VENV)/requirements.txt: requirements.txt
+	test -x $(VENV)/bin/python || $(HOST_PYTHON) -m venv $(VENV)
+	$(VENV)/bin/python -m pip install -q --disable-pip-version-check -r requirements.txt
+	cp requirements.txt $@
+
+# ------------------------------------------------------------------------------
 # Device tables
 # ------------------------------------------------------------------------------
-tables:
+tables: $(PYTHON_READY)
+	$(need_pdk_root)
 	$(PYTHON) tables/sweep.py
 
 # ------------------------------------------------------------------------------
 # Benches
 # ------------------------------------------------------------------------------
-typ:
+typ: $(PYTHON_READY) $(GDS)
+	$(need_pdk_root)
 	$(SIGNOFF) sim $(CONFIG) typ --corner tt --at range_hi=$(RANGE_HI) --out build/typ
 	$(PYTHON) benches/typ_plot.py build/typ --range-hi $(RANGE_HI)
 
-corners:
+corners: $(PYTHON_READY) $(GDS)
+	$(need_pdk_root)
 	$(SIGNOFF) sim $(CONFIG) $(BENCHES) --corner $(CORNERS) --samples 0 --out build/corners
 
-crossings:
-	$(SIGNOFF) run signoff/camsi_crossings.toml
+crossings: $(PYTHON_READY)
+	$(need_pdk_root)
+	$(SIGNOFF) run crossings/camsi_crossings.toml
 
-mc:
+mc: $(PYTHON_READY) $(GDS)
+	$(need_pdk_root)
 	$(SIGNOFF) sim $(CONFIG) offset --corner $(CORNER) --samples 30 --out build/mc/$(CORNER)
 
 # ------------------------------------------------------------------------------
 # Layout of the core
 # ------------------------------------------------------------------------------
 # The kit's PCells need KLayout's own Python; placement and wiring need gdstk.
-layout:
+# The GDS is made again when either script changes, because pcells.py reads
+# its cell list from the size table of camsi_core.py.
+$(GDS): layout/pcells.py layout/camsi_core.py | $(PYTHON_READY)
+	$(need_python_exe)$(need_pdk_root)
+	$(PYTHON_EXE) layout/pcells.py
+	$(PYTHON) layout/camsi_core.py
+
+layout: $(PYTHON_READY)
+	$(need_python_exe)$(need_pdk_root)
 	$(PYTHON_EXE) layout/pcells.py
 	$(MAKE) gds
 	$(MAKE) rules
 	$(SIGNOFF) extract signoff/camsi_core.toml camsi_core
 	$(PYTHON) layout/coupling.py build/extracted/camsi_core.spice
 
-gds:
+# Planted faults run this in a copy of the project, whose build/pcells is
+# copied, so it must not call pcells.py.
+gds: $(PYTHON_READY)
 	$(PYTHON) layout/camsi_core.py
 
-rules:
-	$(PYTHON) layout/rules.py build/gds/camsi_core.gds --cell camsi_core
+rules: $(PYTHON_READY) $(GDS)
+	$(PYTHON) layout/rules.py $(GDS) --cell camsi_core
 
 # ------------------------------------------------------------------------------
 # Model
 # ------------------------------------------------------------------------------
 # CORNER takes one corner or a comma list; each fit lands in build/model/.
-model:
+model: $(PYTHON_READY) $(GDS)
+	$(need_pdk_root)
 	$(SIGNOFF) sim $(CONFIG) model --corner $(CORNER) --out build/model/runs
 	@mkdir -p build/model
 	@for corner in $$(echo $(CORNER) | tr , ' '); do \
@@ -78,7 +127,7 @@ model:
 	  echo "build/model/$$corner.json"; \
 	done
 
-long:
+long: $(PYTHON_READY)
 	@ls build/model/*.json >/dev/null 2>&1 || { echo "make long: no fitted model in build/model, run make model first" >&2; exit 1; }
 	$(PYTHON) benches/long.py $$(ls build/model/*.json | grep -v long.json) --out build/model/long.json
 
@@ -89,27 +138,31 @@ long:
 # model and make long, and the three runs below, which are made again only
 # when a deck, a netlist or the GDS changes.
 DATASHEET_RUNS := build/datasheet
-DATASHEET_DEPS := $(wildcard ip/*.spice benches/parts/*.spice) build/gds/camsi_core.gds $(CONFIG)
+DATASHEET_DEPS := $(wildcard ip/*.spice benches/parts/*.spice) $(GDS) $(CONFIG)
 
-datasheet: $(DATASHEET_RUNS)/pd/spec/values.csv $(DATASHEET_RUNS)/acq/spec/values.csv $(DATASHEET_RUNS)/wake/spec/values.csv
+datasheet: $(PYTHON_READY) $(DATASHEET_RUNS)/pd/spec/values.csv $(DATASHEET_RUNS)/acq/spec/values.csv $(DATASHEET_RUNS)/wake/spec/values.csv
 	$(PYTHON) doc/datasheet.py
 
-$(DATASHEET_RUNS)/pd/spec/values.csv: benches/pd.sp $(DATASHEET_DEPS)
+$(DATASHEET_RUNS)/pd/spec/values.csv: benches/pd.sp $(DATASHEET_DEPS) | $(PYTHON_READY)
+	$(need_pdk_root)
 	$(SIGNOFF) sim $(CONFIG) pd -j 3 --corner $(CORNERS) --at temp=-40,27,85 --out $(DATASHEET_RUNS)/pd
 
-$(DATASHEET_RUNS)/acq/spec/values.csv: benches/acq.sp $(DATASHEET_DEPS)
+$(DATASHEET_RUNS)/acq/spec/values.csv: benches/acq.sp $(DATASHEET_DEPS) | $(PYTHON_READY)
+	$(need_pdk_root)
 	$(SIGNOFF) sim $(CONFIG) acq -j 1 --corner slow_cold --at range_hi=0 --out $(DATASHEET_RUNS)/acq
 
-$(DATASHEET_RUNS)/wake/spec/values.csv: benches/wake.sp $(DATASHEET_DEPS)
+$(DATASHEET_RUNS)/wake/spec/values.csv: benches/wake.sp $(DATASHEET_DEPS) | $(PYTHON_READY)
+	$(need_pdk_root)
 	$(SIGNOFF) sim $(CONFIG) wake -j 1 --corner slow_cold --at range_hi=0 --out $(DATASHEET_RUNS)/wake
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off
 # ------------------------------------------------------------------------------
-test:
+test: $(PYTHON_READY)
 	$(PYTHON) -m pytest -q tests
 
-check: test rules
+check: test rules $(GDS)
+	$(need_pdk_root)
 	@status=0; \
 	for config in $(CONFIGS); do \
 	  echo "== $(SIGNOFF) run $$config"; \

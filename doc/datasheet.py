@@ -715,8 +715,10 @@ def pending_sentence(keys):
         return "signoff/pending holds no open item."
     owners = []
     for config in sorted({key.split(":")[0] for key in keys if ":" in key}):
-        runner = ", which `make crossings` runs outside CI" if config == "camsi_crossings" else ""
-        owners.append(f"rows of signoff/{config}.toml{runner}")
+        if config == "camsi_crossings":
+            owners.append(f"rows of crossings/{config}.toml, which `make crossings` runs outside CI")
+        else:
+            owners.append(f"rows of signoff/{config}.toml")
     if any(":" not in key for key in keys):
         owners.append("parts of the specification not built yet")
     listed = owners[0] if len(owners) == 1 else "; ".join(owners[:-1]) + "; and " + owners[-1]

@@ -113,7 +113,7 @@ covers it. "Not yet" names the part of the work that will cover it.
      - moderate
      - Crossings are ff 85 C 3.0 V, ss 85 C 3.0 V, ff -40 C 3.6 V and ff
        devices with wcs passives, with ss devices and bcs passives added.
-     - ``make crossings`` (signoff/camsi_crossings.toml), outside CI;
+     - ``make crossings`` (crossings/camsi_crossings.toml), outside CI;
        figures in doc/design_notes.md, section 16
    * - 15
      - VXREF window too narrow at 400 uA.

@@ -151,7 +151,7 @@ def test_generator_names_the_missing_inputs(tmp_path):
 def test_pending_sentence_names_each_owner():
     assert datasheet.pending_sentence([]) == "signoff/pending holds no open item."
     crossings = datasheet.pending_sentence(["camsi_crossings:spec:wake_lo"])
-    assert "rows of signoff/camsi_crossings.toml, which `make crossings` runs outside CI" in crossings
+    assert "rows of crossings/camsi_crossings.toml, which `make crossings` runs outside CI" in crossings
     assert "not built" not in crossings
     both = datasheet.pending_sentence(["camsi:spec:thd_hi", "datasheet"])
     assert "rows of signoff/camsi.toml; and parts of the specification not built yet" in both

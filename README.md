@@ -117,15 +117,48 @@ every corner and at ff, 85 C, 3.0 V, where both ends are tightest.
 
 ## 3 Use
 
-On a fresh machine with ngspice, Magic, netgen, KLayout's Python
-($PYTHON_EXE), the IHP SG13G2 kit under PDK_ROOT and the sign-off command
-`signoff` on the path, three commands cover normal use.
+The machine must hold the tools below. The project names none of their
+paths, and takes PDK_ROOT and PYTHON_EXE from the environment.
 
-| Command             | What it does                                                          |
-|---------------------|-----------------------------------------------------------------------|
-| `make layout`       | makes the kit's PCells, draws build/gds/camsi_core.gds, checks LU.b and the wide-line metal spacing, extracts the core and prints its memory-gate capacitances |
-| `make typ RANGE=hi` | runs the whole circuit at typical (RANGE=lo for the 25 uA range) and plots input, output and held samples into build/typ/typ.png |
-| `make check`        | pytest and the rule check, then `signoff run` on signoff/camsi_core.toml, signoff/camsi.toml and signoff/camsi_schematic.toml, then prints signoff/pending |
+| Tool                       | Found as                                           |
+|----------------------------|----------------------------------------------------|
+| ngspice, Magic, netgen     | `ngspice`, `magic` and `netgen` on the path        |
+| KLayout's Python           | $PYTHON_EXE, a python3 that imports klayout.db     |
+| IHP SG13G2 kit             | $PDK_ROOT/ihp-sg13g2                               |
+| sign-off command           | `signoff` on the path                              |
+| Python 3.11 or later       | `python3` on the path, with its venv module        |
+
+A newcomer starts with the two commands below, from the project's root.
+
+```
+make typ RANGE=hi
+make check
+```
+
+The first command on a fresh clone makes the virtual environment .venv from
+requirements.txt and draws build/gds/camsi_core.gds, the kit's PCells through
+$PYTHON_EXE and the core through layout/camsi_core.py. Later commands reuse
+both. The environment is updated when requirements.txt changes, and the GDS
+is drawn again when layout/pcells.py or layout/camsi_core.py changes. Every
+Python step runs in .venv, and .venv/bin leads the path of the sign-off runs
+because the benches' post commands call python3. `PYTHON=` on the command
+line runs the steps with another interpreter and leaves .venv alone. A
+target that needs PDK_ROOT or PYTHON_EXE stops with a message naming the
+variable when it is not set.
+
+The table below gives what each command does and what it prints at its end.
+
+| Command             | What it does                                                          | Ends with |
+|---------------------|-----------------------------------------------------------------------|-----------|
+| `make typ RANGE=hi` | runs the whole circuit at tt (RANGE=lo for the 25 uA range) and plots input, output and held samples | `wrote build/typ/typ.png` |
+| `make check`        | pytest and the rule check, then `signoff run` on every configuration in signoff/ except the limits files, the drawn core first | the rows of signoff/pending, printed under `== signoff/pending` |
+
+Each sign-off run of `make check` is headed by a line `== signoff run` with
+its configuration, and its last line is the verdict (SIGNOFF PASS, SIGNOFF
+OPEN or SIGNOFF FAIL). `make check` exits with 1 when any run fails.
+`make layout` makes the kit's PCells and draws the GDS again whether or not
+a script changed, checks LU.b and the wide-line metal spacing, extracts the
+core and prints its memory-gate capacitances.
 
 The following targets are run by hand and their results recorded in
 doc/design_notes.md.
@@ -134,7 +167,7 @@ doc/design_notes.md.
 |---------------------------|-----------------------------------------------------------------|
 | `make tables`             | sweeps the sg13_hv devices into tables/                         |
 | `make corners`            | runs every bench of signoff/camsi.toml at the three corners     |
-| `make crossings`          | signs off signoff/camsi_crossings.toml, the corner crossings    |
+| `make crossings`          | signs off crossings/camsi_crossings.toml, the corner crossings  |
 | `make mc CORNER=slow_cold` | runs the offset row's 30 mismatch samples at one corner (tt by default) |
 | `make model CORNER=tt,slow_cold,fast_hot` | fits the model at each corner given (tt by default) into build/model/ |
 | `make long`               | runs 1024-sample records on every fitted model and prints SFDR, THD, SNR and ENOB |
@@ -143,9 +176,11 @@ doc/design_notes.md.
 `make datasheet` also runs the power-down bench over temperature and the
 acquisition and wake benches into build/datasheet/, again only when a deck,
 a netlist or the GDS has changed, and stops with the name of any input that
-is missing. `.ci/run` installs numpy, matplotlib, pytest, gdstk, klayout
-and spicelib (which reads the ngspice raw files) into a fresh virtual
-environment and runs `make tables`, `make layout` and `make check`.
+is missing. requirements.txt pins numpy, matplotlib, Pillow, pytest, gdstk,
+klayout and spicelib (which reads the ngspice raw files). `.ci/run` stops
+with a list of the tools above that are missing, installs make and Python's
+venv module with apt when they are absent, and runs `make tables`,
+`make layout` and `make check`, which make .venv from the same file.
 
 The project needs the sign-off command `signoff`, which is installed on the
 machine and is not part of this repository. Only a run whose last line is
@@ -181,6 +216,7 @@ The repository is laid out as follows.
 | benches/   | one ngspice deck a row, model/ for the model's decks, parts/ for the photodiode, next stage, reference and staircase, blocks/ for block testbenches, and the model, long-record and plot scripts |
 | camsi/     | the model and its fits, raw-file reader, held samples and clock edges, spectrum, THD and SNR, worst picks, readers of run logs, value tables and the pending list |
 | tables/    | gm/ID and delay sweeps of sg13_hv devices and their generator     |
-| signoff/   | sign-off configurations, the locked limits and the pending list   |
+| signoff/   | sign-off configurations that `make check` runs, the locked limits and the pending list |
+| crossings/ | the corner-crossing configuration, which `make crossings` runs outside CI |
 | tests/     | pytest cases, tests/cases/ and the planted faults in tests/faults/ |
 | doc/       | datasheet and its generator (datasheet.py), design review table, design notes and the core's layout plot (camsi_core_layout.png) |

@@ -200,7 +200,7 @@ Each planted fault is a patch in tests/faults/ that the sign-off applies to a co
 | `range_select_inverted`    | signoff/camsi.toml      | pass   | caught by spec:function_typ: 3.60633 %                                        |
 | `hold_load_on_track_phase` | signoff/camsi.toml      | pass   | caught by spec:acquisition_lo: 104.989 ns                                     |
 
-The open items of signoff/pending are rows of signoff/camsi_crossings.toml, which `make crossings` runs outside CI. They read as follows.
+The open items of signoff/pending are rows of crossings/camsi_crossings.toml, which `make crossings` runs outside CI. They read as follows.
 
 | Item                                  | Reason                                                                                                                                                                                                                                                                                                              |
 |---------------------------------------|---------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------|

@@ -147,7 +147,7 @@ In the extracted sign-off run the cascode_saturation row reads 96 mV at worst
 (M7 at ff, 85 C, 3.0 V, low range), and the held error lies between -0.155%
 (slow_cold, high range) and +0.134%. The crossing ff, 85 C, 3.0 V, which read
 -0.49% on the first landing, reads -0.164% on the schematic (`signoff sim
-signoff/camsi_crossings.toml error --corner fast_hot_low`, before the mirror
+crossings/camsi_crossings.toml error --corner fast_hot_low`, before the mirror
 degeneration of entry 14).
 
 The sink stack and the pass device fix the compliance of OUT. From the
@@ -259,7 +259,7 @@ is a fifth of the limit.
 
 ## 16 Corner crossings
 
-`make crossings` ran signoff/camsi_crossings.toml on 2026-12-24, with every
+`make crossings` ran crossings/camsi_crossings.toml on 2026-12-24, with every
 block on its schematic, because its saturation row reads device probes. Its
 corners are the crossings that the ranges allow: ff at 85 C and 3.0 V
 (fast_hot_low), ss at 85 C and 3.0 V (slow_hot_low), ff at -40 C and 3.6 V
