@@ -8,7 +8,7 @@ acq: acquisition after a full-scale step, both directions, long tracks
 .include parts/next_stage.spice
 .include parts/reference.spice
 
-.param vdd=3.3 range_hi=0
+.param vdd=3.3 range_hi=0 cpd=2p
 .param ibias='25u + 75u*range_hi'
 
 * ------------------------------------------------------------------------------
@@ -36,7 +36,7 @@ xdut  VDD 0 IREF IN OUT CLK EN RANGE camsi
 xnext OUT VNX next_stage
 
 * Steps at CLK falling edges, 0 to I at 1.625 us and I to 0 at 3.375 us
-xpd   VPD PDA IN photodiode
+xpd   VPD PDA IN photodiode cpd={cpd}
 ipd   VPD PDA pwl(0 0 1.6255u 0 1.6265u {ibias} 3.3755u {ibias} 3.3765u 0)
 
 * The scale source only carries the range's bias into the control section.

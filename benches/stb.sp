@@ -8,7 +8,7 @@ stb: loop gains of the regulated cascode and the regulated input
 .include parts/next_stage.spice
 .include parts/reference.spice
 
-.param vdd=3.3 range_hi=1 light=0 clk_high=1
+.param vdd=3.3 range_hi=1 light=0 clk_high=1 cpd=2p
 .param ibias='25u + 75u*range_hi'
 
 * ------------------------------------------------------------------------------
@@ -31,7 +31,7 @@ xref  IREF ENS VRS reference
 xdut  VDD 0 IREF IN OUT CLK EN RANGE camsi
 xnext OUT VNX next_stage
 
-xpd   VPD PDA IN photodiode
+xpd   VPD PDA IN photodiode cpd={cpd}
 ipd   VPD PDA {light*ibias}
 
 * ------------------------------------------------------------------------------
