@@ -39,26 +39,32 @@ xclk vdd 0 clk en phi phib camsi_clk
 * ------------------------------------------------------------------------------
 
 * Sampling switches
-xswitch1 input1 phi  held1 0 sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xswitch2 input2 phi  held2 0 sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xswitch1 input1 phi  held1 0 sg13_hv_nmos w=1u   l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xswitch2 input2 phi  held2 0 sg13_hv_nmos w=1u   l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * Dummy switches
-xdummy1  held1  phib held1 0 sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xdummy2  held2  phib held2 0 sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xdummy1  held1  phib held1 0 sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xdummy2  held2  phib held2 0 sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* Hold-phase load switch
+xholdsw  input1 phib hold  0 sg13_hv_nmos w=1u   l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * Gate node stand-ins
 * The 10 Meg bias keeps the floating gate nodes defined in the operating point.
 vbias    bias    0  1.0
 rbias1   input1  bias 10meg
 rbias2   input2  bias 10meg
+rbias3   hold    bias 10meg
 cinput1  input1  0  1p
 cinput2  input2  0  1p
 cheld1   held1   0  1p
 cheld2   held2   0  1p
+chold    hold    0  0.5p
 
-* Wire estimates
-cwirephi  phi   0  30f
-cwirephib phib  0  30f
+* Wiring of the drawn core
+cwirephi  phi   0    1.34f
+cwirephib phib  0    7.73f
+cwirepair phi   phib 0.34f
 
 * ------------------------------------------------------------------------------
 * Measurements
