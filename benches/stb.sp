@@ -42,7 +42,7 @@ ipd   VPD PDA {light*ibias}
 * its two nodes and every load in place. The loop gain is minus their
 * product, exact while no third node couples the two.
 iprin  0 IN              dc 0 ac 0
-iprg1  0 xdut.xcore.g1   dc 0 ac 0
+iprh   0 xdut.xcore.h    dc 0 ac 0
 iprx   0 xdut.x          dc 0 ac 0
 iprgt  0 xdut.xout.gate  dc 0 ac 0
 
@@ -55,16 +55,16 @@ foreach clock 1 0
     alterparam light=$level
     reset
 
-    * Input loop, IN and G1
+    * Input loop, IN and H
     alter iprin acmag=1
-    alter iprg1 acmag=0
+    alter iprh acmag=0
     ac dec 20 10k 10g
-    let forward = v(xdut.xcore.g1)/v(in)
+    let forward = v(xdut.xcore.h)/v(in)
     set first = $curplot
     alter iprin acmag=0
-    alter iprg1 acmag=1
+    alter iprh acmag=1
     ac dec 20 10k 10g
-    let loop = -{$first}.forward*v(in)/v(xdut.xcore.g1)
+    let loop = -{$first}.forward*v(in)/v(xdut.xcore.h)
     let loop_db = db(loop)
     let loop_phase = 180/pi*cph(loop)
     unlet input_cross input_phase
@@ -74,7 +74,7 @@ foreach clock 1 0
     let margin = min(this, $input_pm)
     set input_pm = "$&margin"
     echo "input loop clk_high=$clock light=$level margin_deg=$&this cross_hz=$&input_cross"
-    alter iprg1 acmag=0
+    alter iprh acmag=0
 
     * Regulated cascode, X and the pass gate, while tracking
     if $clock = 1

@@ -27,9 +27,9 @@ xm5d  D5  G5 VSS VSS sg13_hv_nmos w=14u l=5u ng=2 as=4.76p ad=2.66p ps=29.36u pd
 
 * Cascodes, one 40/0.45 unit per memory unit. M1's carries only the leg
 * current, so its units are two thirds as wide and match the others at
-* mid-scale.
-xmc1a G1  VBNC IN VSS sg13_hv_nmos w=26.5u l=0.45u ng=4 as=7.022p ad=5.035p ps=41.87u pd=28.02u
-xmc1b G1  VBNC IN VSS sg13_hv_nmos w=26.5u l=0.45u ng=4 as=7.022p ad=5.035p ps=41.87u pd=28.02u
+* mid-scale. Its drain is H, the node of the input legs, not G1.
+xmc1a H   VBNC IN VSS sg13_hv_nmos w=26.5u l=0.45u ng=4 as=7.022p ad=5.035p ps=41.87u pd=28.02u
+xmc1b H   VBNC IN VSS sg13_hv_nmos w=26.5u l=0.45u ng=4 as=7.022p ad=5.035p ps=41.87u pd=28.02u
 xmc3a X   VBNC D3 VSS sg13_hv_nmos w=40u l=0.45u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
 xmc3b X   VBNC D3 VSS sg13_hv_nmos w=40u l=0.45u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
 xmc5a D6  VBNC D5 VSS sg13_hv_nmos w=40u l=0.45u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
@@ -89,14 +89,16 @@ xmc7  X   VBPM S7 VDD sg13_hv_pmos w=160u l=0.4u ng=8 as=36.4p ad=30.4p ps=203.6
 * ------------------------------------------------------------------------------
 * Unit 40/4 at 25 uA: Vsd(sat) 0.45 V and 160 um^2 for 0.2% matching. Unit 1
 * always runs, units 2 to 4 join in the high range through their cascode gates.
+* Their gates leave VBP in the low range, because 640 um^2 of leg gates
+* against the 25 uA diode set VBP's settling after a wake.
 xmpi1 PI1 VBP  VDD VDD sg13_hv_pmos w=40u l=4u ng=2 as=13.6p ad=7.6p ps=81.36u pd=40.76u
-xmpi2 PI2 VBP  VDD VDD sg13_hv_pmos w=40u l=4u ng=2 as=13.6p ad=7.6p ps=81.36u pd=40.76u
-xmpi3 PI3 VBP  VDD VDD sg13_hv_pmos w=40u l=4u ng=2 as=13.6p ad=7.6p ps=81.36u pd=40.76u
-xmpi4 PI4 VBP  VDD VDD sg13_hv_pmos w=40u l=4u ng=2 as=13.6p ad=7.6p ps=81.36u pd=40.76u
-xmpc1 G1  VBPC PI1 VDD sg13_hv_pmos w=40u l=0.4u ng=2 as=13.6p ad=7.6p ps=81.36u pd=40.76u
-xmpc2 G1  PGH  PI2 VDD sg13_hv_pmos w=40u l=0.4u ng=2 as=13.6p ad=7.6p ps=81.36u pd=40.76u
-xmpc3 G1  PGH  PI3 VDD sg13_hv_pmos w=40u l=0.4u ng=2 as=13.6p ad=7.6p ps=81.36u pd=40.76u
-xmpc4 G1  PGH  PI4 VDD sg13_hv_pmos w=40u l=0.4u ng=2 as=13.6p ad=7.6p ps=81.36u pd=40.76u
+xmpi2 PI2 VBP2 VDD VDD sg13_hv_pmos w=40u l=4u ng=2 as=13.6p ad=7.6p ps=81.36u pd=40.76u
+xmpi3 PI3 VBP2 VDD VDD sg13_hv_pmos w=40u l=4u ng=2 as=13.6p ad=7.6p ps=81.36u pd=40.76u
+xmpi4 PI4 VBP2 VDD VDD sg13_hv_pmos w=40u l=4u ng=2 as=13.6p ad=7.6p ps=81.36u pd=40.76u
+xmpc1 H   VBPC PI1 VDD sg13_hv_pmos w=40u l=0.4u ng=2 as=13.6p ad=7.6p ps=81.36u pd=40.76u
+xmpc2 H   PGH  PI2 VDD sg13_hv_pmos w=40u l=0.4u ng=2 as=13.6p ad=7.6p ps=81.36u pd=40.76u
+xmpc3 H   PGH  PI3 VDD sg13_hv_pmos w=40u l=0.4u ng=2 as=13.6p ad=7.6p ps=81.36u pd=40.76u
+xmpc4 H   PGH  PI4 VDD sg13_hv_pmos w=40u l=0.4u ng=2 as=13.6p ad=7.6p ps=81.36u pd=40.76u
 
 * PGH follows VBPC in the high range and VDD in the low range
 xtpn  VBPC RHI  PGH VSS sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -106,20 +108,52 @@ xtpu  VDD  RHI  PGH VDD sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4
 * ------------------------------------------------------------------------------
 * Output sink legs on OUT
 * ------------------------------------------------------------------------------
-* Unit 24/8 at 25 uA: 192 um^2 for 0.25% matching, Vds(sat) near 0.45 V
+* Unit 24/8 at 25 uA: 192 um^2 for 0.25% matching, Vds(sat) near 0.45 V.
+* Units 2 to 4 leave VBN in the low range, as the legs leave VBP.
 xmns1 NS1 VBN  VSS VSS sg13_hv_nmos w=24u l=8u ng=2 as=8.16p ad=4.56p ps=49.36u pd=24.76u
-xmns2 NS2 VBN  VSS VSS sg13_hv_nmos w=24u l=8u ng=2 as=8.16p ad=4.56p ps=49.36u pd=24.76u
-xmns3 NS3 VBN  VSS VSS sg13_hv_nmos w=24u l=8u ng=2 as=8.16p ad=4.56p ps=49.36u pd=24.76u
-xmns4 NS4 VBN  VSS VSS sg13_hv_nmos w=24u l=8u ng=2 as=8.16p ad=4.56p ps=49.36u pd=24.76u
+xmns2 NS2 VBN2 VSS VSS sg13_hv_nmos w=24u l=8u ng=2 as=8.16p ad=4.56p ps=49.36u pd=24.76u
+xmns3 NS3 VBN2 VSS VSS sg13_hv_nmos w=24u l=8u ng=2 as=8.16p ad=4.56p ps=49.36u pd=24.76u
+xmns4 NS4 VBN2 VSS VSS sg13_hv_nmos w=24u l=8u ng=2 as=8.16p ad=4.56p ps=49.36u pd=24.76u
 xmnc1 OUT VBNS NS1 VSS sg13_hv_nmos w=40u l=0.45u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
 xmnc2 OUT NGH  NS2 VSS sg13_hv_nmos w=40u l=0.45u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
 xmnc3 OUT NGH  NS3 VSS sg13_hv_nmos w=40u l=0.45u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
 xmnc4 OUT NGH  NS4 VSS sg13_hv_nmos w=40u l=0.45u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
 
+* VBP2 and VBN2 carry the bias in the high range only
+xbp2  VBP2 RHIB VBP  VDD sg13_hv_pmos w=4u l=0.4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xbp2u VBP2 RHI  VDD  VDD sg13_hv_pmos w=2u l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xbn2  VBN2 RHI  VBN  VSS sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xbn2d VBN2 RHIB VSS  VSS sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
 * NGH follows VBNS in the high range and VSS in the low range
 xtnn  VBNS RHI  NGH VSS sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xtnp  VBNS RHIB NGH VDD sg13_hv_pmos w=4u l=0.4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xtnd  NGH  RHIB VSS VSS sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* ------------------------------------------------------------------------------
+* Memory-gate follower
+* ------------------------------------------------------------------------------
+* In the low range MF drives G1 from H, so the charge that G3 and G5 share
+* with G1 at each track start is put back through 1/gm of MF, not by the
+* loop. C_H sets the loop's crossover, gm1/C_H, and R_Z puts a zero near the
+* photodiode's pole, which keeps 10 pF stable. In the high range G1 sits too
+* high for MF's Vgs under the legs, so H joins G1 and MF has no Vgs.
+xmf   VDD  H    G1   VSS sg13_hv_nmos w=80u l=0.45u ng=8 as=18.2p ad=15.2p ps=103.6u pd=83.04u
+xmfs  FS   VBN  VSS  VSS sg13_hv_nmos w=24u l=2u  ng=2 as=8.16p ad=4.56p ps=49.36u pd=24.76u
+xmfe  G1   RHIB FS   VSS sg13_hv_nmos w=8u  l=0.45u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+
+* Compensation, 1.4 pF behind a few kohm. The 0.2 pF straight on H limits
+* the loop gain above the zero, which rang at 85 C with a small photodiode.
+xrz   CT   RHI  H    VDD sg13_hv_pmos w=2u  l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xch   VSS  CT   VSS  VSS sg13_hv_nmos w=20u l=15u as=6.8p ad=6.8p ps=40.68u pd=40.68u
+xctd  CT   RHI  VSS  VSS sg13_hv_nmos w=1u  l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xchp  HP   H    HP   VSS sg13_hv_nmos w=10u l=5u  as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xchps HP   RHIB VSS  VSS sg13_hv_nmos w=2u  l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* H joins G1 in the high range and in power-down
+xbhn  H    RHI  G1   VSS sg13_hv_nmos w=30u l=0.45u ng=2 as=10.2p ad=5.7p ps=61.36u pd=30.76u
+xbhp  H    RHIB G1   VDD sg13_hv_pmos w=60u l=0.4u ng=4 as=15.9p ad=11.4p ps=92.12u pd=61.52u
+xbhd  H    ENB  G1   VSS sg13_hv_nmos w=2u  l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * ------------------------------------------------------------------------------
 * Power-down

@@ -28,8 +28,8 @@ DEVICES = {
     "xm5b":   ("n",  14,    5,    2, "D5",  "G5",   "VSS"),
     "xm5c":   ("n",  14,    5,    2, "D5",  "G5",   "VSS"),
     "xm5d":   ("n",  14,    5,    2, "D5",  "G5",   "VSS"),
-    "xmc1a":  ("n",  26.5,  0.45, 4, "G1",  "VBNC", "IN"),
-    "xmc1b":  ("n",  26.5,  0.45, 4, "G1",  "VBNC", "IN"),
+    "xmc1a":  ("n",  26.5,  0.45, 4, "H",   "VBNC", "IN"),
+    "xmc1b":  ("n",  26.5,  0.45, 4, "H",   "VBNC", "IN"),
     "xmc3a":  ("n",  40,    0.45, 4, "X",   "VBNC", "D3"),
     "xmc3b":  ("n",  40,    0.45, 4, "X",   "VBNC", "D3"),
     "xmc5a":  ("n",  40,    0.45, 4, "D6",  "VBNC", "D5"),
@@ -55,6 +55,18 @@ DEVICES = {
     "xmby":   ("n",  4,     0.45, 1, "IN",  "ENB",  "G1"),
     "xmpd6":  ("n",  1,     0.45, 1, "D6",  "ENB",  "VSS"),
     "xmpdx":  ("n",  1,     0.45, 1, "X",   "ENB",  "VSS"),
+    "xbhd":   ("n",  2,     0.45, 1, "H",   "ENB",  "G1"),
+    # memory-gate follower, its compensation and the H to G1 switch
+    "xmf":    ("n",  80,    0.45, 8, "VDD", "H",    "G1"),
+    "xbhn":   ("n",  30,    0.45, 2, "H",   "RHI",  "G1"),
+    "xmfe":   ("n",  8,     0.45, 1, "G1",  "RHIB", "FS"),
+    "xmfs":   ("n",  24,    2,    2, "FS",  "VBN",  "VSS"),
+    "xchp":   ("n",  10,    5,    1, "HP",  "H",    "HP"),
+    "xchps":  ("n",  2,     0.45, 1, "HP",  "RHIB", "VSS"),
+    "xch":    ("n",  20,    15,   1, "VSS", "CT",   "VSS"),
+    "xctd":   ("n",  1,     0.45, 1, "CT",  "RHI",  "VSS"),
+    "xrz":    ("p",  2,     0.4,  1, "CT",  "RHI",  "H"),
+    "xbhp":   ("p",  60,    0.4,  4, "H",   "RHIB", "G1"),
     # mirror M6/M7, its source degeneration and cascodes
     "xm6a":   ("p",  125,   2.5,  5, "S6",  "D6",   "R6A"),
     "xm6b":   ("p",  125,   2.5,  5, "S6",  "D6",   "R6B"),
@@ -72,25 +84,27 @@ DEVICES = {
     "xmc7":   ("p",  160,   0.4,  8, "X",   "VBPM", "S7"),
     # input legs
     "xmpi1":  ("p",  40,    4,    2, "PI1", "VBP",  "VDD"),
-    "xmpi2":  ("p",  40,    4,    2, "PI2", "VBP",  "VDD"),
-    "xmpi3":  ("p",  40,    4,    2, "PI3", "VBP",  "VDD"),
-    "xmpi4":  ("p",  40,    4,    2, "PI4", "VBP",  "VDD"),
+    "xmpi2":  ("p",  40,    4,    2, "PI2", "VBP2", "VDD"),
+    "xmpi3":  ("p",  40,    4,    2, "PI3", "VBP2", "VDD"),
+    "xmpi4":  ("p",  40,    4,    2, "PI4", "VBP2", "VDD"),
     "dpi_l":  ("p",  40,    4,    2, "VDD", "VDD",  "VDD"),
     "dpi_r":  ("p",  40,    4,    2, "VDD", "VDD",  "VDD"),
-    "xmpc1":  ("p",  40,    0.4,  2, "G1",  "VBPC", "PI1"),
-    "xmpc2":  ("p",  40,    0.4,  2, "G1",  "PGH",  "PI2"),
-    "xmpc3":  ("p",  40,    0.4,  2, "G1",  "PGH",  "PI3"),
-    "xmpc4":  ("p",  40,    0.4,  2, "G1",  "PGH",  "PI4"),
+    "xmpc1":  ("p",  40,    0.4,  2, "H",   "VBPC", "PI1"),
+    "xmpc2":  ("p",  40,    0.4,  2, "H",   "PGH",  "PI2"),
+    "xmpc3":  ("p",  40,    0.4,  2, "H",   "PGH",  "PI3"),
+    "xmpc4":  ("p",  40,    0.4,  2, "H",   "PGH",  "PI4"),
     "dpc_l":  ("p",  40,    0.4,  2, "VDD", "VDD",  "VDD"),
     "dpc_r":  ("p",  40,    0.4,  2, "VDD", "VDD",  "VDD"),
     "xtpp":   ("p",  4,     0.4,  1, "VBPC", "RHIB", "PGH"),
     "xtpu":   ("p",  2,     0.4,  1, "VDD", "RHI",  "PGH"),
     "xtnp":   ("p",  4,     0.4,  1, "VBNS", "RHIB", "NGH"),
+    "xbp2":   ("p",  4,     0.4,  1, "VBP2", "RHIB", "VBP"),
+    "xbp2u":  ("p",  2,     0.4,  1, "VBP2", "RHI",  "VDD"),
     # output sinks
     "xmns1":  ("n",  24,    8,    2, "NS1", "VBN",  "VSS"),
-    "xmns2":  ("n",  24,    8,    2, "NS2", "VBN",  "VSS"),
-    "xmns3":  ("n",  24,    8,    2, "NS3", "VBN",  "VSS"),
-    "xmns4":  ("n",  24,    8,    2, "NS4", "VBN",  "VSS"),
+    "xmns2":  ("n",  24,    8,    2, "NS2", "VBN2", "VSS"),
+    "xmns3":  ("n",  24,    8,    2, "NS3", "VBN2", "VSS"),
+    "xmns4":  ("n",  24,    8,    2, "NS4", "VBN2", "VSS"),
     "dns_l":  ("n",  24,    8,    2, "VSS", "VSS",  "VSS"),
     "dns_r":  ("n",  24,    8,    2, "VSS", "VSS",  "VSS"),
     "xmnc1":  ("n",  40,    0.45, 4, "OUT", "VBNS", "NS1"),
@@ -102,6 +116,8 @@ DEVICES = {
     "xtpn":   ("n",  2,     0.45, 1, "VBPC", "RHI", "PGH"),
     "xtnn":   ("n",  2,     0.45, 1, "VBNS", "RHI", "NGH"),
     "xtnd":   ("n",  2,     0.45, 1, "NGH", "RHIB", "VSS"),
+    "xbn2":   ("n",  4,     0.45, 1, "VBN2", "RHI", "VBN"),
+    "xbn2d":  ("n",  2,     0.45, 1, "VBN2", "RHIB", "VSS"),
 }
 
 # tie tile (w, l) in um, placed with a gap so that contacts of neighbours keep
@@ -447,9 +463,9 @@ cascode_band = max(finger(name) for name in cascode_order)
 cascodes = [Device(name, snap(N1_X + i * UNIT + (span("xm1a") - span(name)) / 2),
                    snap(y_cascode), True)
             for i, name in enumerate(cascode_order)]
-extras = row(["xmby", "xmpd6", "xmpdx", "xcgh"], memory_end + 1.6, 0, y_cascode, True,
+extras = row(["xmby", "xbhd", "xmpd6", "xmpdx", "xcgh"], memory_end + 1.6, 0, y_cascode, True,
              band=cascode_band, gap=1.6)
-over_cascode, _ = channel(y_cascode + 0.6, ["G1", "X", "D6", "VSS"])
+over_cascode, _ = channel(y_cascode + 0.6, ["G1", "H", "X", "D6", "VSS"])
 ch_d, y = channel(y_cascode + cascode_band + GATE_SIDE - TRACK / 2, ["VSS", "VBNC", "ENB", "GH"])
 
 for device in switches:
@@ -498,7 +514,7 @@ n1_tracks = list(tracks)
 N2_X = n1_outer[2] + 4.0 + RING_GAP + 1
 SINK = span("xmns1") + UNIT_GAP
 
-ch_l, y = channel(N1_Y, ["VSS", "VBN"])
+ch_l, y = channel(N1_Y, ["VSS", "VBN", "VBN2"])
 y_sink = y + GATE_SIDE
 sinks = row(["dns_l", "xmns1", "xmns2", "xmns3", "xmns4", "dns_r"], N2_X, SINK, y_sink, False)
 over_sink, _ = channel(y_sink + finger("xmns1") / 2 - POWER / 2, ["VSS"])
@@ -510,9 +526,9 @@ sink_band = max(finger(name) for name in sink_order)
 sink_cascodes = [Device(name, snap(N2_X + i * SINK + (span("xmns1") - span(name)) / 2),
                         snap(y_sinkc), True)
                  for i, name in enumerate(sink_order)]
-aux_n = row(["xtpn", "xtnn", "xtnd"], N2_X + 6 * SINK + 0.6, 0, y_sinkc, True,
+aux_n = row(["xtpn", "xtnn", "xtnd", "xbn2", "xbn2d"], N2_X + 6 * SINK + 0.6, 0, y_sinkc, True,
             band=sink_band, gap=1.6)
-over_sinkc, _ = channel(y_sinkc + 0.6, ["OUT", "VBPC", "PGH", "VBNS", "NGH", "VSS"])
+over_sinkc, _ = channel(y_sinkc + 0.6, ["OUT", "VBPC", "PGH", "VBNS", "NGH", "VSS", "VBN", "VBN2"])
 ch_n, y = channel(y_sinkc + sink_band + GATE_SIDE - TRACK / 2,
                   ["VSS", "VBNS", "NGH", "RHI", "RHIB"])
 
@@ -532,12 +548,48 @@ for track in n2_tracks:
 aux_end = aux_n[-1].x + aux_n[-1].width
 riser("VBNS", snap(aux_end + 1.2), over_sinkc["VBNS"][0], ch_n["VBNS"][0])
 riser("NGH", snap(aux_end + 2.2), over_sinkc["NGH"][0], ch_n["NGH"][0])
+riser("VBN", snap(aux_end + 3.2), over_sinkc["VBN"][0], ch_l["VBN"][0])
+riser("VBN2", snap(aux_end + 4.2), over_sinkc["VBN2"][0], ch_l["VBN2"][0])
+
+# ==============================================================================
+# N3: memory-gate follower, its compensation and the H to G1 switch
+# ==============================================================================
+
+N3_X = n2_outer[2] + 14.0
+n3_order = ["xmf", "xbhn", "xmfe", "xmfs", "xchps", "xchp", "xctd", "xch"]
+n3_band = max(finger(name) for name in n3_order)
+
+ch_o, y = channel(N1_Y, ["VSS", "VDD", "G1", "H", "FS", "HP", "CT"])
+y_n3 = y + DIFF_SIDE
+follower = row(n3_order, N3_X, 0, y_n3, True, band=n3_band, gap=1.6)
+ch_p, y = channel(y_n3 + n3_band + GATE_SIDE - TRACK / 2, ["VSS", "H", "RHI", "RHIB", "VBN", "CT"])
+for device in follower:
+    device.connect({}, ch_o, ch_p)
+
+n3_inner = bounds([d.box() for d in follower] + [(N3_X, N1_Y, N3_X, y)])
+n3_outer, n3_hole = ring("p", n3_inner)
+rect(TGO, n3_hole[0] + 0.6, n3_hole[1] + 0.6, n3_hole[2] - 0.6, n3_hole[3] - 0.6)
+n3_tracks = tracks[len(n1_tracks) + len(n2_tracks):]
+for track in n3_tracks:
+    if track.net == "VSS":
+        to_ring(track, n3_outer, n3_hole)
+
+# H, CT and the range nets within the group, left of the devices
+n3_left = snap(N3_X - 0.9)
+riser("H", n3_left, ch_o["H"][0], ch_p["H"][0])
+riser("CT", snap(n3_left - 0.6), ch_o["CT"][0], ch_p["CT"][0])
+
+# VBN, RHI and RHIB from N2, along its own tracks. VBN's riser stands left of
+# every riser of the bottom channel, which shares VBN's height.
+riser("VBN", snap(N3_X - 6.9), ch_l["VBN"][0], ch_p["VBN"][0])
+riser("RHI", snap(n3_left - 1.2), ch_n["RHI"][0], ch_p["RHI"][0])
+riser("RHIB", snap(n3_left - 1.8), ch_n["RHIB"][0], ch_p["RHIB"][0])
 
 # ==============================================================================
 # P1: mirror M6/M7 and its cascodes
 # ==============================================================================
 
-P_Y = max(n1_outer[3], n2_outer[3]) + 5.0 + RING_GAP
+P_Y = max(n1_outer[3], n2_outer[3], n3_outer[3]) + 5.0 + RING_GAP
 MIRROR = span("xm6a") + TAP_ROOM
 p1_left = N1_X + 2.0
 
@@ -600,7 +652,7 @@ p1_inner = bounds([d.box() for d in mirror_cascodes + mirror + degeneration]
 p1_outer, p1_hole = ring("n", p1_inner)
 rect(TGO, p1_hole[0] + 0.6, p1_hole[1] + 0.6, p1_hole[2] - 0.6, p1_hole[3] - 0.6)
 rect(NWELL, p1_outer[0] - 0.24, p1_outer[1] - 0.24, p1_outer[2] + 0.24, p1_outer[3] + 0.24)
-p1_tracks = tracks[len(n1_tracks) + len(n2_tracks):]
+p1_tracks = tracks[len(n1_tracks) + len(n2_tracks) + len(n3_tracks):]
 for track in p1_tracks:
     if track.net == "VDD" and track not in dummy_sources:
         to_ring(track, p1_outer, p1_hole)
@@ -623,7 +675,7 @@ legc_band = max(finger(name) for name in legc_order)
 leg_cascodes = [Device(name, snap(p2_left + i * LEG + (span("xmpi1") - span(name)) / 2),
                        snap(y_legc), False)
                 for i, name in enumerate(legc_order)]
-over_legc, _ = channel(y_legc + legc_band / 2, ["G1", "VDD"])
+over_legc, _ = channel(y_legc + legc_band / 2, ["H", "VDD"])
 
 ch_i, y = channel(y_legc + legc_band + DIFF_SIDE - TRACK / 2, ["PI1", "PI2", "PI3", "PI4"])
 y_leg = y + DIFF_SIDE
@@ -631,9 +683,10 @@ legs = row(["dpi_l", "xmpi1", "xmpi2", "xmpi3", "xmpi4", "dpi_r"], p2_left, LEG,
 over_leg, _ = channel(y_leg + finger("xmpi1") / 2 - POWER / 2, ["VDD"])
 
 ch_j, y = channel(y_leg + finger("xmpi1") + GATE_SIDE - TRACK / 2,
-                  ["VDD", "VBP", "VBPC", "PGH", "VBNS", "NGH"])
+                  ["VDD", "VBP", "VBP2", "VBPC", "PGH", "VBNS", "NGH", "CT", "H", "G1"])
 y_aux = y + DIFF_SIDE
-aux_p = row(["xtpp", "xtpu", "xtnp"], p2_left + 2.0, 0, y_aux, True, gap=2.0)
+aux_p = row(["xtpp", "xtpu", "xtnp", "xbp2", "xbp2u", "xrz", "xbhp"], p2_left + 2.0, 0, y_aux,
+            True, gap=2.0)
 aux_band = max(finger(d.name) for d in aux_p)
 ch_k, y = channel(y_aux + aux_band + GATE_SIDE - TRACK / 2, ["RHI", "RHIB"])
 
@@ -652,7 +705,7 @@ p2_inner = bounds([d.box() for d in leg_cascodes + legs + aux_p] + [(p2_left, P_
 p2_outer, p2_hole = ring("n", p2_inner)
 rect(TGO, p2_hole[0] + 0.6, p2_hole[1] + 0.6, p2_hole[2] - 0.6, p2_hole[3] - 0.6)
 rect(NWELL, p2_outer[0] - 0.24, p2_outer[1] - 0.24, p2_outer[2] + 0.24, p2_outer[3] + 0.24)
-p2_tracks = tracks[len(n1_tracks) + len(n2_tracks) + len(p1_tracks):]
+p2_tracks = tracks[len(n1_tracks) + len(n2_tracks) + len(n3_tracks) + len(p1_tracks):]
 for track in p2_tracks:
     if track.net == "VDD":
         to_ring(track, p2_outer, p2_hole)
@@ -666,12 +719,31 @@ riser("X", snap(mirror_cascodes[1].x - 1.5), over_mc["X"][0], over_cascode["X"][
 riser("D6", snap(mirror_cascodes[0].x + mirror_cascodes[0].width + 1.5),
       over_mc["D6"][0], over_cascode["D6"][0])
 
-# G1 from the input legs across to the memory cascodes
-route_y = snap((max(n1_outer[3], n2_outer[3]) + min(p1_outer[1], p2_outer[1])) / 2)
-g1_leg_x = snap(leg_cascodes[0].x - 1.5)
-riser("G1", g1_leg_x, over_legc["G1"][0], ends=[route_y])
-riser("G1", g1_riser_x, g1_local, over_cascode["G1"][0], ends=[route_y])
-jog(route_y, g1_riser_x, g1_leg_x)
+# H from the input legs and the switches in P2 across to the memory cascodes
+# and the follower, G1 from the memory row to the switches and the follower,
+# each on its own Metal4 line between the NMOS and PMOS rows
+route_y = snap((max(n1_outer[3], n2_outer[3], n3_outer[3]) + min(p1_outer[1], p2_outer[1])) / 2)
+route_h, route_g1, route_ct, route_vdd = route_y - 1.2, route_y - 0.4, route_y + 0.4, route_y + 1.2
+h_leg_x = snap(leg_cascodes[0].x - 1.5)
+g1_leg_x = snap(h_leg_x - 0.6)
+h_riser_x = snap(memory_end + 1.15)
+riser("H", h_leg_x, over_legc["H"][0], ch_j["H"][0], ends=[route_h])
+riser("G1", g1_leg_x, ch_j["G1"][0], ends=[route_g1])
+riser("H", h_riser_x, over_cascode["H"][0], ends=[route_h])
+riser("G1", g1_riser_x, g1_local, over_cascode["G1"][0], ends=[route_g1])
+n3_route_x = snap(follower[0].x - 3.9)
+riser("H", n3_route_x, ch_p["H"][0], ends=[route_h])
+riser("G1", snap(n3_route_x - 0.6), ch_o["G1"][0], ends=[route_g1])
+riser("CT", snap(n3_route_x - 1.2), ch_p["CT"][0], ends=[route_ct])
+riser("VDD", snap(n3_route_x - 1.8), ch_o["VDD"][0], ends=[route_vdd])
+ct_p2_x = snap(p2_outer[2] + 1.0 + 6 * 1.0)
+riser("CT", ct_p2_x, ch_j["CT"][0], ends=[route_ct])
+vdd_p2_x = snap(ct_p2_x + 0.6)
+riser("VDD", vdd_p2_x, ch_j["VDD"][0], ends=[route_vdd])
+jog(route_h, h_riser_x, n3_route_x)
+jog(route_g1, g1_riser_x, snap(n3_route_x - 0.6))
+jog(route_ct, ct_p2_x, snap(n3_route_x - 1.2))
+jog(route_vdd, vdd_p2_x, snap(n3_route_x - 1.8))
 
 # selector nets between N2 and P2, right of both rings
 edge = max(n2_outer[2], p2_outer[2]) + 1.5
@@ -688,6 +760,9 @@ for i, (net, lower, upper) in enumerate([
 rect(M2, n1_outer[2] - 0.9, N1_Y + 3.0, n2_outer[0] + 0.9, N1_Y + 3.8)
 for x in ((n1_outer[2] + n1_hole[2]) / 2, (n2_outer[0] + n2_hole[0]) / 2):
     via("12", snap(x), N1_Y + 3.4)
+rect(M2, n2_outer[2] - 0.9, N1_Y + 10.0, n3_outer[0] + 0.9, N1_Y + 10.8)
+for x in ((n2_outer[2] + n2_hole[2]) / 2, (n3_outer[0] + n3_hole[0]) / 2):
+    via("12", snap(x), N1_Y + 10.4)
 bar_y = snap(min(p1_outer[3], p2_outer[3]) - 0.5)
 rect(M2, p1_outer[2] - 0.9, bar_y - 0.4, p2_outer[0] + 0.9, bar_y + 0.4)
 for x in ((p1_outer[2] + p1_hole[2]) / 2, (p2_outer[0] + p2_hole[0]) / 2):
@@ -714,7 +789,9 @@ labels = [
     ("D5",   ch_c["D5"][0]),         ("D6",   over_cascode["D6"][0]),
     ("S6",   ch_f["S6"][0]),         ("S7",   ch_f["S7"][0]),
     ("GH",   ch_d["GH"][0]),         ("PGH",  ch_h["PGH"][0]),
-    ("NGH",  ch_n["NGH"][0]),
+    ("NGH",  ch_n["NGH"][0]),         ("H",    over_cascode["H"][0]),
+    ("CT",   ch_p["CT"][0]),          ("VBP2", ch_j["VBP2"][0]),
+    ("VBN2", ch_l["VBN2"][0]),
 ] + [(net, track) for net, track in sorted(unit_sources.items())]
 for net, track in labels:
     label(net, track)

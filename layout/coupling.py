@@ -51,7 +51,7 @@ def total(pairs, net):
 
 
 def main():
-    parser = argparse.ArgumentParser(description="G1, G3 and G5 capacitances of the extracted core.")
+    parser = argparse.ArgumentParser(description="G1, H, G3 and G5 capacitances of the extracted core.")
     parser.add_argument("netlist", nargs="?", default="build/extracted/camsi_core.spice")
     parser.add_argument("--max-difference-ff", type=float, default=0.5)
     parser.add_argument("--ratio-tolerance", type=float, default=0.01)
@@ -71,11 +71,17 @@ def main():
         print("coupling.py: the netlist holds no capacitance on g3 or g5", file=sys.stderr)
         return 2
     difference = g1_g5 - g1_g3
+    h_g5 = pairs.get(("g5", "h"), 0.0) * 1e15
+    h_g3 = pairs.get(("g3", "h"), 0.0) * 1e15
+    h_difference = h_g5 - h_g3
     ratio = wire_g5 / wire_g3
 
     print(f"C(G1,G5)          {g1_g5:8.3f} fF")
     print(f"C(G1,G3)          {g1_g3:8.3f} fF")
     print(f"difference        {difference:8.3f} fF")
+    print(f"C(H,G5)           {h_g5:8.3f} fF")
+    print(f"C(H,G3)           {h_g3:8.3f} fF")
+    print(f"H difference      {h_difference:8.3f} fF")
     print(f"wiring C(G3)      {wire_g3:8.3f} fF")
     print(f"wiring C(G5)      {wire_g5:8.3f} fF")
     print(f"wiring ratio      {ratio:8.4f}")
@@ -86,6 +92,9 @@ def main():
     failed = False
     if abs(difference) > arguments.max_difference_ff:
         print(f"C(G1,G5) - C(G1,G3) is {difference:.3f} fF, more than {arguments.max_difference_ff} fF")
+        failed = True
+    if abs(h_difference) > arguments.max_difference_ff:
+        print(f"C(H,G5) - C(H,G3) is {h_difference:.3f} fF, more than {arguments.max_difference_ff} fF")
         failed = True
     if abs(ratio - 2) > 2 * arguments.ratio_tolerance:
         print(f"wiring C(G5)/C(G3) is {ratio:.4f}, outside 2 within {arguments.ratio_tolerance:.0%}")

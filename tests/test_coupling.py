@@ -20,6 +20,8 @@ C2 g5 g1 {g1_g5}
 C3 VSS g3 {g3_vss}
 C4 g5 VSS {g5_vss}
 C5 g3 g5 0.5f
+C6 h g5 {h_g5}
+C7 g3 h {h_g3}
 .ends
 """
 
@@ -31,8 +33,9 @@ def run(tmp_path, text, *options):
                           capture_output=True, text=True, timeout=60)
 
 
-def netlist(g1_g3="0.5f", g1_g5="0.7f", g3_vss="29f", g5_vss="59.3f"):
-    return NETLIST.format(g1_g3=g1_g3, g1_g5=g1_g5, g3_vss=g3_vss, g5_vss=g5_vss)
+def netlist(g1_g3="0.5f", g1_g5="0.7f", g3_vss="29f", g5_vss="59.3f", h_g3="0.3f", h_g5="0.2f"):
+    return NETLIST.format(g1_g3=g1_g3, g1_g5=g1_g5, g3_vss=g3_vss, g5_vss=g5_vss,
+                          h_g3=h_g3, h_g5=h_g5)
 
 
 def figure(output, name):
@@ -46,9 +49,10 @@ def test_balanced_gates_pass(tmp_path):
     result = run(tmp_path, netlist())
     assert result.returncode == 0, result.stdout + result.stderr
     assert abs(figure(result.stdout, "difference") - 0.2) < 1e-6
-    assert abs(figure(result.stdout, "wiring C(G3)") - 30.0) < 1e-6
-    assert abs(figure(result.stdout, "wiring C(G5)") - 60.5) < 1e-6
-    assert abs(figure(result.stdout, "wiring ratio") - 60.5 / 30.0) < 1e-4
+    assert abs(figure(result.stdout, "H difference") + 0.1) < 1e-6
+    assert abs(figure(result.stdout, "wiring C(G3)") - 30.3) < 1e-6
+    assert abs(figure(result.stdout, "wiring C(G5)") - 60.7) < 1e-6
+    assert abs(figure(result.stdout, "wiring ratio") - 60.7 / 30.3) < 1e-4
 
 
 def test_junctions_count_each_terminal_on_its_net(tmp_path):
@@ -67,6 +71,13 @@ def test_coupling_of_g3_to_g1_fails_with_sign(tmp_path):
     result = run(tmp_path, netlist(g1_g3="1.6f"))
     assert result.returncode == 1
     assert abs(figure(result.stdout, "difference") + 0.9) < 1e-6
+
+
+def test_coupling_of_h_to_g5_fails(tmp_path):
+    result = run(tmp_path, netlist(h_g5="1.0f"))
+    assert result.returncode == 1
+    assert abs(figure(result.stdout, "H difference") - 0.7) < 1e-6
+    assert "C(H,G5) - C(H,G3)" in result.stdout
 
 
 def test_ratio_off_by_two_percent_fails(tmp_path):
