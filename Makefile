@@ -34,7 +34,7 @@ PYTHON_READY := $(VENV)/requirements.txt
 export PATH  := $(CURDIR)/$(VENV)/bin:$(PATH)
 endif
 
-.PHONY: all venv tables typ corners crossings mc layout gds rules model long datasheet test check
+.PHONY: all venv tables typ corners crossings mc loop layout gds rules model long datasheet test check
 
 all: check
 
@@ -86,6 +86,12 @@ crossings: $(PYTHON_READY)
 mc: $(PYTHON_READY) $(GDS)
 	$(need_pdk_root)
 	$(SIGNOFF) sim $(CONFIG) offset --corner $(CORNER) --samples 30 --out build/mc/$(CORNER)
+
+# Time constants of the input loop in track, low range, four photodiodes
+loop: $(PYTHON_READY) $(GDS)
+	$(need_pdk_root)
+	$(SIGNOFF) sim signoff/camsi_every_corner.toml loop --corner $(CORNER) --at range_hi=0 \
+	    --at cpd=0.5p,2p,5p,10p --out build/loop
 
 # ------------------------------------------------------------------------------
 # Layout of the core

@@ -374,3 +374,165 @@ not change the architecture, so no fresh review was held.
      - The estimate integrates to 1/(4 tau) and adds kT/C of G3 and G5
        from charge steps on the gates (doc/design_notes.md, section 20).
      - model (noise_sigma_na, labelled an estimate)
+
+6 Review of the landed design, track loop
+=========================================
+
+The landed design was run in CI on a clean clone, its held-out cases were
+run with the core extracted, and a fresh clone was tried as a new user
+would. R13 to R17, R20 and R21 below are the findings of that review that
+the track-loop work carries; the rest go with the drawing of the other
+blocks. "Sign-off run" below is ``make check`` of 2026-12-24 after this
+work, and the every-corner rows are those of
+signoff/camsi_every_corner.toml in it. Figures are in the README and in
+doc/design_notes.md, sections 23 to 32.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 10 30 16
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R13
+     - Acquisition to 0.1%, low range, core extracted: 98.9 ns at tt,
+       107.9 ns at fast_hot, 104.3 to 111.8 ns at the 85 C crossings,
+       117.7 to 132.2 ns with a 5 pF photodiode; low-range THD -51.7 to
+       -53.4 dBc. tau(G1) = C(G1)/gm1 with eight units of gate and two of
+       gm, in strong inversion.
+     - serious
+     - Confirmed on the transistors (loop bench, notes section 23):
+       tau(G1) 12.4 ns dark and 8.6 ns full at tt with 2 pF. Charge sharing
+       of G3 and G5 with G1 adds an 86 mV step at each track start. An NMOS
+       follower now drives G1 from a new node H in the low range (notes
+       section 25). The 2 pF acquisition is met at every corner; 5 pF at
+       the two 85 C, 3.0 V corners and thd_lo stay open (signoff/pending).
+     - acquisition_every_corner, acquisition_10pf, thd_lo; ``make loop``
+   * - R14
+     - Wake 504.5 ns at tt and fast_hot, low range: VBP settles with a
+       time constant near 40 ns at 85 C.
+     - serious
+     - The 640 um^2 of leg gates (768 um^2 of sink gates on VBN) against
+       the 25 uA diode set it, three quarters of it on idle units. Their
+       gates move to VBP2 and VBN2, which carry the bias in the high range
+       only (notes section 24).
+     - wake_every_corner
+   * - R15
+     - CI runs ``signoff run`` on every configuration in signoff/, but the
+       crossings configuration is run by hand only.
+     - moderate
+     - It moved to crossings/camsi_crossings.toml, which ``make crossings``
+       runs; the Makefile signs off every configuration in signoff/.
+     - ``make crossings`` (notes section 16)
+   * - R16
+     - On a fresh clone ``make typ RANGE=hi`` stops for want of the GDS
+       and ``make layout`` for want of gdstk; the Makefile and .ci/run name
+       a machine path for KLayout's Python.
+     - serious
+     - The Makefile makes .venv from requirements.txt and draws the GDS
+       as a file dependency; PYTHON_EXE and PDK_ROOT come from the
+       environment and a missing one stops with its name; the README's
+       first commands are ``make typ RANGE=hi`` and ``make check``.
+     - clean clone: ``make typ RANGE=hi``, then .ci/run (notes section 32)
+   * - R17
+     - No row guards the non-overlap gap of camsi_clk (the project's M1).
+     - minor
+     - Row clock_gap, at least 1 ns at the five corners on camsi_clk with
+       the switches' gate load; planted fault
+       tests/faults/phi_waits_on_phib_request.patch, which it catches.
+     - clock_gap and its fault
+   * - R20
+     - The input loop's poles sum to gm(MC1)/C(IN) whatever current gain
+       drives G1; 100 ns at 10 pF needs a booster gain near 6 flat to about
+       400 MHz.
+     - serious
+     - The follower (current gain into G1) serves the 2 pF rows; a booster
+       on MC1 was tried and dropped for its slow tail (notes section 26).
+       5 pF gates, 10 pF is a stretch row; stability gates at 0.5 and
+       10 pF. The proposal went to a fresh reviewer (section 7).
+     - acquisition_every_corner, acquisition_10pf,
+       input_pm_every_photodiode
+   * - R21
+     - Rows at tt, slow_cold and fast_hot alone miss the worst corners,
+       ss and ff at 85 C and 3.0 V, and the crossing runs are schematic.
+     - serious
+     - slow_hot_low and fast_hot_low are corners of
+       signoff/camsi_every_corner.toml, with the core extracted. The other
+       blocks are still on their schematics until they are drawn.
+     - every row of signoff/camsi_every_corner.toml
+
+7 Review of the track-loop proposal
+===================================
+
+The follower and booster proposal, with its three-pole hand model, went to
+one fresh reviewer who had only the specification, the plan and the
+proposal, and who worked its cases by hand before it was built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 10 30 16
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - Wake: the new nodes H and the booster's internal nodes start from no
+       defined level when EN rises.
+     - serious
+     - The booster was dropped; H is joined to G1 in power-down, so it
+       wakes from G1's level.
+     - wake_every_corner
+   * - T2
+     - Power-down: with the follower's sink off, H floats.
+     - serious
+     - A 2/0.45 switch on ENB joins H to G1 in power-down.
+     - powerdown rows of signoff/camsi.toml
+   * - T3
+     - thd_lo: the loop's crossover is still gm1 over a capacitance, so
+       the level-dependent delay and its HD2 remain.
+     - serious
+     - No fix in this topology; the row stays open with its best figure
+       (notes section 28).
+     - thd_lo (pending)
+   * - T4
+     - 5 pF acquisition: with a real booster, about 115 ns by hand.
+     - serious
+     - The booster was dropped; 5 pF stays open at the two 85 C, 3.0 V
+       corners (notes section 29).
+     - acquisition_every_corner (pending)
+   * - T5
+     - An AC-coupled booster leaves a tail set by its coupling network.
+     - moderate
+     - Seen on the transistors (346 ns at 5 pF); the booster was dropped.
+     - notes section 26
+   * - T6
+     - 10 pF phase margin at full scale near 44 degrees.
+     - serious
+     - Met in the low range; in the high range, where the landed loop
+       stays, the row is open (notes section 27).
+     - input_pm_every_photodiode (pending)
+   * - T7
+     - High range: the compensation capacitor's plate floats when R_Z is
+       off, and its charge returns at the next change of range.
+     - moderate
+     - A switch ties CT to VSS in the high range, and the 0.2 pF on H has
+       its bottom plate opened in the high range.
+     - thd_hi, input_pm_every_photodiode (high range)
+   * - T8
+     - A change of range charges the idle units' gates onto VBP and VBN;
+       recovery of 300 to 400 ns by hand.
+     - moderate
+     - None. The specification asks for no change of range in operation;
+       no bench covers it, and the datasheet says so.
+     - not covered
+   * - T9
+     - H runs past G3 and G5 and could couple to them unequally.
+     - minor
+     - The coupling check of the extracted core (layout/coupling.py) prints
+       C(H,G5) - C(H,G3) and fails beyond the bound it holds
+       C(G1,G5) - C(G1,G3) to; 0.001 fF on the drawn core.
+     - ``make layout`` and ``make check`` (tests/test_coupling.py)

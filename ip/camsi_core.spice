@@ -25,11 +25,13 @@ xm5b  D5  G5 VSS VSS sg13_hv_nmos w=14u l=5u ng=2 as=4.76p ad=2.66p ps=29.36u pd
 xm5c  D5  G5 VSS VSS sg13_hv_nmos w=14u l=5u ng=2 as=4.76p ad=2.66p ps=29.36u pd=14.76u
 xm5d  D5  G5 VSS VSS sg13_hv_nmos w=14u l=5u ng=2 as=4.76p ad=2.66p ps=29.36u pd=14.76u
 
-* Cascodes, one 40/0.45 unit per memory unit. M1's carries only the leg
-* current, so its units are two thirds as wide and match the others at
-* mid-scale. Its drain is H, the node of the input legs, not G1.
-xmc1a H   VBNC IN VSS sg13_hv_nmos w=26.5u l=0.45u ng=4 as=7.022p ad=5.035p ps=41.87u pd=28.02u
-xmc1b H   VBNC IN VSS sg13_hv_nmos w=26.5u l=0.45u ng=4 as=7.022p ad=5.035p ps=41.87u pd=28.02u
+* Cascodes, one 40/0.45 unit per memory unit. MC1's drain is H, the node of
+* the input legs, near 2 V against about 1 V at D3, so drain-induced barrier
+* lowering lifts IN above D3 by an amount that grows with the current and
+* tilts the held error. 47/0.6 units put that tilt at the middle of the
+* corners' spread of the held error (design notes, section 30).
+xmc1a H   VBNC IN VSS sg13_hv_nmos w=47u l=0.6u ng=8 as=10.69p ad=8.93p ps=62.39u pd=50.04u
+xmc1b H   VBNC IN VSS sg13_hv_nmos w=47u l=0.6u ng=8 as=10.69p ad=8.93p ps=62.39u pd=50.04u
 xmc3a X   VBNC D3 VSS sg13_hv_nmos w=40u l=0.45u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
 xmc3b X   VBNC D3 VSS sg13_hv_nmos w=40u l=0.45u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
 xmc5a D6  VBNC D5 VSS sg13_hv_nmos w=40u l=0.45u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
@@ -142,7 +144,7 @@ xmf   VDD  H    G1   VSS sg13_hv_nmos w=80u l=0.45u ng=8 as=18.2p ad=15.2p ps=10
 xmfs  FS   VBN  VSS  VSS sg13_hv_nmos w=24u l=2u  ng=2 as=8.16p ad=4.56p ps=49.36u pd=24.76u
 xmfe  G1   RHIB FS   VSS sg13_hv_nmos w=8u  l=0.45u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
-* Compensation, 1.4 pF behind a few kohm. The 0.2 pF straight on H limits
+* Compensation, 1.3 pF behind a few kohm. The 0.2 pF straight on H limits
 * the loop gain above the zero, which rang at 85 C with a small photodiode.
 xrz   CT   RHI  H    VDD sg13_hv_pmos w=2u  l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xch   VSS  CT   VSS  VSS sg13_hv_nmos w=20u l=15u as=6.8p ad=6.8p ps=40.68u pd=40.68u

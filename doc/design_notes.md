@@ -398,3 +398,194 @@ core extracted, the fault on a scratch copy, 2026-12-24). The held_error row cat
 | slow_cold | high  | 0.155% | 3.93%          |
 | fast_hot  | low   | 0.134% | 0.300%         |
 | fast_hot  | high  | 0.075% | 3.08%          |
+
+## 23 Input loop time constants in track
+
+Entries 23 on come from the work on the track loop. Runs named `make loop`,
+`sim` or `run` on a configuration other than signoff/camsi.toml name it.
+
+The review's cause of the slow and level-dependent track (the review table,
+R13) is tau(G1) = C(G1)/gm1, with all eight memory units' gates on G1 and
+only M1's two units giving gm. The loop bench (benches/loop.sp) fits the
+input loop in track, H(s) = K/(1 + a1 s + a2 s^2) from the photocurrent to
+G1, from its response at 1 MHz against 1 kHz, so that a1 = tau(G1) and
+a2/a1 = tau(IN) = C(IN)/gm(MC1). It ran on the landed core, extracted, at
+the five corners of signoff/camsi_every_corner.toml (`make loop` on a
+scratch copy of the landed tree, 2026-12-24).
+
+| Corner       | Photodiode | tau(G1) dark / full (ns) | tau(IN) dark / full (ns) | zeta dark / full |
+|--------------|------------|--------------------------|--------------------------|------------------|
+| tt           | 2 pF       | 12.39 / 8.58             | 1.92 / 1.76              | 1.27 / 1.10      |
+| tt           | 5 pF       | 13.11 / 9.14             | 6.08 / 5.80              | 0.73 / 0.63      |
+| tt           | 10 pF      | 14.29 / 10.09            | 12.08 / 11.53            | 0.54 / 0.47      |
+| slow_cold    | 2 pF       | 11.27 / 7.70             | 1.53 / 1.34              | 1.36 / 1.20      |
+| slow_cold    | 10 pF      | 13.05 / 9.14             | 10.20 / 9.60             | 0.57 / 0.49      |
+| fast_hot     | 2 pF       | 13.70 / 9.53             | 2.32 / 2.17              | 1.22 / 1.05      |
+| fast_hot     | 5 pF       | 14.50 / 10.14            | 7.02 / 6.79              | 0.72 / 0.61      |
+| fast_hot     | 10 pF      | 15.84 / 11.15            | 13.80 / 13.37            | 0.54 / 0.46      |
+| slow_hot_low | 5 pF       | 14.58 / 10.33            | 6.47 / 6.02              | 0.75 / 0.65      |
+| fast_hot_low | 5 pF       | 14.54 / 10.16            | 6.70 / 6.38              | 0.74 / 0.63      |
+
+The finding holds: tau(G1) falls by 1.44 from dark to full scale at tt
+(square root of two for strong inversion), and is 10% longer at fast_hot
+than at tt. At 2 pF the poles are real, 10.0 and 2.4 ns dark at tt; at
+5 pF they are complex, 17.8 MHz with zeta 0.73, and at 10 pF 12.1 MHz with
+zeta 0.54, an envelope of 24 ns. tau(IN) grows by about 1.2 ns a pF, so
+gm(MC1) is near 0.83 mS. At 0.5 pF the fit gives a negative tau(IN): the
+second pole is then set by other nodes, not by C(IN), and the two-pole fit
+does not describe it, so the 0.5 pF case is judged on the stb bench only.
+
+Two things the finding left out add to the track time. At each track start
+G3 and G5 share their charge with G1, which drops 86 mV, and the mirror's
+D6 moves 99 mV and settles in about 5 ns (G1 and D6 on the acq deck at tt,
+core extracted, scratch run of 2026-12-24). The charge sharing is a
+large-signal step that the loop's slow pole must put back at every sample.
+
+## 24 Bias settling after a wake
+
+The review measured VBP settling with a time constant near 40 ns at 85 C
+(R14). Fits of the exponential tail of VBP and VBN on the wake deck of the
+landed core, extracted, gave 34 and 38 ns for VBP at tt and fast_hot, and
+42 and 47 ns for VBN (scratch runs of 2026-12-24). Both are set by gate
+area: the four leg units of 40/4 put 640 um^2 of gate on VBP, which the
+25 uA diode of camsi_bias charges through its 1/gm, and the four sink units
+of 24/8 put 768 um^2 on VBN. In the low range three of the four units carry
+no current, because their cascode gates are off, but their gates stayed on
+the bias lines.
+
+Fix: the gates of leg units 2 to 4 move to VBP2, and of sink units 2 to 4 to
+VBN2, which follow VBP and VBN through a switch in the high range and sit at
+VDD and VSS in the low range. VBP then settles with 21 to 23 ns, and wake
+reads 374.5 ns at tt and 434.5 ns at fast_hot, from 504.5 ns at both (`sim`
+wake on the schematic on a scratch copy, 2026-12-24). The review of the
+change (doc/design_review.rst, T8) notes that a change of range now charges
+the idle gates onto VBP and VBN; no bench covers a change of range in
+operation, which the specification does not ask for.
+
+## 25 Memory-gate follower
+
+R20 of the review table separates the remedies: more current gain into G1
+serves the 2 pF acquisition and thd_lo, and only a larger effective
+gm(MC1) moves the photodiode's pole. The change built here takes the
+first. MC1's drain and the input legs move from G1 to a new node H, and an
+NMOS source follower MF (80/0.45) drives G1 from H in the low range. The
+charge that G3 and G5 share with G1 at each track start is then put back
+through 1/gm of MF in a few ns, not through the loop's slow pole, and the
+loop integrates on C_H, which is chosen, not on the eight units' gates.
+A series R_Z (a PMOS switch in triode) puts a zero near the photodiode's
+pole. In the high range G1 sits too high for MF's Vgs under the legs, so
+H joins G1 through a wide transmission gate and MF carries no current.
+A fresh review of the proposal came first (doc/design_review.rst, section
+6). The attempts on the way, on the schematic (`sim` acq and stb of
+signoff/camsi_every_corner.toml on scratch copies, 2026-12-24):
+
+| Attempt                                        | Result                                              | Kept |
+|------------------------------------------------|-----------------------------------------------------|------|
+| follower, sink 12 uA, C_H 1.3 pF with R_Z      | acquisition 2 pF at fast_hot 109 ns, ringing        | no   |
+| follower sink doubled (24/2 on VBN)            | 2 pF at fast_hot 67 ns                              | yes  |
+| C_H 1.05 pF                                    | thd_lo -55.9 dBc at tt, but 5 pF rang, 131 to 186 ns | no   |
+| 0.2 pF straight on H besides C_H behind R_Z    | no ringing at 85 C with 0.5 pF                      | yes  |
+| idle leg and sink gates off their bias (entry 24) | wake 374.5 to 434.5 ns                          | yes  |
+
+With all kept, the schematic read: acquisition at 2 pF 58.8 to 77.5 ns and
+at 5 pF 82.8 to 107.1 ns over the five corners, 10 pF 99 to 144 ns;
+low-range input phase margin 55.7 to 78.9 degrees (0.5 pF at least 75.6);
+high-range phase margin at 10 pF 37.8 to 42.2 degrees; wake 374.5 to
+434.5 ns. The extracted figures of the final sizes are in the README.
+
+Power-down: with EN low the follower's sink is off and H would float, so a
+small switch on ENB joins H to G1 (T2 of the review).
+
+## 26 Booster on MC1
+
+Only a larger effective gm(MC1) moves the photodiode's pole (R20). With
+the follower in place, an ideal booster (a voltage-controlled source of
+gain 6 from IN to MC1's gate, flat in frequency) brought acquisition at
+5 pF to 87 ns at tt (`sim` acq on the schematic, scratch copy,
+2026-12-24). A transistor booster that drove MC1's gate through a coupling
+capacitor, so that VBNC keeps the DC point, left a slow tail: the coupling
+network's time constant, far longer than the track, holds part of each
+step, and 0.1% took 346 ns at 5 pF (same run). A DC-coupled booster needs a
+gain near 6 flat to about 400 MHz by hand (R20), half the hv fT, and a
+headroom on IN that the 3.0 V supply does not leave beside MC1 and the
+legs. The booster was dropped; the 5 pF acquisition is entry 29.
+
+## 27 High-range input phase margin at 10 pF
+
+In the high range H joins G1, so the loop is the landed one: C(G1) of all
+eight units against gm1 at four times the current, and the 10 pF
+photodiode's pole. Its phase margin read 42.1 degrees on the landed core
+and 37.8 to 42.2 degrees on the first cut of the follower (stb, schematic,
+five corners, scratch runs of 2026-12-24), against 45 degrees of
+input_pm_every_photodiode. Three attempts, on the schematic at tt and
+fast_hot (scratch runs of 2026-12-24):
+
+| Attempt                                            | Phase margin at 10 pF     | Other effect                      | Kept |
+|----------------------------------------------------|---------------------------|-----------------------------------|------|
+| C_H also on in the high range, R_Z an NMOS switch  | 53 degrees                | thd_hi -56.3 dBc at fast_hot      | no   |
+| MC1 twice as wide (53 um a unit)                   | +3.4 degrees              | moves the held error (entry 30)   | in part |
+| H to G1 switches twice as wide                     | +1 degree                 | more charge on G1 at range change | no   |
+
+C_H on G1 in the high range slows the track where the high range's THD
+row has the least room, so the high range keeps the landed loop, and the
+row stays open at 10 pF with the figure of the final sizes (README).
+
+## 28 Low-range THD
+
+thd_lo stays near -51 to -52.5 dBc with the follower (entry 25), against
+-52.6 dBc before. The follower takes the charge sharing off the loop, but
+the loop's crossover is still gm1/C, now with C_H in place of C(G1), and
+gm1 of M1 in strong inversion still moves as the square root of the level.
+The delay from the photocurrent to the held sample therefore still falls
+from dark to full scale, and that span, not the charge sharing, makes the
+HD2. A smaller C_H (1.05 pF) shortened the span and read -55.9 dBc at tt,
+but rang at 5 pF (entry 25). The review of the proposal found the same
+(doc/design_review.rst, T3): the topology has no term that makes the delay
+independent of the level. The row stays open with its best figure.
+
+## 29 Acquisition with a 5 pF photodiode
+
+At 5 pF the slower pole is the photodiode's, gm(MC1)/C(IN), which the
+follower does not move (R20). The 5 pF case misses 100 ns at the two
+crossings at 85 C and 3.0 V. Three attempts (scratch runs of 2026-12-24,
+schematic, at those corners):
+
+| Attempt                                   | 5 pF at slow_hot_low / fast_hot_low (ns) |
+|-------------------------------------------|------------------------------------------|
+| follower, MC1 26.5/0.45                   | 107.1 / 100.9                            |
+| follower, MC1 53/0.6                      | 105.45 / 101.3                           |
+| transistor booster on MC1 (entry 26)      | tail to 346 ns at tt                     |
+
+A wider MC1 gives more gm(MC1) only as the square root of W at a fixed
+current, and adds C(IN) of its own; more current in MC1 means more current
+in the legs and the memory, which the offset row holds. The row stays open
+at those two corners, with the figure of the final sizes (README).
+
+## 30 Held error and the size of MC1
+
+With MC1's drain moved from G1 to H, the held error of the low range fell
+to -0.327% at slow_cold (extracted core, `sim` error, 2026-12-24), outside
+the 0.25% that this work keeps. H sits near 2 V, where G1 sat near 1 V, so
+MC1's drain-induced barrier lowering lifts IN by about 16 mV against D3,
+and M1's drain conductance turns that into an error that grows with the
+level. A longer MC1 lowers the effect and a wider one lowers its Vgs; the
+corners' spread of about 0.38% stays whatever the size, so the size only
+centres it. Scan of the held error bench at three corners, both ranges
+(`sim` error on the schematic, scratch copies of 2026-12-24):
+
+| MC1 unit   | Low tt  | Low slow_cold | Low fast_hot | High tt | High slow_cold | High fast_hot |
+|------------|---------|---------------|--------------|---------|----------------|---------------|
+| 13/0.45    |         | -0.269        |              |         |                |               |
+| 26.5/0.9   |         | +0.257        |              |         |                |               |
+| 53/0.9     | +0.154  | +0.077        | +0.361       |         |                |               |
+| 35/0.6     | +0.130  | -0.089        | +0.315       | +0.179  | +0.088         | +0.361        |
+| 53/0.6     | -0.086  | -0.237        | +0.136       | +0.078  | -0.128         | +0.132        |
+| 53/0.65    | +0.069  | -0.210        | +0.171       | +0.091  | -0.107         | +0.183        |
+| 47/0.6     | +0.067  | -0.210        | +0.161       | +0.089  | -0.108         | +0.170        |
+
+47/0.6 was kept. The first three rows ran on an earlier cut of the
+follower, in the low range only, so they show the trend and are not
+compared digit by digit with the rest. Drawn and extracted, it reads +0.083%,
+-0.201% and +0.186% in the low range at tt, slow_cold and fast_hot, and
++0.092%, -0.107% and +0.175% in the high range (`sim` error with the core
+extracted, 2026-12-24).
