@@ -40,7 +40,7 @@ PENDING   = ROOT / "signoff" / "pending"
 TOP_LEVEL = ROOT / "ip" / "camsi.spice"
 
 # Sign-off configurations in the order make check runs them
-CONFIGURATIONS = ("camsi_core", "camsi", "camsi_schematic")
+CONFIGURATIONS = ("camsi_core", "camsi", "camsi_every_corner", "camsi_schematic")
 
 MODEL_FIELDS = ("corner", "bias", "static", "delay", "settling", "droop_rate", "noise_sigma", "notes")
 MODEL_UNITS  = {"bias": "A", "static": "of bias", "delay": "s", "settling": "of a step", "droop_rate": "of bias per s",
@@ -838,6 +838,29 @@ def write(runs, corners):
     add(f"The held offset is the sigma of {sample_count} fixed-seed mismatch samples at {offset_place}, untrimmed.")
     add("")
 
+    # 4.1 Rows of CAMSI's own
+    every = runs["camsi_every_corner"]
+    add("### 4.1 Track loop and clock at five corners")
+    add("")
+    add("The rows below are CAMSI's own, beyond the specification, from signoff/camsi_every_corner.toml "
+        "(camsi_core extracted, the other blocks schematic). cpd is the photodiode's capacitance. They "
+        "hold at the corners below, the specification's three and the two crossings at 85 C and 3.0 V, "
+        "unless a row names fewer. Rows marked stretch are design targets and gate nothing; rows not met "
+        f"stand in signoff/pending (section 8). Every figure comes from the {check_run}.")
+    add("")
+    every_corners = []
+    for corner in every.config["corner"]:
+        passives = ", ".join(f"{key} {corner[key]}" for key in ("res", "cap", "hbt") if key in corner) or "typical"
+        every_corners.append([corner["name"], corner["process"], number(corner["vdd"], 2), f"{corner['temp']:g}", passives])
+    add(table(["Corner", "Process", "VDD (V)", "Temperature (C)", "Passives"], every_corners))
+    add("")
+    add(table(["Row", "Parameter", "Limit", "Worst", "Where", "Tag", "Status"], [
+        [f"`{line['name']}`", line["spec"].get("about", ""), line["limit"], line["worst"],
+         line["where"], line["tag"], line["status"]]
+        for line in every.rows()
+    ]))
+    add("")
+
     # 5 Model
     add("## 5 Model")
     add("")
@@ -959,7 +982,7 @@ def write(runs, corners):
     # 8 Verification status
     add("## 8 Verification status")
     add("")
-    add(f"`make check` signs off three configurations. Their verdicts in the {check_run} are listed below, "
+    add(f"`make check` signs off four configurations. Their verdicts in the {check_run} are listed below, "
         "with the count of checks by status.")
     add("")
     verdict_rows = []

@@ -589,3 +589,17 @@ compared digit by digit with the rest. Drawn and extracted, it reads +0.083%,
 -0.201% and +0.186% in the low range at tt, slow_cold and fast_hot, and
 +0.092%, -0.107% and +0.175% in the high range (`sim` error with the core
 extracted, 2026-12-24).
+
+## 31 Clock gap row
+
+The project's own finding M1 (entry 22) left the non-overlap gap of
+camsi_clk without a row. clock_gap now judges the least gap of PHI and PHIB
+at mid-supply, both edges, over six periods, on camsi_clk loaded by the
+core's switch gates and the drawn PHI and PHIB wiring (benches/clock_gap.sp),
+at least 1 ns at the five corners. It reads 2.11 ns at slow_cold and at most
+3.06 ns at slow_hot_low (`run` of signoff/camsi_every_corner.toml,
+2026-12-24). The planted fault tests/faults/phi_waits_on_phib_request.patch
+lets the PHI request wait on the PHIB request instead of PHIB's delayed
+edge, which a designer could do to save the delay line; the gap then reads
+-0.035 to +0.004 ns over the five corners in the same run, and clock_gap
+catches it without a whole-circuit bench.
