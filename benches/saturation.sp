@@ -19,9 +19,9 @@ saturation: cascode and device margins of the whole CAMSI on its staircase
 * Each measure is removed before it runs, so a failed one leaves no stale
 * value and the expression that uses it stops the run.
 .control
-set probes = ( n.xdut.xcore.xmc1a.nsg13_hv_nmos n.xdut.xcore.xmc3a.nsg13_hv_nmos n.xdut.xcore.xmc5a.nsg13_hv_nmos n.xdut.xcore.xm1a.nsg13_hv_nmos n.xdut.xcore.xm3a.nsg13_hv_nmos n.xdut.xcore.xm5a.nsg13_hv_nmos n.xdut.xcore.xmnc1.nsg13_hv_nmos n.xdut.xcore.xmnc2.nsg13_hv_nmos n.xdut.xcore.xmns1.nsg13_hv_nmos n.xdut.xcore.xmc6.nsg13_hv_pmos n.xdut.xcore.xmc7.nsg13_hv_pmos n.xdut.xcore.xm6a.nsg13_hv_pmos n.xdut.xcore.xm7a.nsg13_hv_pmos n.xdut.xcore.xmpc1.nsg13_hv_pmos n.xdut.xcore.xmpc2.nsg13_hv_pmos n.xdut.xcore.xmpi1.nsg13_hv_pmos n.xdut.xout.xpass.nsg13_hv_pmos )
+set probes = ( n.xdut.xcore.xmc1a.nsg13_hv_nmos n.xdut.xcore.xmc3a.nsg13_hv_nmos n.xdut.xcore.xmc5a.nsg13_hv_nmos n.xdut.xcore.xm1a.nsg13_hv_nmos n.xdut.xcore.xm3a.nsg13_hv_nmos n.xdut.xcore.xm5a.nsg13_hv_nmos n.xdut.xcore.xmnc1.nsg13_hv_nmos n.xdut.xcore.xmnc2.nsg13_hv_nmos n.xdut.xcore.xmns1.nsg13_hv_nmos n.xdut.xcore.xmc6.nsg13_hv_pmos n.xdut.xcore.xmc7.nsg13_hv_pmos n.xdut.xcore.xm6a.nsg13_hv_pmos n.xdut.xcore.xm7a.nsg13_hv_pmos n.xdut.xcore.xmpc1.nsg13_hv_pmos n.xdut.xcore.xmpc2.nsg13_hv_pmos n.xdut.xcore.xmpi1.nsg13_hv_pmos n.xdut.xcore.xmfs.nsg13_hv_nmos n.xdut.xout.xpass.nsg13_hv_pmos )
 foreach probe $probes
-  save @{$probe}[vds] @{$probe}[vdss]
+  save @{$probe}[vds] @{$probe}[vdss] @{$probe}[ids]
 end
 save i(v.xnext.vsense) i(v.xpd.vsense) v(scale)
 save v(out) v(in) v(xdut.x) v(xdut.vxref) v(xdut.vbpm) v(xdut.vbns) v(xdut.vbnc)
@@ -32,16 +32,25 @@ let scale = v(scale)
 settype notype iout iin scale
 write saturation.raw iout iin scale
 
+* A unit that the range leaves without current (units 2 to 4 of the legs and
+* sinks in the low range, the follower's sink in the high range) has no
+* margin to keep, and is listed as off.
 let cascode_margin_v = 10
 foreach probe $probes
-  unlet vds_dark sat_dark vds_full sat_full
-  meas tran vds_dark find @{$probe}[vds] at=1.49u
-  meas tran sat_dark find @{$probe}[vdss] at=1.49u
-  meas tran vds_full find @{$probe}[vds] at=4.99u
-  meas tran sat_full find @{$probe}[vdss] at=4.99u
-  let margin = min(abs(vds_dark) - abs(sat_dark), abs(vds_full) - abs(sat_full))
-  echo "margin $probe dark $&vds_dark $&sat_dark full $&vds_full $&sat_full margin_v $&margin"
-  let cascode_margin_v = min(cascode_margin_v, margin)
+  unlet vds_dark sat_dark vds_full sat_full ids_dark ids_full
+  meas tran ids_dark find @{$probe}[ids] at=1.49u
+  meas tran ids_full find @{$probe}[ids] at=4.99u
+  if abs(ids_dark) < 100n & abs(ids_full) < 100n
+    echo "margin $probe off ids $&ids_dark $&ids_full"
+  else
+    meas tran vds_dark find @{$probe}[vds] at=1.49u
+    meas tran sat_dark find @{$probe}[vdss] at=1.49u
+    meas tran vds_full find @{$probe}[vds] at=4.99u
+    meas tran sat_full find @{$probe}[vdss] at=4.99u
+    let margin = min(abs(vds_dark) - abs(sat_dark), abs(vds_full) - abs(sat_full))
+    echo "margin $probe dark $&vds_dark $&sat_dark full $&vds_full $&sat_full margin_v $&margin"
+    let cascode_margin_v = min(cascode_margin_v, margin)
+  end
 end
 
 * Node voltages behind the margins

@@ -792,6 +792,9 @@ def write(runs, corners):
     add("I is the full-scale current of the selected range. The OUT range is the compliance of the "
         "sink stack below OUT and of the regulated-cascode pass device above it.")
     add("")
+    add("RANGE is set while EN is low. A change of RANGE while EN is high joins or parts the idle input "
+        "and sink units' gates from the bias lines VBP and VBN, and no bench covers the recovery from it.")
+    add("")
 
     # 3 Operating conditions
     add("## 3 Operating conditions")

@@ -408,7 +408,7 @@ doc/design_notes.md, sections 23 to 32.
        of G3 and G5 with G1 adds an 86 mV step at each track start. An NMOS
        follower now drives G1 from a new node H in the low range (notes
        section 25). The 2 pF acquisition is met at every corner; 5 pF at
-       the two 85 C, 3.0 V corners and thd_lo stay open (signoff/pending).
+       slow_hot_low and thd_lo stay open (signoff/pending).
      - acquisition_every_corner, acquisition_10pf, thd_lo; ``make loop``
    * - R14
      - Wake 504.5 ns at tt and fast_hot, low range: VBP settles with a
@@ -501,8 +501,8 @@ proposal, and who worked its cases by hand before it was built.
    * - T4
      - 5 pF acquisition: with a real booster, about 115 ns by hand.
      - serious
-     - The booster was dropped; 5 pF stays open at the two 85 C, 3.0 V
-       corners (notes section 29).
+     - The booster was dropped; 5 pF stays open at slow_hot_low,
+       102.7 ns (notes section 29).
      - acquisition_every_corner (pending)
    * - T5
      - An AC-coupled booster leaves a tail set by its coupling network.
@@ -526,8 +526,9 @@ proposal, and who worked its cases by hand before it was built.
      - A change of range charges the idle units' gates onto VBP and VBN;
        recovery of 300 to 400 ns by hand.
      - moderate
-     - None. The specification asks for no change of range in operation;
-       no bench covers it, and the datasheet says so.
+     - None in the circuit. The specification asks for no change of range
+       in operation; the README and the datasheet say that RANGE is set
+       while EN is low and that no bench covers a change with EN high.
      - not covered
    * - T9
      - H runs past G3 and G5 and could couple to them unequally.
@@ -536,3 +537,48 @@ proposal, and who worked its cases by hand before it was built.
        C(H,G5) - C(H,G3) and fails beyond the bound it holds
        C(G1,G5) - C(G1,G3) to; 0.001 fF on the drawn core.
      - ``make layout`` and ``make check`` (tests/test_coupling.py)
+
+8 Findings of the track-loop work
+=================================
+
+These came from building and running the change. None altered the
+architecture again, so no fresh review was held.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 10 30 16
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - With MC1's drain at H, near 2 V, its drain-induced barrier lowering
+       lifts IN above D3, and the held error of the low range read -0.327%
+       at slow_cold (core extracted).
+     - moderate
+     - MC1 units 47/0.6 centre the error: -0.201% to +0.186% over both
+       ranges and three corners (notes section 30).
+     - held_error, core_held_error
+   * - L2
+     - The saturation bench counted units that the range leaves without
+       current; xmpc2 read 11 mV at fast_cold_high in the low range.
+     - minor
+     - A probe under 100 nA at both levels is listed as off; the
+       follower's sink is probed (notes section 32).
+     - cascode_saturation
+   * - L3
+     - The planted hold-load fault no longer fails acquisition_lo: 66.3 ns
+       against 54.0 ns clean at slow_cold.
+     - minor
+     - Kept as a listed miss in signoff/pending; the follower has its own
+       planted fault, caught by function_typ (notes section 34).
+     - faults of signoff/camsi.toml
+   * - L4
+     - The extracted 30-sample offset reads 1.44%, above the 1.2% that
+       this work holds, because the new devices change every device's
+       draw; the schematic reads 1.22% before and after.
+     - moderate
+     - None in this work; noted in signoff/pending (notes section 33).
+     - offset_sigma_lo

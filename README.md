@@ -14,9 +14,14 @@ first-order term of the injected charge cancels in the held output. The
 photodiode enters at M1's drain, the source of M1's cascode, so its 2 pF stays
 off the memory gate G1. M1 and M3 are two units and M5 four, drawn about
 one common centroid, and each mirror unit has a PMOS in deep triode in its
-source, which lowers the mirror's share of offset. Bias, clock driver,
-regulated-cascode output and wake network are plain. The core is drawn
-(layout/camsi_core.py) and signed off from its extracted layout.
+source, which lowers the mirror's share of offset. The input legs and M1's
+cascode meet at a node H. In the low range an NMOS source follower drives G1
+from H, so the charge that G3 and G5 share with G1 at each track start
+returns through the follower and not through the input loop, and the loop
+is compensated on H by a capacitor behind a small resistance. In the high
+range H joins G1. Bias, clock driver, regulated-cascode output and wake
+network are plain. The core is drawn (layout/camsi_core.py) and signed off
+from its extracted layout.
 
 ```
               IREF        RANGE  EN              CLK
@@ -48,37 +53,66 @@ per-corner values are in build/signoff/camsi/spec/values.csv after a run.
 
 | Row                         | Limit           | Worst figure | Where                        | Source              |
 |-----------------------------|-----------------|--------------|------------------------------|---------------------|
-| function_typ                | at most 2%      | 0.135%       | tt, high range               | extracted core      |
-| function_corners            | at most 2%      | 0.155%       | slow_cold, high range        | extracted core      |
-| thd_hi                      | at most -50 dBc | -61.0 dBc    | fast_hot (tt -62.7 dBc)      | extracted core      |
-| held_error                  | within 0.5%     | -0.155%      | slow_cold, high range        | extracted core      |
-| offset_sigma_lo             | at most 1.5%    | 1.00%        | tt, 30 samples               | extracted core      |
+| function_typ                | at most 2%      | 0.092%       | tt, high range               | extracted core      |
+| function_corners            | at most 2%      | 0.201%       | slow_cold, low range         | extracted core      |
+| thd_hi                      | at most -50 dBc | -61.3 dBc    | fast_hot (tt -63.3 dBc)      | extracted core      |
+| held_error                  | within 0.5%     | -0.201%      | slow_cold, low range         | extracted core      |
+| offset_sigma_lo             | at most 1.5%    | 1.44%        | tt, 30 samples               | extracted core      |
 | droop_lo                    | within 0.5%     | -0.112%      | slow_cold at 85 C            | extracted core      |
-| acquisition_lo              | at most 100 ns  | 90.6 ns      | slow_cold                    | extracted core      |
-| wake_lo                     | at most 500 ns  | 434.5 ns     | slow_cold                    | extracted core      |
+| acquisition_lo              | at most 100 ns  | 54.0 ns      | slow_cold                    | extracted core      |
+| wake_lo                     | at most 500 ns  | 374.5 ns     | slow_cold                    | extracted core      |
 | power_hi                    | at most 5 mW    | 3.82 mW      | tt                           | extracted core      |
-| rgc_phase_margin            | at least 45 deg | 62.0 deg     | fast_hot, high range         | extracted core      |
-| input_phase_margin          | at least 45 deg | 60.9 deg     | fast_hot, low range          | extracted core      |
-| model_thd_agreement         | at most 3 dB    | 0.34 dB      | tt                           | model against extracted core |
-| thd_hi_stretch (stretch)    | at most -60 dBc | -61.0 dBc    | fast_hot                     | extracted core      |
-| powerdown_stretch (stretch) | at most 100 nA  | 16.9 nA      | fast_hot at 85 C             | extracted core      |
+| rgc_phase_margin            | at least 45 deg | 61.9 deg     | fast_hot, high range         | extracted core      |
+| input_phase_margin          | at least 45 deg | 67.9 deg     | fast_hot, low range          | extracted core      |
+| model_thd_agreement         | at most 3 dB    | 0.26 dB      | tt                           | model against extracted core |
+| thd_hi_stretch (stretch)    | at most -60 dBc | -61.3 dBc    | fast_hot                     | extracted core      |
+| powerdown_stretch (stretch) | at most 100 nA  | 17.1 nA      | fast_hot at 85 C             | extracted core      |
 
-Two configurations of the project's own go with it. signoff/camsi_core.toml
+Three configurations of the project's own go with it. signoff/camsi_core.toml
 signs off the drawn core: zero DRC errors, an LVS match, and the held error
-of the core alone with the bench's own bias, -0.381% at worst (tt, high
-range, extracted, same sign-off run). signoff/camsi_schematic.toml keeps the whole circuit on its
-schematic, where device probes exist, and holds every cascode and the device
-under it at least 50 mV above Vdsat at dark and full scale in both ranges,
-at the three corners and at ff, 85 C, 3.0 V. The worst margin is 96 mV (M7,
-ff, 85 C, 3.0 V, low range, schematic, same sign-off run).
+of the core alone with the bench's own bias, -0.252% at worst (slow_cold,
+high range, extracted, same sign-off run). signoff/camsi_schematic.toml
+keeps the whole circuit on its schematic, where device probes exist, and
+holds every cascode and the device under it at least 50 mV above Vdsat at
+dark and full scale in both ranges, at the three corners and at ff, 85 C,
+3.0 V; a unit that the range leaves without current is listed as off. The
+worst margin is CASCODE_MARGIN (same sign-off run).
 
-The specification states acquisition and wake at the slow corner, and both
-take longer when hot. With the core extracted, acquisition to 0.1% reads
-98.9 ns at tt and 107.9 ns at fast_hot, and wake reads 504.5 ns at both,
-when EN rises just before a CLK fall (`signoff sim` of 2026-12-24,
-doc/design_notes.md, section 18). The corner crossings and the offset at the
-other corners are recorded in sections 16 and 17 of the same notes, and the
-crossing misses stand in signoff/pending.
+signoff/camsi_every_corner.toml holds the track loop and the clock driver
+to rows of CAMSI's own, beyond the specification, at five corners: the
+three above and the two crossings at 85 C and 3.0 V, slow_hot_low (ss,
+wcs) and fast_hot_low (ff, bcs), where acquisition and wake are slowest.
+cpd is the photodiode's capacitance; rows marked aim are the design
+targets inside each limit. Figures from the same sign-off run, core
+extracted:
+
+| Row                                 | Limit            | Worst figure | Where                               |
+|-------------------------------------|------------------|--------------|-------------------------------------|
+| acquisition_every_corner, cpd 2 pF  | at most 100 ns   | 70.8 ns      | slow_hot_low (54.0 to 70.8 ns)      |
+| acquisition_every_corner, cpd 5 pF  | at most 100 ns   | 102.7 ns, open | slow_hot_low (79.7 to 97.1 ns elsewhere) |
+| acquisition_every_corner_aim (stretch) | at most 85 ns | 102.7 ns     | slow_hot_low, 5 pF                  |
+| acquisition_10pf (stretch)          | at most 100 ns   | 145.5 ns     | slow_hot_low (108.6 ns at tt)       |
+| input_pm_every_photodiode           | at least 45 deg  | 42.2 deg, open | tt, high range, 10 pF (low range at least 53.5 deg) |
+| input_pm_every_photodiode_aim (stretch) | at least 55 deg | 42.2 deg  | tt, high range, 10 pF               |
+| wake_every_corner                   | at most 500 ns   | 434.5 ns     | tt, fast_hot and both 85 C crossings |
+| wake_every_corner_aim (stretch)     | at most 450 ns   | 434.5 ns     | as above                            |
+| thd_lo                              | at most -56 dBc  | -50.8 dBc, open | fast_hot (-52.5 dBc at slow_cold) |
+| thd_lo_aim (stretch)                | at most -60 dBc  | -50.8 dBc    | fast_hot                            |
+| clock_gap                           | at least 1 ns    | 2.11 ns      | slow_cold                           |
+
+Before this work the same configuration read, with the core extracted
+(`signoff run` of 2026-12-24 on the landed core): acquisition 90.6 to
+132.2 ns over 2 and 5 pF, wake 434.5 to 504.5 ns, thd_lo -51.7 to
+-53.4 dBc and the input phase margin 39.5 degrees at worst. In the low
+range an NMOS follower now drives the memory gate G1, and the idle units'
+gates leave the bias lines (doc/design_notes.md, sections 23 to 25). Three
+rows stay open after three recorded attempts each, and stand in
+signoff/pending with their best figures: acquisition with 5 pF at
+slow_hot_low, which needs the photodiode's own pole moved (section 29);
+the high range's phase margin at 10 pF, where the landed loop stays
+(section 27); and thd_lo, whose delay still moves with M1's gm (section
+28). The corner crossings of `make crossings` are in section 32 of the
+same notes, and the offset's 30-sample figure in section 33.
 
 The model in camsi/model.py writes each held sample as the photocurrent seen
 through a track delay that follows the level, plus a static polynomial,
@@ -110,6 +144,10 @@ The top cell camsi in ip/camsi.spice has the following pins.
 | CLK   | input     | CMOS at VDD, 4 MHz     | high tracks, low holds                            |
 | EN    | input     | CMOS at VDD            | low powers down, high wakes                       |
 | RANGE | input     | CMOS at VDD            | low sets I = 25 uA, high sets I = 100 uA          |
+
+RANGE is set while EN is low. A change of RANGE while EN is high joins or
+parts the idle input and sink units' gates from the bias lines VBP and VBN,
+and no bench covers the recovery from it (doc/design_review.rst, T8).
 
 The OUT range is the compliance of the sink stack below OUT and of the
 regulated-cascode pass device above it, with 50 mV kept on every device at
@@ -169,6 +207,7 @@ doc/design_notes.md.
 | `make corners`            | runs every bench of signoff/camsi.toml at the three corners     |
 | `make crossings`          | signs off crossings/camsi_crossings.toml, the corner crossings  |
 | `make mc CORNER=slow_cold` | runs the offset row's 30 mismatch samples at one corner (tt by default) |
+| `make loop CORNER=tt`     | fits the input loop's time constants in track, low range, at 0.5, 2, 5 and 10 pF of photodiode |
 | `make model CORNER=tt,slow_cold,fast_hot` | fits the model at each corner given (tt by default) into build/model/ |
 | `make long`               | runs 1024-sample records on every fitted model and prints SFDR, THD, SNR and ENOB |
 | `make datasheet`          | writes doc/datasheet.md and its curves after `make check`, `make model` and `make long` |
@@ -195,15 +234,20 @@ test, OpenROAD flow) have nothing to judge. The planted logic fault inverts
 the range select in camsi_wake (tests/faults/range_select_inverted.patch),
 and function_typ catches it.
 
-Four planted faults in tests/faults/ are applied by the sign-off to copies
+Six planted faults in tests/faults/ are applied by the sign-off to copies
 of the project: the G5 gate of one memory unit drawn on G3 (caught by LVS)
 and the G5 dummy drawn at full width (caught by core_held_error, and seen
 by the model as an offset of +1.32% at tt, from `signoff sim` of the model
 bench on a patched copy of 2026-12-24, doc/design_notes.md, section 21) in
-signoff/camsi_core.toml, and
-the hold load switched by the track phase (caught by acquisition_lo) and
-the inverted range select in signoff/camsi.toml. The datasheet
-(doc/datasheet.md) lists what caught each in the last sign-off run.
+signoff/camsi_core.toml; the hold load switched by the track phase
+(judged by acquisition_lo, which no longer catches it now that the follower
+drives G1, a miss listed in signoff/pending, doc/design_notes.md, section
+34), the follower's sink enabled in the wrong range
+(caught by function_typ) and the inverted range select in
+signoff/camsi.toml; and a PHI request that waits on the PHIB request
+instead of its delayed edge (caught by clock_gap) in
+signoff/camsi_every_corner.toml. The datasheet (doc/datasheet.md) lists
+what caught each in the last sign-off run.
 
 ## 4 Repository
 

@@ -538,28 +538,50 @@ the loop's crossover is still gm1/C, now with C_H in place of C(G1), and
 gm1 of M1 in strong inversion still moves as the square root of the level.
 The delay from the photocurrent to the held sample therefore still falls
 from dark to full scale, and that span, not the charge sharing, makes the
-HD2. A smaller C_H (1.05 pF) shortened the span and read -55.9 dBc at tt,
-but rang at 5 pF (entry 25). The review of the proposal found the same
-(doc/design_review.rst, T3): the topology has no term that makes the delay
-independent of the level. The row stays open with its best figure.
+HD2. By hand, a span of the delay Δτ gives HD2 near ω Δτ / 4 for a
+full-scale tone at ω, so the 3.7 ns span from dark to full scale at tt
+(entry 23) gives about -52 dBc at 437.5 kHz, and -56 dBc needs a span
+under about 2.3 ns. The span scales with C_H/gm1, so only a smaller C_H
+shortens it, and a smaller C_H moves the loop's crossover towards the
+photodiode's pole. Three attempts (`sim` on the schematic, scratch copies
+of 2026-12-24; the baseline reads -52.11 dBc at tt and -51.26 dBc at
+fast_hot on the same runs):
+
+| Attempt                          | thd_lo tt / fast_hot (dBc) | Cost                                          |
+|----------------------------------|----------------------------|-----------------------------------------------|
+| C_H 1.05 pF                      | -55.9 / not run            | 5 pF acquisition rang, 131 to 186 ns          |
+| C_H 0.9 pF, R_Z doubled (1/0.4)  | -54.76 / -53.88            | low-range phase margin at 10 pF 42.3 degrees at fast_hot |
+| C_H 0.9 pF, R_Z 1/0.8            | -55.51 / -53.98            | phase margin at 10 pF 16.6 degrees at fast_hot, 5 pF acquisition 181 ns at tt |
+
+R_Z doubled alone left THD where it was (-52.28 dBc at tt). The review of
+the proposal found the same limit (doc/design_review.rst, T3): the
+topology has no term that makes the delay independent of the level, and
+a faster loop needs the photodiode's pole moved first (entry 26). The
+landed C_H of 1.3 pF stays, and the row stays open with its best figure of
+the final sizes.
 
 ## 29 Acquisition with a 5 pF photodiode
 
 At 5 pF the slower pole is the photodiode's, gm(MC1)/C(IN), which the
-follower does not move (R20). The 5 pF case misses 100 ns at the two
-crossings at 85 C and 3.0 V. Three attempts (scratch runs of 2026-12-24,
-schematic, at those corners):
+follower does not move (R20). On the schematic the 5 pF case missed
+100 ns at the two crossings at 85 C and 3.0 V. The attempts (scratch runs
+of 2026-12-24, schematic, at those corners):
 
 | Attempt                                   | 5 pF at slow_hot_low / fast_hot_low (ns) |
 |-------------------------------------------|------------------------------------------|
 | follower, MC1 26.5/0.45                   | 107.1 / 100.9                            |
 | follower, MC1 53/0.6                      | 105.45 / 101.3                           |
+| follower, MC1 47/0.6 (kept)               | 105.56 at slow_hot_low                   |
 | transistor booster on MC1 (entry 26)      | tail to 346 ns at tt                     |
+| R_Z doubled (1/0.4), MC1 47/0.6           | 103.04 at slow_hot_low; 10 pF phase margin 44.8 degrees at fast_hot |
 
 A wider MC1 gives more gm(MC1) only as the square root of W at a fixed
 current, and adds C(IN) of its own; more current in MC1 means more current
-in the legs and the memory, which the offset row holds. The row stays open
-at those two corners, with the figure of the final sizes (README).
+in the legs and the memory, which the offset row holds. With the core
+extracted at the final sizes, 5 pF reads 79.7 to 97.1 ns at four corners and
+102.74 ns at slow_hot_low, where the step down to dark settles last
+(`run` of signoff/camsi_every_corner.toml, 2026-12-24). The row stays open
+there with that figure.
 
 ## 30 Held error and the size of MC1
 
@@ -603,3 +625,69 @@ lets the PHI request wait on the PHIB request instead of PHIB's delayed
 edge, which a designer could do to save the delay line; the gap then reads
 -0.035 to +0.004 ns over the five corners in the same run, and clock_gap
 catches it without a whole-circuit bench.
+
+## 32 Corner crossings after the track-loop change
+
+`make crossings` of 2026-12-24 ran crossings/camsi_crossings.toml, every
+block on its schematic, at fast_cold_high (ff, -40 C, 3.6 V, bcs),
+fast_wcs (ff, 85 C, 3.6 V, wcs) and slow_bcs (ss, -40 C, 3.0 V, bcs).
+acquisition_lo reads at most 68.96 ns and wake_lo 434.5 ns (fast_wcs), so
+the two crossing misses of entry 16 are mended and left signoff/pending.
+The new rows there read: acquisition at 2 and 5 pF 58.4 to 94.7 ns (met),
+10 pF 78.1 to 125.6 ns (stretch), input phase margin 35.4 degrees at
+fast_cold_high in the high range at 10 pF (open, as at the five corners),
+and thd_lo -52.97 to -51.26 dBc (open). The held error reads -0.210% to
++0.170% and the function row at most 0.210%.
+
+The same run read a cascode margin of 11 mV, on xmpc2 at fast_cold_high in
+the low range. xmpc2 is the cascode of leg unit 2, which carries no current
+in the low range: its gate is at VDD, and since entry 24 the gate of the
+unit under it is too, so PI2 floats and its Vds means nothing. The
+saturation bench now lists a probe that carries under 100 nA at both
+levels as off and leaves it out of the figure, and probes the follower's
+sink. The rerun of the saturation bench at the three crossings is in the
+README's crossing line.
+
+## 33 Held offset after the track-loop change
+
+The extracted 30-sample figure of offset_sigma_lo read 1.44% in `make
+check` of 2026-12-24, against 1.00% for the landed core. One sample reads
++4.71%. ngspice deals the fixed-seed draws to the devices in netlist order,
+so the new devices of the core give every device of the extracted netlist
+other draws, and the two figures are two samples of the same statistic
+(entry 14: one 30-sample figure of that design could land anywhere in
+about 1.2% to 1.6%; its expected sigma was 1.28% before the mirror
+degeneration). On the schematic the same 30 samples (`sim` offset at tt,
+scratch copies of 2026-12-24) read:
+
+| Schematic                                   | Offset sigma |
+|---------------------------------------------|--------------|
+| landed core                                 | 1.219%       |
+| this core                                   | 1.220%       |
+| this core, MC1 back to 26.5/0.45            | 1.219%       |
+| this core, follower off, H tied to G1       | 1.220%       |
+
+The last three share their draws, and the follower moves each sample by
+0.07% to 0.08%. `make mc` of 2026-12-24 with the core extracted reads
+1.57% at slow_cold and 1.32% at fast_hot (1.09% and 0.93% for the landed
+core, entry 17); the same sample, 27, is the largest at all three corners
+(+4.71% at tt, +5.00% at slow_cold). Its hold step from G1 to G3 and G5 is
+0.15 mV and 0.07 mV, as in a sample near zero (sample 9, 0.18 mV and
+0.10 mV; the run's deck rerun with node prints), so its offset is a static
+current mismatch of the matched groups, not injected charge. The change of the track loop does not move the offset; the
+draw does. This work holds the offset to 1.2% at tt, which the extracted
+draw misses, so it is noted at the end of signoff/pending. Lowering the
+expected sigma means larger memory units (55% of it), whose gates load G1
+in the high range, where the follower does not run, and that loop sets
+thd_hi, which has 1.3 dB left (entry 14 for the earlier attempts).
+
+## 34 Planted hold-load fault
+
+tests/faults/hold_load_on_track_phase.patch switches the hold-phase load of
+G1 with PHI, so 0.5 pF stays on G1 in track. With the follower driving G1
+in the low range, acquisition_lo at slow_cold reads 66.3 ns with the fault
+against 54.0 ns without (core extracted, `make check` of 2026-12-24), under
+its 100 ns, and the fault is no longer caught. It stays in as a listed miss
+in signoff/pending. The follower got a fault of its own,
+tests/faults/follower_sink_on_high_range.patch, which enables its sink with
+RHI in place of RHIB; function_typ catches it.
