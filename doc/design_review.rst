@@ -580,5 +580,8 @@ architecture again, so no fresh review was held.
        this work holds, because the new devices change every device's
        draw; the schematic reads 1.22% before and after.
      - moderate
-     - None in this work; noted in signoff/pending (notes section 33).
+     - None adopted: three attempts (mirror degeneration doubled, memory
+       units 17/6, both) read 1.179%, 1.103% and 1.061% on the schematic
+       against 1.220%; the larger units take thd_hi at fast_hot to -60.02
+       dBc on the schematic. Noted in signoff/pending (notes section 33).
      - offset_sigma_lo

@@ -76,7 +76,9 @@ keeps the whole circuit on its schematic, where device probes exist, and
 holds every cascode and the device under it at least 50 mV above Vdsat at
 dark and full scale in both ranges, at the three corners and at ff, 85 C,
 3.0 V; a unit that the range leaves without current is listed as off. The
-worst margin is CASCODE_MARGIN (same sign-off run).
+worst margin is 96.1 mV, at ff, 85 C, 3.0 V in the low range (`signoff run
+signoff/camsi_schematic.toml` of 2026-12-25, after the bench's change of
+design notes section 32).
 
 signoff/camsi_every_corner.toml holds the track loop and the clock driver
 to rows of CAMSI's own, beyond the specification, at five corners: the
@@ -112,19 +114,20 @@ slow_hot_low, which needs the photodiode's own pole moved (section 29);
 the high range's phase margin at 10 pF, where the landed loop stays
 (section 27); and thd_lo, whose delay still moves with M1's gm (section
 28). The corner crossings of `make crossings` are in section 32 of the
-same notes, and the offset's 30-sample figure in section 33.
+same notes, and the offset's 30-sample figure in section 33, with three
+recorded attempts at the 1.2% that this work holds at tt, none adopted.
 
 The model in camsi/model.py writes each held sample as the photocurrent seen
 through a track delay that follows the level, plus a static polynomial,
 settling, droop and noise. Its parameters come from the command bench model
 of signoff/camsi.toml, which runs its own decks on the same cells and the
-THD testbench. At tt the model's THD reads -62.32 dBc against -62.66 dBc on
+THD testbench. At tt the model's THD reads -63.07 dBc against -63.33 dBc on
 the transistors with the core extracted (sign-off run `make check` of
-2026-12-24, row model_thd_agreement), and `make model` of the same day at
-slow_cold and fast_hot reads 0.17 and 0.37 dB apart. On 1024-sample records
-at 441.4 kHz, `make long` of 2026-12-24 gives SFDR 63.2 dB, THD -62.3 dBc,
-SNR 51.6 dB and ENOB 8.2 at tt (model). The model's noise, 95 nA rms at tt
-in the same sign-off run, is an estimate, because ngspice has no periodic
+2026-12-24, row model_thd_agreement, 0.26 dB), and `make model` of
+2026-12-25 at slow_cold and fast_hot reads 0.28 and 0.16 dB apart. On
+1024-sample records at 441.4 kHz, `make long` of 2026-12-25 gives SFDR
+64.2 dB, THD -63.2 dBc, SNR 51.8 dB and ENOB 8.3 at tt (model). The
+model's noise, 92.5 nA rms at tt in the same `make model`, is an estimate, because ngspice has no periodic
 noise analysis and its devices are silent in transient. It is the
 track-phase output noise from .noise integrated to the track response's
 noise bandwidth, plus the sampled kT/C of G3 and G5. The datasheet

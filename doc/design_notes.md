@@ -538,7 +538,11 @@ the loop's crossover is still gm1/C, now with C_H in place of C(G1), and
 gm1 of M1 in strong inversion still moves as the square root of the level.
 The delay from the photocurrent to the held sample therefore still falls
 from dark to full scale, and that span, not the charge sharing, makes the
-HD2. By hand, a span of the delay Δτ gives HD2 near ω Δτ / 4 for a
+HD2. `make loop` at tt on this core, extracted (2026-12-25), reads the
+first-order term a1 of the fit (entry 23) at 12.98 ns dark and 8.72 ns at
+full scale with 2 pF, and 13.58 / 9.21 ns with 5 pF, against 12.39 / 8.58
+and 13.11 / 9.14 ns for the landed core. The zero of R_Z makes the fit's
+tau(IN) negative up to 5 pF, so only a1 is read here. By hand, a span of the delay Δτ gives HD2 near ω Δτ / 4 for a
 full-scale tone at ω, so the 3.7 ns span from dark to full scale at tt
 (entry 23) gives about -52 dBc at 437.5 kHz, and -56 dBc needs a span
 under about 2.3 ns. The span scales with C_H/gm1, so only a smaller C_H
@@ -645,8 +649,11 @@ in the low range: its gate is at VDD, and since entry 24 the gate of the
 unit under it is too, so PI2 floats and its Vds means nothing. The
 saturation bench now lists a probe that carries under 100 nA at both
 levels as off and leaves it out of the figure, and probes the follower's
-sink. The rerun of the saturation bench at the three crossings is in the
-README's crossing line.
+sink. Rerun at the three crossings (`sim` saturation of
+crossings/camsi_crossings.toml, both ranges, 2026-12-25), the margin reads
+97.9 mV at fast_wcs in the low range, 97.9 to 137.8 mV over the six cases,
+and on signoff/camsi_schematic.toml 96.1 mV at fast_hot_low in the low
+range (`signoff run` of the same day).
 
 ## 33 Held offset after the track-loop change
 
@@ -680,6 +687,25 @@ draw misses, so it is noted at the end of signoff/pending. Lowering the
 expected sigma means larger memory units (55% of it), whose gates load G1
 in the high range, where the follower does not run, and that loop sets
 thd_hi, which has 1.3 dB left (entry 14 for the earlier attempts).
+
+Three attempts at the 1.2%, each on the schematic with the same 30
+samples (`sim` offset at tt, scratch copies of 2026-12-25; this core reads
+1.220%):
+
+| Attempt                                                   | Offset sigma | Cost                                   |
+|-----------------------------------------------------------|--------------|----------------------------------------|
+| 1 mirror degeneration doubled (38/1 to 19/1, bias 9.5/1)  | 1.179%       | other rows not run                     |
+| 2 memory units 14/5 to 17/6 (area 1.46 times)             | 1.103%       | thd_hi at fast_hot -60.02 against -62.64 dBc |
+| 3 both                                                    | 1.061%       | as attempt 2                           |
+
+Attempt 1 moves the figure by 3%, which would take the extracted 1.44% to
+about 1.39%, still over 1.2%. Attempts 2 and 3 lower it by 10% and 13%,
+but the larger gates on G1 slow the high-range loop, and thd_hi at
+fast_hot falls to -60.02 dBc on the schematic; the extracted core has read
+about 1.4 dB worse than its schematic on thd_hi, so it would miss the
+locked -60 dBc. None is adopted, and the offset at tt stays at the extracted
+1.44% (the row's own limit, 1.5%, is met), noted at the end of
+signoff/pending.
 
 ## 34 Planted hold-load fault
 
