@@ -47,7 +47,9 @@ vscale SCALE 0 {ibias}
 * ------------------------------------------------------------------------------
 .control
 save i(v.xnext.vsense) v(scale) i(v.xpd.vsense) v(clk)
-tran 0.2n 4.7u
+* Steps of at most 0.5 ns: the last exit from the band moves by up to 1 ns
+* against 0.2 ns steps at tt (design notes, section 35).
+tran 0.5n 4.7u
 let band = 1e-3*v(scale)[0]
 meas tran final_up avg i(v.xnext.vsense) from=2.825u to=2.875u
 meas tran final_down avg i(v.xnext.vsense) from=4.575u to=4.625u

@@ -55,7 +55,9 @@ vscale SCALE 0 {ibias}
 * ------------------------------------------------------------------------------
 .control
 save i(v.xnext.vsense) i(v.xpd.vsense) v(scale)
-tran 0.5n 10u
+* Steps of at most 1 ns: the held error reads as with 0.5 ns to 0.0001%
+* (design notes, section 35).
+tran 1n 10u
 let iout = i(v.xnext.vsense)
 let iin = i(v.xpd.vsense)
 let scale = v(scale)

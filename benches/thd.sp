@@ -40,7 +40,9 @@ ipd   VPD PDA sin({ibias/2} {ibias/2} 437.5k 0 0 0)
 
 .control
 save i(v.xnext.vsense)
-tran 0.5n 18.3u
+* Steps of at most 1 ns: the held samples read as with 0.5 ns, THD to 0.01 dB
+* (design notes, section 35).
+tran 1n 18.3u
 let iout = i(v.xnext.vsense)
 settype notype iout
 write thd.raw iout

@@ -51,7 +51,9 @@ vscale SCALE 0 {ibias}
 * and its sample is the mean over its last 25 ns.
 .control
 save i(v.xnext.vsense) v(scale) v(in) v(vdd) i(v.xpd.vsense) v(en) v(clk)
-tran 0.5n 15u
+* Steps of at most 1 ns: each wake reads as with 0.5 ns (design notes,
+* section 35).
+tran 1n 15u
 let band = 1e-2*v(scale)[0]
 let rise = vector(5)
 let rise[0] = 1.1305u

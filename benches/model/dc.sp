@@ -31,7 +31,8 @@ ipd   VPD PDA pwl(0 0
 
 .control
 save i(v.xnext.vsense) i(v.xpd.vsense) v(scale)
-tran 0.5n 9.6u
+* Steps of at most 1 ns, as in the THD testbench (design notes, section 35).
+tran 1n 9.6u
 let iout = i(v.xnext.vsense)
 let iin = i(v.xpd.vsense)
 let scale = v(scale)

@@ -15,7 +15,8 @@ ipd   VPD PDA sin({level*ibias} {amplitude*ibias} 437.5k 0 0 0)
 
 .control
 save i(v.xnext.vsense) i(v.xpd.vsense) v(scale)
-tran 0.5n 7.5u
+* Steps of at most 1 ns, as in the THD testbench (design notes, section 35).
+tran 1n 7.5u
 let iout = i(v.xnext.vsense)
 let iin = i(v.xpd.vsense)
 let scale = v(scale)

@@ -717,3 +717,42 @@ its 100 ns, and the fault is no longer caught. It stays in as a listed miss
 in signoff/pending. The follower got a fault of its own,
 tests/faults/follower_sink_on_high_range.patch, which enables its sink with
 RHI in place of RHIB; function_typ catches it.
+
+## 35 Run time of CI and the decks' time steps
+
+.ci/run on a clean clone with an empty HOME took 32.9 minutes on 8 cores
+(2026-12-25, 202.6 CPU-minutes), past the 30 minutes that this work aims
+at. The sign-off runs took 149 s for camsi_core, 1031 s for camsi (spec
+894 s, faults 137 s), 702 s for camsi_every_corner and 57 s for
+camsi_schematic. Two causes:
+
+- Time steps. Every long deck was held to its tran step (0.5 ns, 0.2 ns
+  in acq) as its largest step: the THD record of 18.3 us held 52223 time
+  points, where the clock edges alone need far fewer. Summed over their
+  runs, acq (16 runs) took 36 minutes, THD (7 runs with the model's) 41,
+  wake (6) 25 and error (6) 20, of about 212 run-minutes in all.
+- Order. signoff starts the runs in the order of the rows, so in
+  camsi_every_corner, whose THD row stood last, the three THD runs of
+  about 6 minutes started 314 s into the run and ran alone at its end.
+
+Cure: the decks thd, wake and error and the model's dc and tone decks take
+steps of at most 1 ns, acq of at most 0.5 ns, and camsi_every_corner lists
+its rows with the longest runs first. The same corner read with both steps
+(`signoff sim --corner tt` of 2026-12-25, core extracted):
+
+| Deck and figure                      | Old step        | New step        |
+|--------------------------------------|-----------------|-----------------|
+| thd, high range, thd_dbc             | -63.33 dBc      | -63.33 dBc      |
+| thd, low range, thd_dbc              | -51.63 dBc      | -51.64 dBc      |
+| error, held_error_pct, lo / hi       | 0.08314 / 0.09237 % | 0.08316 / 0.09233 % |
+| wake, wake_ns (each of five wakes)   | 434.5 ns        | 434.5 ns        |
+| model, thd_delta_db                  | 0.256 dB        | 0.252 dB        |
+| model, delay_mid_ns / delay_span_ns  | 8.578 / 0.770   | 8.578 / 0.769   |
+| acq, 2 pF, up / down                 | 55.73 / 53.26 ns | 55.97 / 52.32 ns |
+| acq, 5 pF, up / down                 | 69.44 / 84.36 ns | 68.93 / 84.32 ns |
+
+The held samples do not move. The acquisition moves by up to 0.95 ns: it
+is the last exit of the output from a band of 0.1%, and near that band the
+output settles at roughly band/tau, about 25 nA in 15 ns in the low range,
+so 1 ns of crossing time is a difference of about 2 nA, under 0.01% of
+I, in the output. acq keeps the finer 0.5 ns step for that reason.
