@@ -4,6 +4,7 @@
 
 import csv
 import math
+from decimal import Decimal
 import re
 import shlex
 from dataclasses import dataclass, field
@@ -15,6 +16,9 @@ class RecordError(ValueError):
 
 
 NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
+# A parameter of a run may carry a SPICE scale, as in cpd=2p.
+SCALED = re.compile(rf"(?P<number>{NUMBER.pattern})(?P<scale>meg|[fpnumkg])?", re.IGNORECASE)
+SCALES = {"f": -15, "p": -12, "n": -9, "u": -6, "m": -3, "k": 3, "meg": 6, "g": 9}
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 
 
@@ -95,10 +99,21 @@ def parse_where(text):
     params = {}
     for word in words[1:]:
         name, equals, value = word.partition("=")
-        if not equals or not name or not NUMBER.fullmatch(value):
+        scaled = SCALED.fullmatch(value)
+        if not equals or not name or not scaled:
             raise RecordError(f"where {text!r}: cannot read {word!r} as NAME=NUMBER")
-        params[name] = float(value)
+        params[name] = scaled_number(value)
     return words[0], params, note.strip()
+
+
+def scaled_number(text):
+    """Read a number with an optional SPICE scale: '2p' is 2e-12, '85' is 85."""
+    match = SCALED.fullmatch(text)
+    if not match:
+        raise RecordError(f"cannot read {text!r} as a number")
+    if match["scale"] is None:
+        return float(match["number"])
+    return float(Decimal(match["number"]).scaleb(SCALES[match["scale"].lower()]))
 
 
 def read_values(path):

@@ -253,8 +253,10 @@ def place_text(corner, params, note=""):
         words.append("high range" if params["range_hi"] else "low range")
     if "temp" in params:
         words.append(f"{params['temp']:g} C")
+    if "cpd" in params:
+        words.append(f"{params['cpd'] * 1e12:g} pF photodiode")
     for key, value in params.items():
-        if key not in ("range_hi", "temp"):
+        if key not in ("range_hi", "temp", "cpd"):
             words.append(f"{key} {value:g}")
     if note:
         words.append(note)

@@ -569,8 +569,8 @@ architecture again, so no fresh review was held.
        follower's sink is probed (notes section 32).
      - cascode_saturation
    * - L3
-     - The planted hold-load fault no longer fails acquisition_lo: 66.3 ns
-       against 54.0 ns clean at slow_cold.
+     - The planted hold-load fault no longer fails acquisition_lo: 66.5 ns
+       against 54.2 ns clean at slow_cold (make check of 2026-12-25).
      - minor
      - Kept as a listed miss in signoff/pending; the follower has its own
        planted fault, caught by function_typ (notes section 34).
@@ -585,3 +585,12 @@ architecture again, so no fresh review was held.
        against 1.220%; the larger units take thd_hi at fast_hot to -60.02
        dBc on the schematic. Noted in signoff/pending (notes section 33).
      - offset_sigma_lo
+   * - L5
+     - .ci/run took 32.9 minutes on 8 cores with camsi_every_corner added,
+       past the 30 minutes aimed at: every long deck stepped at 0.5 ns or
+       less, and the three THD runs of camsi_every_corner started last.
+     - minor
+     - Steps of at most 1 ns in the THD, wake, error and model decks and
+       0.5 ns in acq, compared at tt with the old steps; rows of
+       camsi_every_corner listed longest run first (notes section 35).
+     - .ci/run of 2026-12-25 on a clean clone, 23.6 minutes

@@ -82,7 +82,15 @@ def test_where_is_split():
     assert parse_where("fast_hot_low") == ("fast_hot_low", {}, "")
 
 
-@pytest.mark.parametrize("text", ["", "range_hi=0", "tt range_hi", "tt range_hi=low"])
+def test_where_reads_spice_scales():
+    corner, params, _ = parse_where("slow_hot_low cpd=5p range_hi=0")
+    assert corner == "slow_hot_low"
+    assert params == {"cpd": pytest.approx(5e-12, rel=1e-15), "range_hi": 0.0}
+    assert parse_where("tt cpd=0.5p")[1]["cpd"] == pytest.approx(0.5e-12, rel=1e-15)
+    assert parse_where("tt r=2Meg")[1]["r"] == 2e6
+
+
+@pytest.mark.parametrize("text", ["", "range_hi=0", "tt range_hi", "tt range_hi=low", "tt cpd=2x", "tt cpd=p"])
 def test_bad_where_fails(text):
     with pytest.raises(RecordError):
         parse_where(text)

@@ -48,7 +48,8 @@ the corners tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C) and fast_hot (ff,
 3.6 V, 85 C). camsi_core is simulated from its extracted layout and the other
 blocks from their schematics. The sign-off command's own table calls these
 rows met on the schematic, because four of the five blocks are. Every figure comes from the sign-off run
-`make check` of 2026-12-24 (`signoff run signoff/camsi.toml`), whose
+`make check` of 2026-12-25 in .ci/run on a clean clone of commit 1a1b705
+(`signoff run signoff/camsi.toml`), whose
 per-corner values are in build/signoff/camsi/spec/values.csv after a run.
 
 | Row                         | Limit           | Worst figure | Where                        | Source              |
@@ -59,12 +60,12 @@ per-corner values are in build/signoff/camsi/spec/values.csv after a run.
 | held_error                  | within 0.5%     | -0.201%      | slow_cold, low range         | extracted core      |
 | offset_sigma_lo             | at most 1.5%    | 1.44%        | tt, 30 samples               | extracted core      |
 | droop_lo                    | within 0.5%     | -0.112%      | slow_cold at 85 C            | extracted core      |
-| acquisition_lo              | at most 100 ns  | 54.0 ns      | slow_cold                    | extracted core      |
+| acquisition_lo              | at most 100 ns  | 54.2 ns      | slow_cold                    | extracted core      |
 | wake_lo                     | at most 500 ns  | 374.5 ns     | slow_cold                    | extracted core      |
 | power_hi                    | at most 5 mW    | 3.82 mW      | tt                           | extracted core      |
 | rgc_phase_margin            | at least 45 deg | 61.9 deg     | fast_hot, high range         | extracted core      |
 | input_phase_margin          | at least 45 deg | 67.9 deg     | fast_hot, low range          | extracted core      |
-| model_thd_agreement         | at most 3 dB    | 0.26 dB      | tt                           | model against extracted core |
+| model_thd_agreement         | at most 3 dB    | 0.25 dB      | tt                           | model against extracted core |
 | thd_hi_stretch (stretch)    | at most -60 dBc | -61.3 dBc    | fast_hot                     | extracted core      |
 | powerdown_stretch (stretch) | at most 100 nA  | 17.1 nA      | fast_hot at 85 C             | extracted core      |
 
@@ -90,10 +91,10 @@ extracted:
 
 | Row                                 | Limit            | Worst figure | Where                               |
 |-------------------------------------|------------------|--------------|-------------------------------------|
-| acquisition_every_corner, cpd 2 pF  | at most 100 ns   | 70.8 ns      | slow_hot_low (54.0 to 70.8 ns)      |
-| acquisition_every_corner, cpd 5 pF  | at most 100 ns   | 102.7 ns, open | slow_hot_low (79.7 to 97.1 ns elsewhere) |
+| acquisition_every_corner, cpd 2 pF  | at most 100 ns   | 70.9 ns      | fast_hot (54.2 to 70.9 ns)          |
+| acquisition_every_corner, cpd 5 pF  | at most 100 ns   | 102.7 ns, open | slow_hot_low (79.7 to 97.2 ns elsewhere) |
 | acquisition_every_corner_aim (stretch) | at most 85 ns | 102.7 ns     | slow_hot_low, 5 pF                  |
-| acquisition_10pf (stretch)          | at most 100 ns   | 145.5 ns     | slow_hot_low (108.6 ns at tt)       |
+| acquisition_10pf (stretch)          | at most 100 ns   | 145.6 ns     | slow_hot_low (108.6 ns at tt)       |
 | input_pm_every_photodiode           | at least 45 deg  | 42.2 deg, open | tt, high range, 10 pF (low range at least 53.5 deg) |
 | input_pm_every_photodiode_aim (stretch) | at least 55 deg | 42.2 deg  | tt, high range, 10 pF               |
 | wake_every_corner                   | at most 500 ns   | 434.5 ns     | tt, fast_hot and both 85 C crossings |
@@ -121,10 +122,11 @@ The model in camsi/model.py writes each held sample as the photocurrent seen
 through a track delay that follows the level, plus a static polynomial,
 settling, droop and noise. Its parameters come from the command bench model
 of signoff/camsi.toml, which runs its own decks on the same cells and the
-THD testbench. At tt the model's THD reads -63.07 dBc against -63.33 dBc on
+THD testbench. At tt the model's THD reads -63.08 dBc against -63.33 dBc on
 the transistors with the core extracted (sign-off run `make check` of
-2026-12-24, row model_thd_agreement, 0.26 dB), and `make model` of
-2026-12-25 at slow_cold and fast_hot reads 0.28 and 0.16 dB apart. On
+2026-12-25, row model_thd_agreement, 0.25 dB), and `make model` of
+2026-12-25 after that run, on the same clone, reads 0.27 and 0.17 dB apart
+at slow_cold and fast_hot. On
 1024-sample records at 441.4 kHz, `make long` of 2026-12-25 gives SFDR
 64.2 dB, THD -63.2 dBc, SNR 51.8 dB and ENOB 8.3 at tt (model). The
 model's noise, 92.5 nA rms at tt in the same `make model`, is an estimate, because ngspice has no periodic
@@ -197,6 +199,8 @@ The table below gives what each command does and what it prints at its end.
 Each sign-off run of `make check` is headed by a line `== signoff run` with
 its configuration, and its last line is the verdict (SIGNOFF PASS, SIGNOFF
 OPEN or SIGNOFF FAIL). `make check` exits with 1 when any run fails.
+.ci/run took 23.6 minutes on 8 cores (145.7 CPU-minutes) on a clean clone
+with an empty HOME on 2026-12-25 (doc/design_notes.md, section 35).
 `make layout` makes the kit's PCells and draws the GDS again whether or not
 a script changed, checks LU.b and the wide-line metal spacing, extracts the
 core and prints its memory-gate capacitances.

@@ -756,3 +756,14 @@ is the last exit of the output from a band of 0.1%, and near that band the
 output settles at roughly band/tau, about 25 nA in 15 ns in the low range,
 so 1 ns of crossing time is a difference of about 2 nA, under 0.01% of
 I, in the output. acq keeps the finer 0.5 ns step for that reason.
+
+After the change .ci/run on a clean clone of commit 1a1b705 with an empty
+HOME took 23.6 minutes on 8 cores (145.7 CPU-minutes, 2026-12-25): camsi_core
+103 s for spec and faults, camsi 711 s for spec and 99 s for faults,
+camsi_every_corner 376 s and 21 s, camsi_schematic 56 s. Every corner of
+every row was run, as before. The figures that moved are those of the
+acquisition, by at most 0.43 ns (fast_hot_low, 5 pF: 91.16 to 90.73 ns), and
+the rows held before stay held: acquisition_lo reads 54.17 ns against 54.03,
+and acquisition_every_corner with 5 pF at slow_hot_low 102.66 ns against
+102.74, still open. By core count alone a 2-core machine would need about
+75 minutes, inside the 120 minutes that CI allows.
