@@ -777,7 +777,10 @@ def write(runs, corners):
         "Cancellation Technique for Current-Mode T/H Circuits (section 3.2.4). Identical switches load "
         "the memory pair M1/M3 and a double-width M5, and the PMOS mirror M6/M7 subtracts their "
         "currents, so the first-order part of the injected charge cancels in the held output. The "
-        "photodiode enters at the source of M1's cascode, which keeps its capacitance off the memory gate.")
+        "photodiode enters at the source of M1's cascode, which keeps its capacitance off the memory gate. "
+        "The input legs and M1's cascode meet at a node H. In the low range an NMOS source follower drives "
+        "the memory gate G1 from H, so the charge that G3 and G5 share with G1 at each track start returns "
+        "through the follower and not through the input loop; in the high range H joins G1.")
     add("")
     add("The circuit is built from the following blocks, one SPICE subcircuit each in ip/.")
     add("")
