@@ -12,9 +12,17 @@ GDS         := build/gds/camsi_core.gds
 RANGE       ?= hi
 CORNER      ?= tt
 
-# make check signs off every configuration in signoff/, the drawn core first
+# make check signs off every configuration in signoff/, the drawn core first.
+# A configuration run by hand lives elsewhere (crossings/); one left in
+# signoff/ but not named here stops make.
 CONFIGS := signoff/camsi_core.toml \
-           $(filter-out signoff/camsi_core.toml %.limits.toml,$(sort $(wildcard signoff/*.toml)))
+           signoff/camsi.toml \
+           signoff/camsi_every_corner.toml \
+           signoff/camsi_schematic.toml
+UNLISTED := $(filter-out $(CONFIGS) %.limits.toml,$(wildcard signoff/*.toml))
+ifneq ($(UNLISTED),)
+$(error $(UNLISTED) in signoff/ is not in CONFIGS: list it, or move a by-hand configuration out of signoff/)
+endif
 
 BENCHES := typ error thd droop acq wake power pd stb
 CORNERS := tt,slow_cold,fast_hot
