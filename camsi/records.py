@@ -4,10 +4,10 @@
 
 import csv
 import math
-from decimal import Decimal
 import re
 import shlex
 from dataclasses import dataclass, field
+from decimal import Decimal
 from pathlib import Path
 
 
@@ -99,18 +99,20 @@ def parse_where(text):
     params = {}
     for word in words[1:]:
         name, equals, value = word.partition("=")
-        scaled = SCALED.fullmatch(value)
-        if not equals or not name or not scaled:
+        if not equals or not name or not SCALED.fullmatch(value):
             raise RecordError(f"where {text!r}: cannot read {word!r} as NAME=NUMBER")
         params[name] = scaled_number(value)
     return words[0], params, note.strip()
 
 
 def scaled_number(text):
-    """Read a number with an optional SPICE scale: '2p' is 2e-12, '85' is 85."""
+    """Read a number with an optional SPICE scale: '2p' is 2e-12, '85' is 85.
+
+    The scale shifts the decimal digits, so '0.5p' reads as the float of 0.5e-12.
+    """
     match = SCALED.fullmatch(text)
     if not match:
-        raise RecordError(f"cannot read {text!r} as a number")
+        raise RecordError(f"not a number: {text!r}")
     if match["scale"] is None:
         return float(match["number"])
     return float(Decimal(match["number"]).scaleb(SCALES[match["scale"].lower()]))

@@ -4,21 +4,13 @@
 # ==============================================================================
 
 import argparse
-import re
 import sys
 from collections import defaultdict
 from pathlib import Path
 
-SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
-NUMBER = re.compile(r"^([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|[fpnum]?)", re.IGNORECASE)
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-
-def value(text):
-    match = NUMBER.match(text)
-    if not match:
-        raise ValueError(f"not a number: {text!r}")
-    unit = match.group(2).lower()
-    return float(match.group(1)) * (1e6 if unit == "meg" else SCALE[unit])
+from camsi.records import scaled_number as value  # noqa: E402
 
 
 def read(path):

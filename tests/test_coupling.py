@@ -105,6 +105,12 @@ def test_garbled_netlist_fails(tmp_path):
     assert "not a number" in result.stderr
 
 
+def test_value_with_trailing_letters_fails(tmp_path):
+    result = run(tmp_path, netlist(g1_g3="0.5fx"))
+    assert result.returncode == 2
+    assert "not a number: '0.5fx'" in result.stderr
+
+
 def test_netlist_without_capacitors_fails(tmp_path):
     result = run(tmp_path, "X1 g1 PHI g3 VSS sg13_hv_nmos w=1u l=0.45u\n")
     assert result.returncode == 2
