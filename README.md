@@ -49,7 +49,8 @@ the corners tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C) and fast_hot (ff,
 blocks from their schematics. The sign-off command's own table calls these
 rows met on the schematic, because four of the five blocks are. Every figure comes from the sign-off run
 `make check` of 2026-12-25 in .ci/run on a clean clone of commit 1a1b705
-(`signoff run signoff/camsi.toml`), whose
+(`signoff run signoff/camsi.toml`), and the runs of commits 18aee51 and
+2e357f8 read the same worst figures; its
 per-corner values are in build/signoff/camsi/spec/values.csv after a run.
 
 | Row                         | Limit           | Worst figure | Where                        | Source              |
@@ -199,8 +200,10 @@ The table below gives what each command does and what it prints at its end.
 Each sign-off run of `make check` is headed by a line `== signoff run` with
 its configuration, and its last line is the verdict (SIGNOFF PASS, SIGNOFF
 OPEN or SIGNOFF FAIL). `make check` exits with 1 when any run fails.
-.ci/run took 23.6 minutes on 8 cores (145.7 CPU-minutes) on a clean clone
-with an empty HOME on 2026-12-25 (doc/design_notes.md, section 35).
+.ci/run took 25.2 minutes on 8 cores (157.4 CPU-minutes) on a clean clone
+of commit 2e357f8 with an empty HOME on 2026-12-25, and between 23.6 and
+26.2 minutes in the three runs of that day after the decks' time steps were
+changed (doc/design_notes.md, section 35).
 `make layout` makes the kit's PCells and draws the GDS again whether or not
 a script changed, checks LU.b and the wide-line metal spacing, extracts the
 core and prints its memory-gate capacitances.

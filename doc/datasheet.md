@@ -2,7 +2,7 @@
 
 # CAMSI switched-current track-and-hold
 
-Datasheet generated at commit ef6c821 from the sign-off run `make check` of 2026-12-25, the model of `make model` of 2026-12-25 and the long records of `make long` of 2026-12-25. Every figure is tagged with its source: model, schematic, or extracted (camsi_core from its extracted layout, the other blocks from their schematics).
+Datasheet generated at commit 2e357f8 from the sign-off run `make check` of 2026-12-25, the model of `make model` of 2026-12-25 and the long records of `make long` of 2026-12-25. Every figure is tagged with its source: model, schematic, or extracted (camsi_core from its extracted layout, the other blocks from their schematics).
 
 ## 1 Description
 
@@ -162,27 +162,27 @@ The curves below are drawn from the raw files and logs of the runs named in each
 
 ![Figure 1](datasheet_held_error.png)
 
-*Figure 1. Held error against input level at each corner, both ranges. Extracted core, sign-off run `make check` of 2026-12-25, signoff/camsi.toml, error bench. Drawn at commit ef6c821.*
+*Figure 1. Held error against input level at each corner, both ranges. Extracted core, sign-off run `make check` of 2026-12-25, signoff/camsi.toml, error bench. Drawn at commit 2e357f8.*
 
 ![Figure 2](datasheet_thd_spectrum.png)
 
-*Figure 2. Spectrum of 64 held samples of a 437.5 kHz full-scale tone at tt, high range, harmonics 2 to 9 marked at their aliased bins. Extracted core, sign-off run `make check` of 2026-12-25, signoff/camsi.toml, thd bench. THD -63.3 dBc, SFDR 63.7 dB. Drawn at commit ef6c821.*
+*Figure 2. Spectrum of 64 held samples of a 437.5 kHz full-scale tone at tt, high range, harmonics 2 to 9 marked at their aliased bins. Extracted core, sign-off run `make check` of 2026-12-25, signoff/camsi.toml, thd bench. THD -63.3 dBc, SFDR 63.7 dB. Drawn at commit 2e357f8.*
 
 ![Figure 3](datasheet_acquisition.png)
 
-*Figure 3. Acquisition of a full-scale step up and down at slow_cold, low range. The shaded spans are track phases, and the dashed lines mark the last exit from the 0.1% band. Extracted core, `signoff sim signoff/camsi.toml acq --corner slow_cold --at range_hi=0` of 2026-12-25 in build/datasheet/acq. Acquisition 54.2 ns up, 46.2 ns down. Drawn at commit ef6c821.*
+*Figure 3. Acquisition of a full-scale step up and down at slow_cold, low range. The shaded spans are track phases, and the dashed lines mark the last exit from the 0.1% band. Extracted core, `signoff sim signoff/camsi.toml acq --corner slow_cold --at range_hi=0` of 2026-12-25 in build/datasheet/acq. Acquisition 54.2 ns up, 46.2 ns down. Drawn at commit 2e357f8.*
 
 ![Figure 4](datasheet_wake.png)
 
-*Figure 4. Five wakes from power-down at slow_cold, low range, with EN rising at five clock phases. The lower panel holds the held samples, and the dashed line marks the worst wake time, from EN rising to the start of the first hold within 1%. Extracted core, `signoff sim signoff/camsi.toml wake --corner slow_cold --at range_hi=0` of 2026-12-25 in build/datasheet/wake. Worst wake 374.5 ns. Drawn at commit ef6c821.*
+*Figure 4. Five wakes from power-down at slow_cold, low range, with EN rising at five clock phases. The lower panel holds the held samples, and the dashed line marks the worst wake time, from EN rising to the start of the first hold within 1%. Extracted core, `signoff sim signoff/camsi.toml wake --corner slow_cold --at range_hi=0` of 2026-12-25 in build/datasheet/wake. Worst wake 374.5 ns. Drawn at commit 2e357f8.*
 
 ![Figure 5](datasheet_offset.png)
 
-*Figure 5. Held offset of 30 mismatch samples at tt, low range. Extracted core, sign-off run `make check` of 2026-12-25, signoff/camsi.toml, offset bench. Sigma 1.436%. Drawn at commit ef6c821.*
+*Figure 5. Held offset of 30 mismatch samples at tt, low range. Extracted core, sign-off run `make check` of 2026-12-25, signoff/camsi.toml, offset bench. Sigma 1.436%. Drawn at commit 2e357f8.*
 
 ![Figure 6](datasheet_powerdown.png)
 
-*Figure 6. Supply current with EN low against temperature at each corner. Extracted core, `signoff sim signoff/camsi.toml pd --corner tt,slow_cold,fast_hot --at temp=-40,27,85` of 2026-12-25 in build/datasheet/pd. Drawn at commit ef6c821.*
+*Figure 6. Supply current with EN low against temperature at each corner. Extracted core, `signoff sim signoff/camsi.toml pd --corner tt,slow_cold,fast_hot --at temp=-40,27,85` of 2026-12-25 in build/datasheet/pd. Drawn at commit 2e357f8.*
 
 The power-down current of figure 6 reads as follows, in nA.
 
@@ -226,11 +226,11 @@ Each planted fault is a patch in tests/faults/ that the sign-off applies to a co
 | `layout_g5_on_g3`             | signoff/camsi_core.toml         | pass   | caught by lvs:camsi_core: sg13_hv_nmos: 40 in the layout, 39 in the schematic |
 | `dummy_g5_full_width`         | signoff/camsi_core.toml         | pass   | caught by spec:core_held_error: 1.78295 %                                     |
 | `hold_load_on_track_phase`    | signoff/camsi.toml              | fail   | no item of spec:acquisition_lo went from pass to fail                         |
-| `follower_sink_on_high_range` | signoff/camsi.toml              | pass   | caught by spec:function_typ: 97.69813 %                                       |
 | `range_select_inverted`       | signoff/camsi.toml              | pass   | caught by spec:function_typ: 3.41938 %                                        |
+| `follower_sink_on_high_range` | signoff/camsi.toml              | pass   | caught by spec:function_typ: 97.69813 %                                       |
 | `phi_waits_on_phib_request`   | signoff/camsi_every_corner.toml | pass   | caught by spec:clock_gap: -0.0352087 ns                                       |
 
-The open items of signoff/pending are rows of signoff/camsi.toml; rows of crossings/camsi_crossings.toml, which `make crossings` runs outside CI; and rows of signoff/camsi_every_corner.toml. They read as follows.
+The open items of signoff/pending are rows of signoff/camsi.toml; rows of crossings/camsi_crossings.toml, which `make crossings` runs outside CI; rows of signoff/camsi_every_corner.toml; and parts of the specification not built yet. They read as follows.
 
 | Item                                                | Reason                                                                                                                                                                                                                                                                                                                                                                                                                                                 |
 |-----------------------------------------------------|--------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------|
@@ -240,5 +240,7 @@ The open items of signoff/pending are rows of signoff/camsi.toml; rows of crossi
 | `camsi_every_corner:spec:acquisition_every_corner`  | 102.66 ns at slow_hot_low with a 5 pF photodiode (core extracted, run of signoff/camsi_every_corner.toml in make check of 2026-12-25); 2 pF reads 54.2 to 70.9 ns at the five corners and 5 pF 79.7 to 97.2 ns at the other four; three attempts recorded (design notes, sections 26 and 29: MC1 53/0.6, a booster on MC1, R_Z doubled) did not meet it, because the photodiode's pole gm(MC1)/C(IN) needs a booster gain near 6 flat to about 400 MHz |
 | `camsi_every_corner:spec:input_pm_every_photodiode` | 42.25 deg at tt in the high range with a 10 pF photodiode, 42.2 to 47.6 deg over the five corners (same run); the low range reads at least 53.5 deg and 0.5 pF at least 78.7 deg; three attempts recorded (design notes, section 27) did not meet it without costing thd_hi                                                                                                                                                                            |
 | `camsi_every_corner:spec:thd_lo`                    | -50.81 dBc at fast_hot, -52.49 to -50.81 dBc at the three corners (same run); three attempts recorded (design notes, section 28) with a smaller capacitor C_H on the follower's input node H reached -55.5 dBc at tt on the schematic at the cost of the 10 pF phase margin; the loop's delay still moves with gm1 of M1 in strong inversion                                                                                                           |
+| `drawn_blocks`                                      | camsi_bias, camsi_out, camsi_clk and camsi_wake are simulated from their schematics with estimated wire loads; their layouts, their configurations of kind analog with a row on each block alone, and the whole circuit with all five blocks extracted (CAMSI architecture, section 9.2) are not built yet                                                                                                                                             |
+| `integrator`                                        | the second-order current-mode integrator built from two of these cells, named by the specification as later work (CAMSI architecture, section 9.3), is not built yet                                                                                                                                                                                                                                                                                   |
 
 CAMSI holds no synthesised logic. Every device is sg13_hv, and the kit's standard cells are thin-oxide 1.2 V devices, so the non-overlap clock, enable gating and range select are drawn as hv CMOS gates. The Icarus reset test and the OpenROAD flow therefore have nothing to judge.

@@ -767,3 +767,12 @@ the rows held before stay held: acquisition_lo reads 54.17 ns against 54.03,
 and acquisition_every_corner with 5 pF at slow_hot_low 102.66 ns against
 102.74, still open. By core count alone a 2-core machine would need about
 75 minutes, inside the 120 minutes that CI allows.
+
+Two later runs of .ci/run on clean clones with an empty HOME, with no
+change to a deck or netlist, read the worst figure of every row as the run
+of 1a1b705 (the values tables of these two runs, in all four
+configurations, are the same to the byte) and took
+26.2 minutes (commit 18aee51, 165.1 CPU-minutes) and 25.2 minutes (commit
+2e357f8, 157.4 CPU-minutes) on 8 cores, 2026-12-25. The spread of about
+2.6 minutes over the three runs comes with the same decks and netlists;
+the machine's other load during them was not recorded.
