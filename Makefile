@@ -112,16 +112,19 @@ $(GDS): layout/pcells.py layout/camsi_core.py | $(PYTHON_READY)
 	$(PYTHON_EXE) layout/pcells.py
 	$(PYTHON) layout/camsi_core.py
 
+# The picture of the core is plotted from the GDS just drawn and stamped with
+# the commit, which the datasheet names.
 layout: $(PYTHON_READY)
 	$(need_python_exe)$(need_pdk_root)
 	$(PYTHON_EXE) layout/pcells.py
 	$(MAKE) gds
+	$(PYTHON) layout/plot.py $(GDS) --cell camsi_core
 	$(MAKE) rules
 	$(SIGNOFF) extract signoff/camsi_core.toml camsi_core
 	$(PYTHON) layout/coupling.py build/extracted/camsi_core.spice
 
 # Planted faults run this in a copy of the project, whose build/pcells is
-# copied, so it must not call pcells.py.
+# copied, so it must not call pcells.py, nor plot over doc/.
 gds: $(PYTHON_READY)
 	$(PYTHON) layout/camsi_core.py
 

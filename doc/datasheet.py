@@ -27,7 +27,7 @@ from PIL import Image  # noqa: E402
 
 import error_post  # noqa: E402
 import thd_post  # noqa: E402
-from camsi import held, rawfile, records, spectrum  # noqa: E402
+from camsi import held, rawfile, records, spectrum, stamp  # noqa: E402
 
 DOC       = ROOT / "doc"
 OUTPUT    = DOC / "datasheet.md"
@@ -143,17 +143,32 @@ def load_json(path):
 
 
 def file_date(path):
-    stamp = Path(path).stat().st_mtime
-    return datetime.datetime.fromtimestamp(stamp, datetime.timezone.utc).strftime("%Y-%m-%d")
+    seconds = Path(path).stat().st_mtime
+    return datetime.datetime.fromtimestamp(seconds, datetime.timezone.utc).strftime("%Y-%m-%d")
+
+
+def layout_commit(path, cell):
+    """Return the commit stamped into a layout picture by layout/plot.py."""
+    try:
+        fields = stamp.load(path)
+    except stamp.StampError as error:
+        raise DatasheetError(f"{relative(path)}: {error}, plot it again with make layout") from None
+    if fields["cell"] != cell:
+        raise DatasheetError(f"{relative(path)}: stamped with cell {fields['cell']}, not {cell}")
+    head, dirty, _ = fields["commit"].partition("-dirty")
+    return f"{head} with uncommitted changes in layout/ or ip/" if dirty else head
 
 
 def commit():
+    # make layout plots the layout pictures again in the same run, so they
+    # count as outputs like the datasheet's own figures
+    exclude = [":!doc/datasheet.md", ":!doc/datasheet_*.png", ":!doc/*_layout.png"]
     try:
         head = subprocess.run(
             ["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True, check=True
         ).stdout.strip()
         changes = subprocess.run(
-            ["git", "status", "--porcelain", "--", ".", ":!doc/datasheet.md", ":!doc/datasheet_*.png"],
+            ["git", "status", "--porcelain", "--", ".", *exclude],
             cwd=ROOT, capture_output=True, text=True, check=True,
         ).stdout.strip()
     except (OSError, subprocess.CalledProcessError) as error:
@@ -730,6 +745,7 @@ def pending_sentence(keys):
 def write(runs, corners):
     camsi = runs["camsi"]
     head = commit()
+    layout_head = layout_commit(LAYOUT, "camsi_core")
     pending = records.read_pending(PENDING)
     models = {corner: load_model(corner) for corner in corners}
     long_records = load_long(corners)
@@ -974,8 +990,8 @@ def write(runs, corners):
     add(f"![Figure {len(captions) + 1}](camsi_core_layout.png)")
     add("")
     add(f"*Figure {len(captions) + 1}. Drawn layout of camsi_core, the view that is extracted. "
-        f"build/gds/camsi_core.gds plotted by layout/plot.py in `make layout`, picture of "
-        f"{file_date(LAYOUT)}, signed off by `signoff run signoff/camsi_core.toml` in the {check_run}.*")
+        f"build/gds/camsi_core.gds of commit {layout_head} plotted by layout/plot.py "
+        f"in `make layout`, signed off by `signoff run signoff/camsi_core.toml` in the {check_run}.*")
     add("")
     layout_rows = []
     for check in ("drc", "lvs", "pex"):

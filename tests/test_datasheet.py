@@ -9,7 +9,9 @@ import subprocess
 import sys
 
 import pytest
+from PIL import Image
 
+from camsi import stamp
 from conftest import PROJECT_ROOT
 
 SPEC = importlib.util.spec_from_file_location("datasheet", PROJECT_ROOT / "doc" / "datasheet.py")
@@ -155,3 +157,25 @@ def test_pending_sentence_names_each_owner():
     assert "not built" not in crossings
     both = datasheet.pending_sentence(["camsi:spec:thd_hi", "datasheet"])
     assert "rows of signoff/camsi.toml; and parts of the specification not built yet" in both
+
+
+def test_layout_caption_names_the_stamped_commit(tmp_path):
+    path = tmp_path / "camsi_core_layout.png"
+    fields = {"commit": "2e357f8", "cell": "camsi_core", "size": "366.9 x 134.3 um"}
+    stamp.save(Image.new("RGB", (40, 20), "white"), path, fields)
+    assert datasheet.layout_commit(path, "camsi_core") == "2e357f8"
+
+    stamp.save(Image.new("RGB", (40, 20), "white"), path, {**fields, "commit": "2e357f8-dirty"})
+    assert datasheet.layout_commit(path, "camsi_core") == "2e357f8 with uncommitted changes in layout/ or ip/"
+    with pytest.raises(datasheet.DatasheetError, match="stamped with cell camsi_core, not camsi_out"):
+        datasheet.layout_commit(path, "camsi_out")
+
+
+def test_layout_picture_without_stamp_fails(tmp_path):
+    path = tmp_path / "camsi_core_layout.png"
+    Image.new("RGB", (40, 20), "white").save(path)
+    with pytest.raises(datasheet.DatasheetError, match="no commit in the stamp, plot it again with make layout"):
+        datasheet.layout_commit(path, "camsi_core")
+    path.write_text("not a picture")
+    with pytest.raises(datasheet.DatasheetError, match="not a readable PNG"):
+        datasheet.layout_commit(path, "camsi_core")

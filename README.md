@@ -205,8 +205,9 @@ of commit 2e357f8 with an empty HOME on 2026-12-25, and between 23.6 and
 26.2 minutes in the three runs of that day after the decks' time steps were
 changed (doc/design_notes.md, section 35).
 `make layout` makes the kit's PCells and draws the GDS again whether or not
-a script changed, checks LU.b and the wide-line metal spacing, extracts the
-core and prints its memory-gate capacitances.
+a script changed, plots it into doc/camsi_core_layout.png stamped with the
+commit (layout/plot.py), checks LU.b and the wide-line metal spacing, extracts
+the core and prints its memory-gate capacitances.
 
 The following targets are run by hand and their results recorded in
 doc/design_notes.md.
