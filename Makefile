@@ -42,7 +42,7 @@ PYTHON_READY := $(VENV)/requirements.txt
 export PATH  := $(CURDIR)/$(VENV)/bin:$(PATH)
 endif
 
-.PHONY: all venv tables typ corners crossings mc loop layout gds rules model long datasheet test check
+.PHONY: all venv tables typ corners crossings mc offset_fit loop layout gds rules model long datasheet test check
 
 all: check
 
@@ -94,6 +94,18 @@ crossings: $(PYTHON_READY)
 mc: $(PYTHON_READY) $(GDS)
 	$(need_pdk_root)
 	$(SIGNOFF) sim $(CONFIG) offset --corner $(CORNER) --samples 30 --out build/mc/$(CORNER)
+
+# Expected offset sigma and each matched group's share, from device
+# sensitivities on the sign-off's own deck. The drawn samples check the
+# linear model against the row's 30 samples.
+OFFSET_FIT := build/offset_fit
+
+offset_fit: $(PYTHON_READY) $(GDS)
+	$(need_pdk_root)
+	$(SIGNOFF) sim $(CONFIG) offset --corner $(CORNER) --samples 0 --out $(OFFSET_FIT)/nominal
+	$(SIGNOFF) sim $(CONFIG) offset --corner $(CORNER) --samples 30 -j 3 --out $(OFFSET_FIT)/samples
+	$(PYTHON) benches/offset_fit.py $(OFFSET_FIT)/nominal --draws $(OFFSET_FIT)/samples \
+	    --corner $(CORNER) --jobs 3 --out $(OFFSET_FIT)
 
 # Time constants of the input loop in track, low range, four photodiodes
 loop: $(PYTHON_READY) $(GDS)
