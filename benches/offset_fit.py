@@ -16,6 +16,7 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 
@@ -35,12 +36,14 @@ CASE_MARK = "@@case"
 # ------------------------------------------------------------------------------
 # First match wins, on the schematic instance name. A device of a listed
 # block that no rule names goes to "<block>, unlisted" and is reported.
+# MPN, the VBN diode's source, is a unit on VBP like the input legs: the
+# sinks copy its current, so it is matched against the legs.
 GROUP_RULES = [
     ("*",          r".*boost.*",                                   "booster and replica"),
     ("camsi_core", r"xm[135][a-z]?",                               "memory M1, M3, M5"),
     ("camsi_core", r"x[mr][67][a-z]?",                             "mirror M6, M7 and degeneration"),
-    ("camsi_core", r"xmpi\d+",                                     "input legs and VBP diode"),
-    ("camsi_bias", r"xmpr",                                        "input legs and VBP diode"),
+    ("camsi_core", r"xmpi\d+",                                     "input legs and VBP units"),
+    ("camsi_bias", r"xmpr|xmpn",                                   "input legs and VBP units"),
     ("camsi_core", r"xmns\d+",                                     "sink legs and VBN diode"),
     ("camsi_bias", r"xmnr",                                        "sink legs and VBN diode"),
     ("camsi_core", r"xmc\d+[a-z]?|xmpc\d+|xmnc\d+",                "cascodes"),
@@ -50,7 +53,7 @@ GROUP_RULES = [
     ("camsi_core", r"xtp[npu]|xtn[npd]|xbp2u?|xbn2d?|xmby|xmpd6|xmpdx", "range and power-down switches"),
     ("camsi_bias", r"xien|xienn|xirp|xirn|xtrn|xtrp|xpin|xmps|xmnsd|xmbpc|xmsp1"
                    r"|xmbm[12]|xsbm|xrbm|xmsm[12]|xssm|xmx[scf]|xmps2|xmpsc|xmbns"
-                   r"|xmpbc?|xmbn[12]|xsbn|xmpn|xmpnc|xmpac?|xmba[12]|xsba"
+                   r"|xmpbc?|xmbn[12]|xsbn|xmpnc|xmpac?|xmba[12]|xsba"
                    r"|xk\w+|xc(bp|bpc|bpm|xr|nsd|bn|bnc|bns|ba)", "bias, other"),
     ("camsi_clk",  r".*",                                          "clock"),
     ("camsi_wake", r".*",                                          "wake and range"),
@@ -562,6 +565,7 @@ def arguments():
     parser = argparse.ArgumentParser(description="Expected held offset sigma from per-device sensitivities")
     parser.add_argument("run_dir", help="folder of signoff sim BENCH --samples 0 --out DIR")
     parser.add_argument("--draws", help="folder of the same bench with --samples N, for the check of the model")
+    parser.add_argument("--regroup", help="report.json of an earlier fit of the same netlist: group again, simulate nothing")
     parser.add_argument("--bench", default="offset")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--figure", default="offset_pct")
@@ -578,43 +582,18 @@ def arguments():
     return parser.parse_args()
 
 
-def main():
-    options = arguments()
-    if not 1 <= options.jobs <= 3:
-        raise FitError("--jobs must be 1 to 3")
-    steps = {}
-    for item in options.steps.split(","):
-        key, _, value = item.partition("=")
-        if key not in PARAMETERS:
-            raise FitError(f"--steps: unknown parameter {key!r}")
-        steps[key] = float(value)
-    if set(steps) != set(PARAMETERS):
-        raise FitError(f"--steps must give {', '.join(PARAMETERS)}")
-    started = time.time()
-    out = Path(options.out)
-    work = out / "runs"
-    if work.exists():
-        shutil.rmtree(work)
-    work.mkdir(parents=True)
-
-    # Deck and netlist of the sign-off
+def prepare(options):
+    """Deck, kit constants and named devices of the sign-off's run folder."""
     folder = bench_folder(options.run_dir, options.bench, options.corner)
     run_text = (folder / "run.sp").read_text()
     cells_text = (folder / "cells.spice").read_text()
     mismatch_path, corner_lib = mismatch_library(run_text)
     if corner_lib.lower().endswith("_mismatch"):
         raise FitError(f"{folder}/run.sp loads {corner_lib}: the fit needs the nominal deck (--samples 0)")
-    constants = kit_constants(mismatch_path)
-    osdi_dir = mismatch_path.parent.parent / "osdi"
-    signoff_nominal = log_figure((folder / "run.log").read_text(errors="replace"), options.figure,
-                                 str(folder / "run.log"))
     head, saves, body = split_deck(run_text)
     if not any(re.fullmatch(rf"print\s+{re.escape(options.figure)}", line, re.IGNORECASE) for line in body):
         raise FitError(f"the deck's control section does not print {options.figure}")
-    extracted = [line[2:].split(",")[0].strip() for line in cells_text.splitlines()
-                 if line.startswith("* ") and "extracted by" in line]
 
-    # Devices, names and groups
     subckts, top = parse_netlist([run_text, cells_text])
     blocks = set(subckt_ports(cells_text)) | {"reference", "next_stage"}
     devices = flatten(subckts, top, blocks)
@@ -629,12 +608,27 @@ def main():
     units = assign_units(devices)
     live = [device for device in devices if not device.inert]
     per_device = set(options.per_device.split(","))
-    fitted_units = {path: members for path, members in units.items() if members[0].block in per_device}
-    sign_blocks = sorted({device.block for device in live if device.block not in per_device})
-    runner = Runner(work, osdi_dir, options.jobs)
+    return SimpleNamespace(
+        folder=folder, cells_text=cells_text, head=head, saves=saves, body=body,
+        constants=kit_constants(mismatch_path), osdi_dir=mismatch_path.parent.parent / "osdi",
+        signoff_nominal=log_figure((folder / "run.log").read_text(errors="replace"), options.figure,
+                                   str(folder / "run.log")),
+        extracted=[line[2:].split(",")[0].strip() for line in cells_text.splitlines()
+                   if line.startswith("* ") and "extracted by" in line],
+        devices=devices, unlisted=unlisted, units=units, live=live, per_device=per_device,
+        fitted_units={path: members for path, members in units.items() if members[0].block in per_device},
+        sign_blocks=sorted({device.block for device in live if device.block not in per_device}))
+
+
+def simulate(context, options, steps, work):
+    """Step the devices in ngspice; set each device's sensitivities and return the rest."""
+    started = time.time()
+    runner = Runner(work, context.osdi_dir, options.jobs)
+    live, units, constants = context.live, context.units, context.constants
+    cells = context.folder / "cells.spice"
 
     # Nominal parameters as ngspice sees them
-    probe_text = runner.run([("probe_nominal", probe_deck(head, live), folder / "cells.spice", 0)])[0]
+    probe_text = runner.run([("probe_nominal", probe_deck(context.head, live), cells, 0)])[0]
     nominal_table = probed(read_probe(probe_text, "probe_nominal"), live, "probe_nominal")
     index = {device.path: row for row, device in enumerate(live)}
     for device in live:
@@ -652,13 +646,28 @@ def main():
         value = nominal_value(device, parameter)
         return (label, [(device.internal, parameter, value + delta)], [(device.internal, parameter, value)]), delta
 
+    results = {}
+
+    def run_cases(cases, tag):
+        decks = transient_decks(context.head, context.saves, context.body, cases, options.jobs, cells, tag)
+        for text, (name, *_rest) in zip(runner.run(decks), decks):
+            results.update(read_cases(text, options.figure, f"{name}/deck.log"))
+
+    def nominal_check(stage, expected=None):
+        seen = [results.pop(label) for label in [label for label in results if label.startswith("nominal_")]]
+        if expected is not None:
+            seen.append(expected)
+        if not seen or max(seen) - min(seen) > 1e-9:
+            raise FitError(f"{stage}: the nominal case moved between runs: {sorted(set(seen))}")
+        return seen[0]
+
     # Stage 1: delvto of every unit, random signs for the other blocks
     generator = np.random.default_rng(20261225)
     cases, deltas = [], {}
-    for path, members in fitted_units.items():
+    for path, members in context.fitted_units.items():
         case, deltas[f"delvto:{path}"] = step_case(f"delvto:{path}", members[0], "delvto", 1)
         cases.append(case)
-    for block in sign_blocks:
+    for block in context.sign_blocks:
         members = [device for device in live if device.block == block]
         for run in range(options.sign_runs):
             signs = generator.choice([-1.0, 1.0], size=(len(members), len(PARAMETERS)))
@@ -670,30 +679,18 @@ def main():
                     changes.append((device.internal, parameter, value + sign * sigma[parameter]))
                     restore.append((device.internal, parameter, value))
             cases.append((f"signs:{block}:{run}", changes, restore))
-    results = {}
-    decks = transient_decks(head, saves, body, cases, options.jobs, folder / "cells.spice", "stage1")
-    for text, (name, *_rest) in zip(runner.run(decks), decks):
-        results.update(read_cases(text, options.figure, f"{name}/deck.log"))
-
-    def nominal_check(stage, expected=None):
-        seen = [results.pop(label) for label in [label for label in results if label.startswith("nominal_")]]
-        if expected is not None:
-            seen.append(expected)
-        if not seen or max(seen) - min(seen) > 1e-9:
-            raise FitError(f"{stage}: the nominal case moved between runs: {sorted(set(seen))}")
-        return seen[0]
-
+    run_cases(cases, "stage1")
     nominal = nominal_check("stage 1")
-    if abs(nominal - signoff_nominal) > 1e-6:
-        raise FitError(f"nominal {nominal} differs from the sign-off run's {signoff_nominal}")
+    if abs(nominal - context.signoff_nominal) > 1e-6:
+        raise FitError(f"nominal {nominal} differs from the sign-off run's {context.signoff_nominal}")
 
-    for path, members in fitted_units.items():
+    for path, members in context.fitted_units.items():
         slope = sensitivity(nominal, results[f"delvto:{path}"], deltas[f"delvto:{path}"])
         for device in members:
             device.sensitivity["delvto"] = slope
     delvto_variance = {path: len(members) * (members[0].sensitivity["delvto"]
                                             * kit_sigma(members[0], constants)["delvto"]) ** 2
-                       for path, members in fitted_units.items()}
+                       for path, members in context.fitted_units.items()}
     delvto_total = sum(delvto_variance.values())
 
     # Stage 2: factuo, w and l of the units that matter, and the checks
@@ -714,9 +711,7 @@ def main():
     for path in twin_checks:
         case, deltas[f"twin:{path}"] = step_case(f"twin:{path}", units[path][1], "delvto", 1)
         cases.append(case)
-    decks = transient_decks(head, saves, body, cases, options.jobs, folder / "cells.spice", "stage2")
-    for text, (name, *_rest) in zip(runner.run(decks), decks):
-        results.update(read_cases(text, options.figure, f"{name}/deck.log"))
+    run_cases(cases, "stage2")
     nominal_check("stage 2", nominal)
 
     for path in screened:
@@ -724,39 +719,20 @@ def main():
             slope = sensitivity(nominal, results[f"{parameter}:{path}"], deltas[f"{parameter}:{path}"])
             for device in units[path]:
                 device.sensitivity[parameter] = slope
-
-    # Groups
-    contributions, by_parameter, areas, counts = [], {}, {}, {}
-    for device in live:
-        areas[device.group] = areas.get(device.group, 0.0) + device.width * device.length * 1e12
-        counts[device.group] = counts.get(device.group, 0) + 1
-        if device.block not in per_device:
-            continue
-        sigma = kit_sigma(device, constants)
-        for parameter, slope in device.sensitivity.items():
-            contributions.append((device.group, slope * sigma[parameter]))
-            by_parameter[(device.group, parameter)] = by_parameter.get((device.group, parameter), 0.0) \
-                + (slope * sigma[parameter]) ** 2
-    sign_variance = {}
-    for block in sign_blocks:
-        changes = [results[f"signs:{block}:{run}"] - nominal for run in range(options.sign_runs)]
-        sign_variance[block] = random_sign_variance(changes)
-        group = {device.group for device in live if device.block == block}
-        if len(group) != 1:
-            raise FitError(f"{block}: a block left to random-sign runs must be one group, has {sorted(group)}")
-        contributions.append((group.pop(), math.sqrt(sign_variance[block])))
-    rows, total = group_table(contributions)
-    scaling = pelgrom(rows, areas, options.reference_group)
+    sign_variance = {block: random_sign_variance([results[f"signs:{block}:{run}"] - nominal
+                                                  for run in range(options.sign_runs)])
+                     for block in context.sign_blocks}
 
     # Check of the model on the sign-off's draws
     check = None
     if options.draws:
         samples = sample_folders(options.draws, options.bench, options.corner)
-        decks = [(f"probe_{sample.name}", probe_deck((sample / "run.sp").read_text().partition("\n.control")[0] + "\n", live),
-                  sample / "cells.spice", 0) for sample in samples]
-        if any((sample / "cells.spice").read_text() != cells_text for sample in samples):
+        if any((sample / "cells.spice").read_text() != context.cells_text for sample in samples):
             raise FitError(f"{options.draws}: its cells.spice differs from the nominal run's")
-        fitted = [device for device in live if device.block in per_device]
+        decks = [(f"probe_{sample.name}",
+                  probe_deck((sample / "run.sp").read_text().partition("\n.control")[0] + "\n", live),
+                  sample / "cells.spice", 0) for sample in samples]
+        fitted = [device for device in live if device.block in context.per_device]
         rows_fitted = [index[device.path] for device in fitted]
         slopes = np.array([[device.sensitivity.get(parameter, 0.0) for parameter in PARAMETERS] for device in fitted])
         predicted, simulated = [], []
@@ -777,32 +753,10 @@ def main():
         }
 
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = usage.ru_utime + usage.ru_stime
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
-                           capture_output=True, text=True).stdout.strip()
-    report = {
-        "date": datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC"),
-        "commit": commit + (" with uncommitted changes" if dirty else ""),
-        "command": " ".join(sys.argv),
-        "run_dir": str(options.run_dir), "corner": options.corner, "netlists": extracted or ["schematic"],
-        "nominal_pct": nominal, "total_sigma_pct": total,
-        "groups": [{"group": group, "sigma_pct": sigma, "share": share, "devices": counts.get(group, 0),
-                    "area_um2": areas.get(group, 0.0),
-                    "pelgrom_pct": scaling.get(group, (None, None))[0],
-                    "pelgrom_ratio": scaling.get(group, (None, None))[1],
-                    "by_parameter": {parameter: math.sqrt(by_parameter[(group, parameter)])
-                                     for parameter in PARAMETERS if (group, parameter) in by_parameter}}
-                   for group, sigma, share in rows],
-        "per_device_blocks": sorted(per_device), "random_sign_blocks": sign_blocks,
+    return {
+        "nominal_pct": nominal,
         "random_sign_sigma_pct": {block: math.sqrt(value) for block, value in sign_variance.items()},
-        "units": {path: {"members": [device.path for device in members], "name": members[0].name,
-                         "group": members[0].group, "sensitivity": members[0].sensitivity,
-                         "sigma": kit_sigma(members[0], constants)}
-                  for path, members in fitted_units.items()},
         "screened_units": screened,
-        "inert_devices": [device.path for device in devices if device.inert],
-        "unlisted_devices": [{"path": device.path, "block": device.block, "name": device.name} for device in unlisted],
         "linearity": {path: {"plus": results[f"delvto:{path}"] - nominal,
                              "minus": results[f"minus:{path}"] - nominal} for path in ranked[:2]},
         "floor_pct": results[f"floor:{ranked[0]}"] - nominal,
@@ -811,12 +765,118 @@ def main():
                   for path in twin_checks},
         "steps_in_sigma": steps, "check": check,
         "ngspice_runs": runner.runs, "transients": runner.transients,
-        "cpu_seconds": cpu, "wall_seconds": time.time() - started, "jobs": options.jobs,
+        "cpu_seconds": usage.ru_utime + usage.ru_stime, "wall_seconds": time.time() - started,
+        "jobs": options.jobs,
     }
+
+
+MEASURED = ("nominal_pct", "random_sign_sigma_pct", "screened_units", "linearity", "floor_pct", "twins",
+            "steps_in_sigma", "check", "ngspice_runs", "transients", "cpu_seconds", "wall_seconds", "jobs",
+            "date", "commit", "command")
+
+
+def reuse(context, path):
+    """Sensitivities and checks of an earlier report of the same netlist."""
+    try:
+        earlier = json.loads(Path(path).read_text())
+    except json.JSONDecodeError as error:
+        raise FitError(f"{path}: {error}") from None
+    missing = [key for key in (*MEASURED, "units") if key not in earlier]
+    if missing:
+        raise FitError(f"{path}: no {', '.join(missing)}")
+    if set(earlier["units"]) != set(context.fitted_units):
+        raise FitError(f"{path}: its units are not those of this netlist")
+    if set(earlier["random_sign_sigma_pct"]) != set(context.sign_blocks):
+        raise FitError(f"{path}: its random-sign blocks are not {', '.join(context.sign_blocks)}")
+    for unit, members in context.fitted_units.items():
+        if earlier["units"][unit]["members"] != [device.path for device in members]:
+            raise FitError(f"{path}: unit {unit} has other members")
+        for device in members:
+            device.sensitivity = dict(earlier["units"][unit]["sensitivity"])
+    measured = {key: earlier[key] for key in MEASURED}
+    measured["regrouped_from"] = f"{path} ({earlier['command']}, {earlier['date']}, commit {earlier['commit']})"
+    return measured
+
+
+def tabulate(context, measured, options):
+    contributions, by_parameter, areas, counts = [], {}, {}, {}
+    for device in context.live:
+        areas[device.group] = areas.get(device.group, 0.0) + device.width * device.length * 1e12
+        counts[device.group] = counts.get(device.group, 0) + 1
+        if device.block not in context.per_device:
+            continue
+        sigma = kit_sigma(device, context.constants)
+        for parameter, slope in device.sensitivity.items():
+            contributions.append((device.group, slope * sigma[parameter]))
+            by_parameter[(device.group, parameter)] = by_parameter.get((device.group, parameter), 0.0) \
+                + (slope * sigma[parameter]) ** 2
+    for block, sigma in measured["random_sign_sigma_pct"].items():
+        group = {device.group for device in context.live if device.block == block}
+        if len(group) != 1:
+            raise FitError(f"{block}: a block left to random-sign runs must be one group, has {sorted(group)}")
+        contributions.append((group.pop(), sigma))
+    rows, total = group_table(contributions)
+    scaling = pelgrom(rows, areas, options.reference_group)
+    return {
+        "total_sigma_pct": total,
+        "groups": [{"group": group, "sigma_pct": sigma, "share": share, "devices": counts.get(group, 0),
+                    "area_um2": areas.get(group, 0.0),
+                    "pelgrom_pct": scaling.get(group, (None, None))[0],
+                    "pelgrom_ratio": scaling.get(group, (None, None))[1],
+                    "by_parameter": {parameter: math.sqrt(by_parameter[(group, parameter)])
+                                     for parameter in PARAMETERS if (group, parameter) in by_parameter}}
+                   for group, sigma, share in rows],
+        "units": {path: {"members": [device.path for device in members], "name": members[0].name,
+                         "group": members[0].group, "sensitivity": members[0].sensitivity,
+                         "sigma": kit_sigma(members[0], context.constants)}
+                  for path, members in context.fitted_units.items()},
+    }
+
+
+def main():
+    options = arguments()
+    if not 1 <= options.jobs <= 3:
+        raise FitError("--jobs must be 1 to 3")
+    steps = {}
+    for item in options.steps.split(","):
+        key, _, value = item.partition("=")
+        if key not in PARAMETERS:
+            raise FitError(f"--steps: unknown parameter {key!r}")
+        steps[key] = float(value)
+    if set(steps) != set(PARAMETERS):
+        raise FitError(f"--steps must give {', '.join(PARAMETERS)}")
+    out = Path(options.out)
+    context = prepare(options)
+
+    if options.regroup:
+        measured = reuse(context, options.regroup)
+    else:
+        work = out / "runs"
+        if work.exists():
+            shutil.rmtree(work)
+        work.mkdir(parents=True)
+        measured = simulate(context, options, steps, work)
+        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
+                                capture_output=True, text=True).stdout.strip()
+        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+                               capture_output=True, text=True).stdout.strip()
+        measured.update({
+            "date": datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC"),
+            "commit": commit + (" with uncommitted changes" if dirty else ""),
+            "command": " ".join(sys.argv)})
+
+    report = {**measured, **tabulate(context, measured, options),
+              "run_dir": str(options.run_dir), "corner": options.corner,
+              "netlists": context.extracted or ["schematic"],
+              "per_device_blocks": sorted(context.per_device), "random_sign_blocks": context.sign_blocks,
+              "inert_devices": [device.path for device in context.devices if device.inert],
+              "unlisted_devices": [{"path": device.path, "block": device.block, "name": device.name}
+                                   for device in context.unlisted]}
+    out.mkdir(parents=True, exist_ok=True)
     (out / "report.json").write_text(json.dumps(report, indent=1) + "\n")
     (out / "report.md").write_text(markdown(report))
     print((out / "report.md").read_text())
-    print(f"offset_sigma_expected = {total:.4f}")
+    print(f"offset_sigma_expected = {report['total_sigma_pct']:.4f}")
 
 
 def markdown(report):
@@ -850,6 +910,8 @@ def markdown(report):
         lines.append(f"Linearity {path}: +step {values['plus']:+.4f}%, -step {values['minus']:+.4f}%.")
     for path, values in report["twins"].items():
         lines.append(f"Parallel twin {path}: {values['first']:.4g} against {values['second']:.4g} %/unit.")
+    if report.get("regrouped_from"):
+        lines.append(f"Groups recomputed from {report['regrouped_from']}; runs and CPU time are that fit's.")
     if report["check"]:
         check = report["check"]
         lines.append(f"Check on {check['samples']} drawn samples: predicted sigma {check['sigma_predicted']:.3f}%, "

@@ -87,7 +87,9 @@ def test_groups_by_schematic_name():
     assert fit.group_of("camsi_core", "xm1a") == "memory M1, M3, M5"
     assert fit.group_of("camsi_core", "xm5d") == "memory M1, M3, M5"
     assert fit.group_of("camsi_core", "xr7b") == "mirror M6, M7 and degeneration"
-    assert fit.group_of("camsi_bias", "xmpr") == "input legs and VBP diode"
+    assert fit.group_of("camsi_bias", "xmpr") == "input legs and VBP units"
+    assert fit.group_of("camsi_bias", "xmpn") == "input legs and VBP units"
+    assert fit.group_of("camsi_bias", "xmpnc") == "bias, other"
     assert fit.group_of("camsi_core", "xmc1a") == "cascodes"
     assert fit.group_of("camsi_bias", "xboost_replica") == "booster and replica"
     assert fit.group_of("camsi_core", "xnew") == "camsi_core, unlisted"
@@ -195,6 +197,17 @@ def test_deck_without_control_fails():
         fit.split_deck("* title\nvdd VDD 0 3.3\n.end\n")
     head, saves, body = fit.split_deck("* t\nr1 a 0 1\n.control\nsave v(a)\ntran 1n 1u\nprint x\n.endc\n.end\n")
     assert saves == ["save v(a)"] and body == ["tran 1n 1u", "print x"]
+
+
+def test_regroup_needs_a_complete_report(tmp_path):
+    path = tmp_path / "report.json"
+    path.write_text('{"nominal_pct": 0.05}')
+    context = fit.SimpleNamespace(fitted_units={}, sign_blocks=[])
+    with pytest.raises(fit.FitError):
+        fit.reuse(context, path)
+    path.write_text("{garbled")
+    with pytest.raises(fit.FitError):
+        fit.reuse(context, path)
 
 
 def test_no_contribution_fails():
