@@ -2,7 +2,7 @@
 * camsi_bias.spice    Reference mirror and per-range bias voltages
 * ==============================================================================
 
-.subckt camsi_bias VDD VSS IREF ENB RHI VBP VBPC VBPM VBN VBNC VBNS VBA VXREF
+.subckt camsi_bias VDD VSS IREF ENB RHI VBP VBPC VBPM VBN VBNC VBNS VBA VXREF VBB
 
 * ------------------------------------------------------------------------------
 * Local control
@@ -75,16 +75,35 @@ xmpsc VBNS VBPC PS  VDD sg13_hv_pmos w=40u l=0.4u as=13.6p ad=13.6p ps=80.68u pd
 xmbns VBNS VBNS VSS VSS sg13_hv_nmos w=5u  l=5u   as=1.7p ad=1.7p ps=10.68u pd=10.68u
 
 * ------------------------------------------------------------------------------
-* VBNC
+* VBNC, high range
 * ------------------------------------------------------------------------------
 * A diode at about three times the current density of M1 sets VBNC, so IN
-* sits one cascode Vgs lower with M1 saturated at full scale. The low range
-* adds width through a drain switch instead of adding current.
+* sits one cascode Vgs lower with M1 saturated at full scale.
 xmpb  PB   VBP  VDD VDD sg13_hv_pmos w=10u l=1u   as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xmpbc VBNC VBPC PB  VDD sg13_hv_pmos w=40u l=0.4u as=13.6p ad=13.6p ps=80.68u pd=80.68u
-xmbn1 VBNC VBNC VSS VSS sg13_hv_nmos w=2.6u l=5u  as=0.88p ad=0.88p ps=5.88u  pd=5.88u
-xmbn2 BN2  VBNC VSS VSS sg13_hv_nmos w=5.4u l=5u  as=1.84p ad=1.84p ps=11.48u pd=11.48u
-xsbn  VBNC RLO  BN2 VSS sg13_hv_nmos w=4u  l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmpbc VBNH VBPC PB  VDD sg13_hv_pmos w=40u l=0.4u as=13.6p ad=13.6p ps=80.68u pd=80.68u
+xmbn1 VBNH VBNH VSS VSS sg13_hv_nmos w=2.6u l=5u  as=0.88p ad=0.88p ps=5.88u  pd=5.88u
+xsbh  VBNH RHI  VBNC VSS sg13_hv_nmos w=4u  l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* ------------------------------------------------------------------------------
+* VBB and VBNC, low range
+* ------------------------------------------------------------------------------
+* VBB biases the booster's load in the core. It hangs on the start-up diode
+* NSD, not on VBP, whose settling after a wake is set by its gate load.
+xbbn  VBB  NSD  BBS VSS sg13_hv_nmos w=12u l=4u   as=4.08p ad=4.08p ps=24.68u pd=24.68u
+xbbs  BBS  RLO  VSS VSS sg13_hv_nmos w=4u  l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xbbd  VBB  VBB  VDD VDD sg13_hv_pmos w=10u l=1u   as=3.4p ad=3.4p ps=20.68u pd=20.68u
+
+* Replica of the booster MB and one MC1 unit. MBR runs at MB's density, so
+* INR sits where the booster holds IN, and VBNC = INR + Vgs(MC1R) puts D3 at
+* IN's level too. MC1R's drain sits near X, as MC3's does, and the 10/10
+* gate holds the replica's own loop.
+xrbl  VBNR VBB  VDD VDD sg13_hv_pmos w=12u l=1u   as=4.08p ad=4.08p ps=24.68u pd=24.68u
+xrb   VBNR INR  VSS VSS sg13_hv_nmos w=16u l=0.45u ng=2 as=5.44p ad=3.04p ps=32.68u pd=16.38u
+xrc   DRR  VBNR INR VSS sg13_hv_nmos w=40u l=0.45u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
+xrcd  DRR  DRR  VDD VDD sg13_hv_pmos w=10u l=1u   as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xrci  INR  NSD  VSS VSS sg13_hv_nmos w=6u  l=4u   as=2.04p ad=2.04p ps=12.68u pd=12.68u
+xrcc  VSS  VBNR VSS VSS sg13_hv_nmos w=10u l=10u  as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xsbr  VBNR RLO  VBNC VSS sg13_hv_nmos w=4u  l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * ------------------------------------------------------------------------------
 * VBN
@@ -134,6 +153,9 @@ xcxr  VXREF ENL VDD VDD sg13_hv_pmos w=2u  l=0.4u  as=0.68p ad=0.68p ps=4.68u pd
 xcnsd NSD  ENB VSS VSS sg13_hv_nmos w=1u  l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xcbn  VBN  ENB VSS VSS sg13_hv_nmos w=1u  l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xcbnc VBNC ENB VSS VSS sg13_hv_nmos w=1u  l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xcbnr VBNR ENB VSS VSS sg13_hv_nmos w=1u  l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xcbb1 VBB  ENL VDD VDD sg13_hv_pmos w=2u  l=0.4u  as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xcbb2 VBB  RLO VDD VDD sg13_hv_pmos w=2u  l=0.4u  as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xcbns VBNS ENB VSS VSS sg13_hv_nmos w=1u  l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xcba  VBA  ENB VSS VSS sg13_hv_nmos w=1u  l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
@@ -148,5 +170,6 @@ cw_vbnc VBNC VSS 80f
 cw_vbns VBNS VSS 80f
 cw_vba  VBA  VSS 40f
 cw_vxr  VXREF VSS 40f
+cw_vbb  VBB  VSS 40f
 
 .ends camsi_bias

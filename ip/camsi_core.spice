@@ -6,7 +6,7 @@
 * section 3.2.4. Finger counts and junction areas are those of the drawn
 * layout (layout/camsi_core.py).
 
-.subckt camsi_core VDD VSS IN OUT X PHI PHIB VBP VBPC VBPM VBN VBNC VBNS RHI RHIB ENB
+.subckt camsi_core VDD VSS IN OUT X PHI PHIB VBP VBPC VBPM VBN VBNC VBNS VBB RHI RHIB ENB
 
 * ------------------------------------------------------------------------------
 * Memory devices
@@ -25,13 +25,11 @@ xm5b  D5  G5 VSS VSS sg13_hv_nmos w=14u l=5u ng=2 as=4.76p ad=2.66p ps=29.36u pd
 xm5c  D5  G5 VSS VSS sg13_hv_nmos w=14u l=5u ng=2 as=4.76p ad=2.66p ps=29.36u pd=14.76u
 xm5d  D5  G5 VSS VSS sg13_hv_nmos w=14u l=5u ng=2 as=4.76p ad=2.66p ps=29.36u pd=14.76u
 
-* Cascodes, one 40/0.45 unit per memory unit. MC1's drain is H, the node of
-* the input legs, near 2 V against about 1 V at D3, so drain-induced barrier
-* lowering lifts IN above D3 by an amount that grows with the current and
-* tilts the held error. 47/0.6 units put that tilt at the middle of the
-* corners' spread of the held error (design notes, section 30).
-xmc1a H   VBNC IN VSS sg13_hv_nmos w=47u l=0.6u ng=8 as=10.69p ad=8.93p ps=62.39u pd=50.04u
-xmc1b H   VBNC IN VSS sg13_hv_nmos w=47u l=0.6u ng=8 as=10.69p ad=8.93p ps=62.39u pd=50.04u
+* Cascodes, one 40/0.45 unit per memory unit. MC1's gate is GB, which the
+* booster drives in the low range. Its units are those of MC3 and MC5, so the
+* replica in camsi_bias that sets VBNC also sets GB's resting level.
+xmc1a H   GB   IN VSS sg13_hv_nmos w=40u l=0.45u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
+xmc1b H   GB   IN VSS sg13_hv_nmos w=40u l=0.45u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
 xmc3a X   VBNC D3 VSS sg13_hv_nmos w=40u l=0.45u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
 xmc3b X   VBNC D3 VSS sg13_hv_nmos w=40u l=0.45u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
 xmc5a D6  VBNC D5 VSS sg13_hv_nmos w=40u l=0.45u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
@@ -144,10 +142,12 @@ xmf   VDD  H    G1   VSS sg13_hv_nmos w=80u l=0.45u ng=8 as=18.2p ad=15.2p ps=10
 xmfs  FS   VBN  VSS  VSS sg13_hv_nmos w=24u l=2u  ng=2 as=8.16p ad=4.56p ps=49.36u pd=24.76u
 xmfe  G1   RHIB FS   VSS sg13_hv_nmos w=8u  l=0.45u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
-* Compensation, 1.3 pF behind a few kohm. The 0.2 pF straight on H limits
-* the loop gain above the zero, which rang at 85 C with a small photodiode.
+* Compensation, 0.55 pF behind a few kohm. The loop's delay from dark to
+* full scale scales with C_H/gm1 and sets the low range's HD2, so C_H is as
+* small as the booster's pole allows. The 0.2 pF straight on H limits the
+* loop gain above the zero, which rang at 85 C with a small photodiode.
 xrz   CT   RHI  H    VDD sg13_hv_pmos w=2u  l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xch   VSS  CT   VSS  VSS sg13_hv_nmos w=20u l=15u as=6.8p ad=6.8p ps=40.68u pd=40.68u
+xch   VSS  CT   VSS  VSS sg13_hv_nmos w=20u l=6u  as=6.8p ad=6.8p ps=40.68u pd=40.68u
 xctd  CT   RHI  VSS  VSS sg13_hv_nmos w=1u  l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xchp  HP   H    HP   VSS sg13_hv_nmos w=10u l=5u  as=3.4p ad=3.4p ps=20.68u pd=20.68u
 xchps HP   RHIB VSS  VSS sg13_hv_nmos w=2u  l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -165,5 +165,22 @@ xbhd  H    ENB  G1   VSS sg13_hv_nmos w=2u  l=0.45u as=0.68p ad=0.68p ps=4.68u p
 xmby  IN  ENB  G1  VSS sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmpd6 D6  ENB  VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmpdx X   ENB  VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* ------------------------------------------------------------------------------
+* Input booster
+* ------------------------------------------------------------------------------
+* In the low range MB drives MC1's gate from IN, so the photodiode sees
+* gm(MC1) times 1 + A, about 7.7, and its pole moves out past the loop's
+* crossover. MB sets IN at its own Vgs; its replica in camsi_bias sets VBNC
+* at the same density, so D3 follows IN over the corners. The gain is held
+* near 6.7 by RL, to VBNC, so the booster's pole stays near 60 MHz. In the
+* high range IN must sit above M1's Vdsat at 200 uA, so the booster is off
+* there and GB joins VBNC.
+xmb   GBD  IN   VSS  VSS sg13_hv_nmos w=64u l=0.45u ng=8 as=13.52p ad=10.64p ps=84.88u pd=66.66u
+xmbs  GB   RHIB GBD  VSS sg13_hv_nmos w=8u  l=0.45u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xmbl  GB   VBB  VDD  VDD sg13_hv_pmos w=48u l=1u ng=4 as=10.2p ad=7.6p ps=60.6u pd=40.8u
+xrl   GB   RHIB VBNC VSS sg13_hv_nmos w=1.6u l=0.5u as=0.54p ad=0.54p ps=3.88u pd=3.88u
+xgbh  GB   RHI  VBNC VSS sg13_hv_nmos w=4u  l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xgbd  GB   ENB  VSS  VSS sg13_hv_nmos w=1u  l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 .ends camsi_core
