@@ -22,6 +22,10 @@ vrhi  RHI  0 {vdd}
 vrhib RHIB 0 0
 venb  ENB  0 0
 
+* VBB sits at VDD in the high range, as camsi_bias holds it, so the booster's
+* load is off.
+vbb   VBB  0 {vdd}
+
 * ------------------------------------------------------------------------------
 * Bias diodes
 * ------------------------------------------------------------------------------
@@ -52,7 +56,7 @@ rphib PHIBS PHIB 50
 * ------------------------------------------------------------------------------
 * Core, its loads and the photodiode
 * ------------------------------------------------------------------------------
-xcore VDD 0 IN OUT X PHI PHIB VBP VBPC VBPM VBN VBNC VBNS RHI RHIB ENB camsi_core
+xcore VDD 0 IN OUT X PHI PHIB VBP VBPC VBPM VBN VBNC VBNS VBB RHI RHIB ENB camsi_core
 vx    XS   0 {vdd-0.85}
 vxm   XS   X 0
 vout  OUTS 0 1.1

@@ -28,8 +28,8 @@ DEVICES = {
     "xm5b":   ("n",  14,    5,    2, "D5",  "G5",   "VSS"),
     "xm5c":   ("n",  14,    5,    2, "D5",  "G5",   "VSS"),
     "xm5d":   ("n",  14,    5,    2, "D5",  "G5",   "VSS"),
-    "xmc1a":  ("n",  47,    0.6,  8, "H",   "VBNC", "IN"),
-    "xmc1b":  ("n",  47,    0.6,  8, "H",   "VBNC", "IN"),
+    "xmc1a":  ("n",  40,    0.45, 4, "H",   "GB",   "IN"),
+    "xmc1b":  ("n",  40,    0.45, 4, "H",   "GB",   "IN"),
     "xmc3a":  ("n",  40,    0.45, 4, "X",   "VBNC", "D3"),
     "xmc3b":  ("n",  40,    0.45, 4, "X",   "VBNC", "D3"),
     "xmc5a":  ("n",  40,    0.45, 4, "D6",  "VBNC", "D5"),
@@ -63,10 +63,17 @@ DEVICES = {
     "xmfs":   ("n",  24,    2,    2, "FS",  "VBN",  "VSS"),
     "xchp":   ("n",  10,    5,    1, "HP",  "H",    "HP"),
     "xchps":  ("n",  2,     0.45, 1, "HP",  "RHIB", "VSS"),
-    "xch":    ("n",  20,    15,   1, "VSS", "CT",   "VSS"),
+    "xch":    ("n",  20,    6,    1, "VSS", "CT",   "VSS"),
     "xctd":   ("n",  1,     0.45, 1, "CT",  "RHI",  "VSS"),
     "xrz":    ("p",  2,     0.4,  1, "CT",  "RHI",  "H"),
     "xbhp":   ("p",  60,    0.4,  4, "H",   "RHIB", "G1"),
+    # input booster and its load
+    "xmb":    ("n",  64,    0.45, 8, "GBD", "IN",   "VSS"),
+    "xmbs":   ("n",  8,     0.45, 1, "GB",  "RHIB", "GBD"),
+    "xrl":    ("n",  1.6,   0.5,  1, "GB",  "RHIB", "VBNC"),
+    "xgbh":   ("n",  4,     0.45, 1, "GB",  "RHI",  "VBNC"),
+    "xgbd":   ("n",  1,     0.45, 1, "GB",  "ENB",  "VSS"),
+    "xmbl":   ("p",  48,    1,    4, "GB",  "VBB",  "VDD"),
     # mirror M6/M7, its source degeneration and cascodes
     "xm6a":   ("p",  125,   2.5,  5, "S6",  "D6",   "R6A"),
     "xm6b":   ("p",  125,   2.5,  5, "S6",  "D6",   "R6B"),
@@ -311,12 +318,13 @@ class Device:
         return (self.x - 0.7, low, self.x + self.width + 0.7, high)
 
 
-def row(names, x, pitch, y, gate_top, band=None, gap=None):
+def row(names, x, pitch, y, gate_top, band=None, gap=None, flipped=()):
     # left to right, top-aligned in the band when the gate is on top
     placed = []
     for name in names:
-        yy = y + band - finger(name) if (band and gate_top) else y
-        device = Device(name, snap(x), snap(yy), gate_top)
+        up = gate_top != (name in flipped)
+        yy = y + band - finger(name) if (band and up) else y
+        device = Device(name, snap(x), snap(yy), up)
         placed.append(device)
         x += pitch if gap is None else device.width + gap
     return placed
@@ -463,10 +471,19 @@ cascode_band = max(finger(name) for name in cascode_order)
 cascodes = [Device(name, snap(N1_X + i * UNIT + (span("xm1a") - span(name)) / 2),
                    snap(y_cascode), True)
             for i, name in enumerate(cascode_order)]
-extras = row(["xmby", "xbhd", "xmpd6", "xmpdx", "xcgh"], memory_end + 1.6, 0, y_cascode, True,
-             band=cascode_band, gap=1.6)
-over_cascode, _ = channel(y_cascode + 0.6, ["G1", "H", "X", "D6", "VSS"])
-ch_d, y = channel(y_cascode + cascode_band + GATE_SIDE - TRACK / 2, ["VSS", "VBNC", "ENB", "GH"])
+
+# The booster follows the bypass, so IN reaches MB's gate, which faces the IN
+# track, within a few um. A substrate tie right of MB keeps its far corner
+# within reach of a tie (LU.b).
+extras = row(["xmby", "xmb"], memory_end + 1.6, 0, y_cascode, True, band=cascode_band, gap=1.6,
+             flipped=["xmb"])
+booster_tie = snap(extras[-1].x + extras[-1].width + TAP_ROOM / 2)
+extras += row(["xmbs", "xrl", "xgbh", "xgbd", "xbhd", "xmpd6", "xmpdx", "xcgh"],
+              booster_tie + TAP_ROOM / 2, 0, y_cascode, True, band=cascode_band, gap=1.6)
+booster = extras[1:6]
+over_cascode, _ = channel(y_cascode + 0.6, ["G1", "H", "X", "D6", "VSS", "GBD", "GB", "VBNC"])
+ch_d, y = channel(y_cascode + cascode_band + GATE_SIDE - TRACK / 2,
+                  ["VSS", "GB", "VBNC", "ENB", "GH", "RHI", "RHIB"])
 
 for device in switches:
     device.connect({}, ch_a, ch_b)
@@ -480,13 +497,17 @@ switches.append(xmgh)
 for device in memory:
     device.connect(over_memory, ch_c, ch_a)
 for device in cascodes + extras:
-    device.connect(over_cascode, ch_c, ch_d)
+    if device.gate_top:
+        device.connect(over_cascode, ch_c, ch_d)
+    else:
+        device.connect(over_cascode, ch_d, ch_c)
 
 # Substrate ties between the memory units keep every N+ point of the
 # memory and cascode rows within 20 um of a tie (LU.b).
 for i in range(1, len(order)):
     strip("p", N1_X + i * UNIT - TAP_ROOM / 2, y_memory, y_cascode + cascode_band,
           [over_memory["VSS"][0], over_cascode["VSS"][0]])
+strip("p", booster_tie, y_cascode, y_cascode + cascode_band, [over_cascode["VSS"][0]])
 
 n1_inner = bounds([d.box() for d in switches + memory + cascodes + extras]
                   + [(N1_X, N1_Y, N1_X, y)])
@@ -500,6 +521,11 @@ for track in tracks:
 g1_riser_x = snap(memory_end + 0.55)
 riser("G1", memory[order.index("xm1b")].gate_x, ch_a["G1"][0], over_cascode["G1"][0])
 riser("GH", snap(extras[-1].gate_x + 1.0), ch_a["GH"][0], ch_d["GH"][0])
+
+# GB and VBNC of the booster up to the gate channel
+booster_end = snap(booster[-1].x + booster[-1].width + 0.5)
+riser("GB", booster_end, over_cascode["GB"][0], ch_d["GB"][0])
+riser("VBNC", snap(booster_end + 0.6), over_cascode["VBNC"][0], ch_d["VBNC"][0])
 
 # G3 runs half the length of G5, so G5 carries twice the wiring of G3
 g5, g3 = ch_a["G5"][0], ch_a["G3"][0]
@@ -593,13 +619,16 @@ P_Y = max(n1_outer[3], n2_outer[3], n3_outer[3]) + 5.0 + RING_GAP
 MIRROR = span("xm6a") + TAP_ROOM
 p1_left = N1_X + 2.0
 
-ch_e, y = channel(P_Y, ["VBPM"])
+ch_e, y = channel(P_Y, ["VBPM", "VBB"])
 y_mc = y + GATE_SIDE
 mirror_centre = p1_left + 3 * MIRROR - TAP_ROOM / 2
 mirror_cascodes = [Device("xmc6", snap(mirror_centre + 1.5), snap(y_mc), False),
                    Device("xmc7", snap(mirror_centre - 1.5 - span("xmc7")), snap(y_mc), False)]
 mc_band = max(finger("xmc6"), finger("xmc7"))
-over_mc, _ = channel(y_mc + mc_band / 2 - 1.0, ["D6", "X", "VDD"])
+over_mc, _ = channel(y_mc + mc_band / 2 - 1.0, ["D6", "X", "VDD", "GB"])
+
+# booster load under the right-hand dummy, above MC1b's gate
+load = Device("xmbl", snap(p1_left + 5 * MIRROR), snap(y_mc), False)
 
 ch_f, y = channel(y_mc + mc_band + DIFF_SIDE - TRACK / 2, ["S6", "S7"])
 y_mirror = y + DIFF_SIDE
@@ -636,7 +665,7 @@ for unit, resistor in zip(mirror, degeneration):
     resistor.connect({net: [upper], "VDD": over_degeneration["VDD"]}, {}, ch_g)
     riser(net, resistor.columns[1][0], upper, lower)
 
-for device in mirror_cascodes:
+for device in mirror_cascodes + [load]:
     device.connect(over_mc, ch_f, ch_e)
 
 # n-tap strips between the units keep every P+ area near a well tie (LU.a)
@@ -647,7 +676,7 @@ for i in range(1, 6):
         supplies.append(outer_strips[i])
     strip("n", p1_left + i * MIRROR - TAP_ROOM / 2, y_mc, p1_top, supplies)
 
-p1_inner = bounds([d.box() for d in mirror_cascodes + mirror + degeneration]
+p1_inner = bounds([d.box() for d in mirror_cascodes + [load] + mirror + degeneration]
                   + [(p1_left, P_Y, p1_left, p1_top)])
 p1_outer, p1_hole = ring("n", p1_inner)
 rect(TGO, p1_hole[0] + 0.6, p1_hole[1] + 0.6, p1_hole[2] - 0.6, p1_hole[3] - 0.6)
@@ -660,6 +689,9 @@ riser("D6", snap(p1_left - 0.3), over_mc["D6"][0], ch_g["D6"][0])
 
 # degeneration gates to VSS of N1
 riser("VSS", snap(p1_left - 0.9), ch_d["VSS"][0], ch_g["VSS"][0])
+
+# GB from the load down to MC1's gates
+riser("GB", snap(load.x + load.width + 1.0), over_mc["GB"][0], ch_d["GB"][0])
 
 # ==============================================================================
 # P2: input legs and the PGH selector
@@ -745,15 +777,16 @@ jog(route_g1, g1_riser_x, snap(n3_route_x - 0.6))
 jog(route_ct, ct_p2_x, snap(n3_route_x - 1.2))
 jog(route_vdd, vdd_p2_x, snap(n3_route_x - 1.8))
 
-# selector nets between N2 and P2, right of both rings
+# selector nets between N2 and P2, right of both rings. RHI and RHIB also
+# reach the booster in N1 along its gate channel, over the top of N2.
 edge = max(n2_outer[2], p2_outer[2]) + 1.5
 for i, (net, lower, upper) in enumerate([
-        ("VBPC", [over_sinkc["VBPC"][0]], [ch_h["VBPC"][0], ch_j["VBPC"][0]]),
-        ("PGH",  [over_sinkc["PGH"][0]],  [ch_h["PGH"][0], ch_j["PGH"][0]]),
-        ("VBNS", [ch_n["VBNS"][0]],       [ch_j["VBNS"][0]]),
-        ("NGH",  [ch_n["NGH"][0]],        [ch_j["NGH"][0]]),
-        ("RHI",  [ch_n["RHI"][0]],        [ch_k["RHI"][0]]),
-        ("RHIB", [ch_n["RHIB"][0]],       [ch_k["RHIB"][0]])]):
+        ("VBPC", [over_sinkc["VBPC"][0]],          [ch_h["VBPC"][0], ch_j["VBPC"][0]]),
+        ("PGH",  [over_sinkc["PGH"][0]],           [ch_h["PGH"][0], ch_j["PGH"][0]]),
+        ("VBNS", [ch_n["VBNS"][0]],                [ch_j["VBNS"][0]]),
+        ("NGH",  [ch_n["NGH"][0]],                 [ch_j["NGH"][0]]),
+        ("RHI",  [ch_n["RHI"][0], ch_d["RHI"][0]],   [ch_k["RHI"][0]]),
+        ("RHIB", [ch_n["RHIB"][0], ch_d["RHIB"][0]], [ch_k["RHIB"][0]])]):
     riser(net, snap(edge + i * 1.0), *lower, *upper)
 
 # supplies between neighbouring rings
@@ -791,7 +824,8 @@ labels = [
     ("GH",   ch_d["GH"][0]),         ("PGH",  ch_h["PGH"][0]),
     ("NGH",  ch_n["NGH"][0]),         ("H",    over_cascode["H"][0]),
     ("CT",   ch_p["CT"][0]),          ("VBP2", ch_j["VBP2"][0]),
-    ("VBN2", ch_l["VBN2"][0]),
+    ("VBN2", ch_l["VBN2"][0]),       ("VBB",  ch_e["VBB"][0]),
+    ("GB",   ch_d["GB"][0]),
 ] + [(net, track) for net, track in sorted(unit_sources.items())]
 for net, track in labels:
     label(net, track)
