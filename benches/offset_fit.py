@@ -39,7 +39,9 @@ CASE_MARK = "@@case"
 # MPN, the VBN diode's source, is a unit on VBP like the input legs: the
 # sinks copy its current, so it is matched against the legs.
 GROUP_RULES = [
-    ("*",          r".*boost.*",                                   "booster and replica"),
+    ("camsi_core", r"xmb|xmbs|xmbl|xrl|xgbh|xgbd",                  "booster and replica"),
+    ("camsi_bias", r"xbb[nsd]|xrbl|xrb|xrc|xrcd|xrci|xrcc|xsbr"
+                   r"|xcbb\d|xcbn[hr]|xcinr|xcvbn",                   "booster and replica"),
     ("camsi_core", r"xm[135][a-z]?",                               "memory M1, M3, M5"),
     ("camsi_core", r"x[mr][67][a-z]?",                             "mirror M6, M7 and degeneration"),
     ("camsi_core", r"xmpi\d+",                                     "input legs and VBP units"),

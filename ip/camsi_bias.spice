@@ -84,6 +84,13 @@ xmpbc VBNH VBPC PB  VDD sg13_hv_pmos w=40u l=0.4u as=13.6p ad=13.6p ps=80.68u pd
 xmbn1 VBNH VBNH VSS VSS sg13_hv_nmos w=2.6u l=5u  as=0.88p ad=0.88p ps=5.88u  pd=5.88u
 xsbh  VBNH RHI  VBNC VSS sg13_hv_nmos w=4u  l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
+* VBNC is MC1's gate in the high range, where it must be an AC ground: behind
+* the diode and xsbh alone it follows IN through MC1's Cgs, and the input loop
+* with a 10 pF photodiode kept 33 deg of margin at tt. About 1 pF on VBNH,
+* which xsbh joins to VBNC in the high range only, gives 51 deg and leaves the
+* low range's replica loop unloaded (design notes, section 38).
+xcvbn VSS  VBNH VSS VSS sg13_hv_nmos w=20u l=11u as=6.8p ad=6.8p ps=40.68u pd=40.68u
+
 * ------------------------------------------------------------------------------
 * VBB and VBNC, low range
 * ------------------------------------------------------------------------------
@@ -99,7 +106,7 @@ xbbd  VBB  VBB  VDD VDD sg13_hv_pmos w=10u l=1u   as=3.4p ad=3.4p ps=20.68u pd=2
 * gate holds the replica's own loop.
 xrbl  VBNR VBB  VDD VDD sg13_hv_pmos w=12u l=1u   as=4.08p ad=4.08p ps=24.68u pd=24.68u
 xrb   VBNR INR  VSS VSS sg13_hv_nmos w=16u l=0.45u ng=2 as=5.44p ad=3.04p ps=32.68u pd=16.38u
-xrc   DRR  VBNR INR VSS sg13_hv_nmos w=40u l=0.45u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
+xrc   DRR  VBNR INR VSS sg13_hv_nmos w=47u l=0.6u ng=8 as=10.69p ad=8.93p ps=62.39u pd=50.04u
 xrcd  DRR  DRR  VDD VDD sg13_hv_pmos w=10u l=1u   as=3.4p ad=3.4p ps=20.68u pd=20.68u
 xrci  INR  NSD  VSS VSS sg13_hv_nmos w=6u  l=4u   as=2.04p ad=2.04p ps=12.68u pd=12.68u
 xrcc  VSS  VBNR VSS VSS sg13_hv_nmos w=10u l=10u  as=3.4p ad=3.4p ps=20.68u pd=20.68u
@@ -154,6 +161,8 @@ xcnsd NSD  ENB VSS VSS sg13_hv_nmos w=1u  l=0.45u as=0.34p ad=0.34p ps=2.68u pd=
 xcbn  VBN  ENB VSS VSS sg13_hv_nmos w=1u  l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xcbnc VBNC ENB VSS VSS sg13_hv_nmos w=1u  l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xcbnr VBNR ENB VSS VSS sg13_hv_nmos w=1u  l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xcbnh VBNR RHI VSS VSS sg13_hv_nmos w=1u  l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xcinr INR  ENB VSS VSS sg13_hv_nmos w=1u  l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xcbb1 VBB  ENL VDD VDD sg13_hv_pmos w=2u  l=0.4u  as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xcbb2 VBB  RLO VDD VDD sg13_hv_pmos w=2u  l=0.4u  as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xcbns VBNS ENB VSS VSS sg13_hv_nmos w=1u  l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u

@@ -25,11 +25,14 @@ xm5b  D5  G5 VSS VSS sg13_hv_nmos w=14u l=5u ng=2 as=4.76p ad=2.66p ps=29.36u pd
 xm5c  D5  G5 VSS VSS sg13_hv_nmos w=14u l=5u ng=2 as=4.76p ad=2.66p ps=29.36u pd=14.76u
 xm5d  D5  G5 VSS VSS sg13_hv_nmos w=14u l=5u ng=2 as=4.76p ad=2.66p ps=29.36u pd=14.76u
 
-* Cascodes, one 40/0.45 unit per memory unit. MC1's gate is GB, which the
-* booster drives in the low range. Its units are those of MC3 and MC5, so the
-* replica in camsi_bias that sets VBNC also sets GB's resting level.
-xmc1a H   GB   IN VSS sg13_hv_nmos w=40u l=0.45u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
-xmc1b H   GB   IN VSS sg13_hv_nmos w=40u l=0.45u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
+* Cascodes. MC3 and MC5 are one 40/0.45 unit per memory unit. MC1's gate is
+* GB, which the booster drives in the low range; its 47/0.6 units keep the
+* size that centres the held error's tilt over the corners in the high range,
+* where GB rests on VBNC (design notes, section 30), and camsi_bias copies one
+* of them in the replica that sets VBNC, so GB rests near VBNC in the low
+* range too (design notes, section 37).
+xmc1a H   GB   IN VSS sg13_hv_nmos w=47u l=0.6u ng=8 as=10.69p ad=8.93p ps=62.39u pd=50.04u
+xmc1b H   GB   IN VSS sg13_hv_nmos w=47u l=0.6u ng=8 as=10.69p ad=8.93p ps=62.39u pd=50.04u
 xmc3a X   VBNC D3 VSS sg13_hv_nmos w=40u l=0.45u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
 xmc3b X   VBNC D3 VSS sg13_hv_nmos w=40u l=0.45u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u
 xmc5a D6  VBNC D5 VSS sg13_hv_nmos w=40u l=0.45u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u

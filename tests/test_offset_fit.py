@@ -91,7 +91,9 @@ def test_groups_by_schematic_name():
     assert fit.group_of("camsi_bias", "xmpn") == "input legs and VBP units"
     assert fit.group_of("camsi_bias", "xmpnc") == "bias, other"
     assert fit.group_of("camsi_core", "xmc1a") == "cascodes"
-    assert fit.group_of("camsi_bias", "xboost_replica") == "booster and replica"
+    assert fit.group_of("camsi_core", "xmb") == "booster and replica"
+    assert fit.group_of("camsi_bias", "xrc") == "booster and replica"
+    assert fit.group_of("camsi_core", "xmby") == "range and power-down switches"
     assert fit.group_of("camsi_core", "xnew") == "camsi_core, unlisted"
 
 
