@@ -148,13 +148,15 @@ def run_all(vdd):
         "dc": (DECKS / "dc.sp", common),
         "droop": (DECKS / "droop.sp", common),
         "noise": (DECKS / "noise.sp", common),
+        # the low range, where the booster adds its noise at the input
+        "noise_lo": (DECKS / "noise.sp", {**common, "range_hi": 0}),
         "gates": (DECKS / "gates.sp", common),
     }
     for index, level in enumerate(LEVELS):
         jobs[f"tone{index}"] = (DECKS / "tone.sp", {**common, "level": level})
 
     # longest first, so the pool ends together
-    order = ["thd", "droop", "dc"] + [f"tone{index}" for index in range(len(LEVELS))] + ["gates", "noise"]
+    order = ["thd", "droop", "dc"] + [f"tone{index}" for index in range(len(LEVELS))] + ["gates", "noise", "noise_lo"]
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         futures = {name: pool.submit(simulate, name, *jobs[name]) for name in order}
         return {name: future.result() for name, future in futures.items()}
@@ -227,8 +229,8 @@ def gate_steps(folders):
     return found
 
 
-def track_noise(folders, bandwidth):
-    vectors = record(folders, "noise", "noise.raw")
+def track_noise(folders, bandwidth, name="noise"):
+    vectors = record(folders, name, "noise.raw")
     return fit.integrated_noise(vectors["frequency"], vectors["onoise_spectrum"], NOISE_LOW, bandwidth)
 
 
@@ -254,6 +256,9 @@ def report(folders, base):
     middle = float(model.polynomial(delay, 0.5))
     bandwidth = 1 / (4 * middle)
     track = track_noise(folders, bandwidth)
+    # The low range's track noise, with the booster running, to the same
+    # band; the model itself is the high range's.
+    track_low = track_noise(folders, bandwidth, "noise_lo")
     ktc = float(np.sqrt(sum(model.ktc_sigma(temperature, c, g) ** 2 for c, g in gates.values())))
     sigma = float(np.hypot(track, ktc))
 
@@ -269,6 +274,7 @@ def report(folders, base):
             "range": "high (100 uA)",
             "noise": "estimate: .noise in the track phase to 1/(4 tau) plus sampled kT/C on G3 and G5",
             "track_noise": track,
+            "track_noise_low_range": track_low,
             "ktc_noise": ktc,
             "noise_bandwidth": bandwidth,
             "gates": {gate: {"capacitance": c, "transconductance": g} for gate, (c, g) in gates.items()},
@@ -320,6 +326,7 @@ def report(folders, base):
         "c_g3_pf": 1e12 * gates["g3"][0],
         "c_g5_pf": 1e12 * gates["g5"][0],
         "noise_track_na": 1e9 * track,
+        "noise_track_low_range_na": 1e9 * track_low,
         "noise_ktc_na": 1e9 * ktc,
         "noise_sigma_na": 1e9 * sigma,
     }

@@ -17,9 +17,11 @@ saturation: cascode and device margins of the whole CAMSI on its staircase
 * Margins at dark (end of the first level) and full scale (end of the last)
 * ------------------------------------------------------------------------------
 * Each measure is removed before it runs, so a failed one leaves no stale
-* value and the expression that uses it stops the run.
+* value and the expression that uses it stops the run. The booster MB and its
+* load MBL are probed with the devices of the input path; both are off in the
+* high range.
 .control
-set probes = ( n.xdut.xcore.xmc1a.nsg13_hv_nmos n.xdut.xcore.xmc3a.nsg13_hv_nmos n.xdut.xcore.xmc5a.nsg13_hv_nmos n.xdut.xcore.xm1a.nsg13_hv_nmos n.xdut.xcore.xm3a.nsg13_hv_nmos n.xdut.xcore.xm5a.nsg13_hv_nmos n.xdut.xcore.xmnc1.nsg13_hv_nmos n.xdut.xcore.xmnc2.nsg13_hv_nmos n.xdut.xcore.xmns1.nsg13_hv_nmos n.xdut.xcore.xmc6.nsg13_hv_pmos n.xdut.xcore.xmc7.nsg13_hv_pmos n.xdut.xcore.xm6a.nsg13_hv_pmos n.xdut.xcore.xm7a.nsg13_hv_pmos n.xdut.xcore.xmpc1.nsg13_hv_pmos n.xdut.xcore.xmpc2.nsg13_hv_pmos n.xdut.xcore.xmpi1.nsg13_hv_pmos n.xdut.xcore.xmfs.nsg13_hv_nmos n.xdut.xout.xpass.nsg13_hv_pmos )
+set probes = ( n.xdut.xcore.xmc1a.nsg13_hv_nmos n.xdut.xcore.xmc3a.nsg13_hv_nmos n.xdut.xcore.xmc5a.nsg13_hv_nmos n.xdut.xcore.xm1a.nsg13_hv_nmos n.xdut.xcore.xm3a.nsg13_hv_nmos n.xdut.xcore.xm5a.nsg13_hv_nmos n.xdut.xcore.xmnc1.nsg13_hv_nmos n.xdut.xcore.xmnc2.nsg13_hv_nmos n.xdut.xcore.xmns1.nsg13_hv_nmos n.xdut.xcore.xmc6.nsg13_hv_pmos n.xdut.xcore.xmc7.nsg13_hv_pmos n.xdut.xcore.xm6a.nsg13_hv_pmos n.xdut.xcore.xm7a.nsg13_hv_pmos n.xdut.xcore.xmpc1.nsg13_hv_pmos n.xdut.xcore.xmpc2.nsg13_hv_pmos n.xdut.xcore.xmpi1.nsg13_hv_pmos n.xdut.xcore.xmfs.nsg13_hv_nmos n.xdut.xcore.xmb.nsg13_hv_nmos n.xdut.xcore.xmbl.nsg13_hv_pmos n.xdut.xout.xpass.nsg13_hv_pmos )
 foreach probe $probes
   save @{$probe}[vds] @{$probe}[vdss] @{$probe}[ids]
 end

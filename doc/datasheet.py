@@ -57,7 +57,7 @@ PINS = [
     ("VDD",   "supply", "3.0 to 3.6 V",       "single supply"),
     ("VSS",   "supply", "0 V",                "ground and substrate"),
     ("IREF",  "input",  "about VDD - 1.2 V",  "25 uA drawn out by the system's reference sink, held at VSS while EN is low"),
-    ("IN",    "input",  "0.3 to 1.0 V",       "photocurrent into the pin, 0 to I"),
+    ("IN",    "input",  "0.6 to 0.9 V, set by CAMSI", "photocurrent into the pin, 0 to I"),
     ("OUT",   "output", "0.85 to 1.6 V",      "held current out of the pin, 0 to I"),
     ("CLK",   "input",  "CMOS at VDD, 4 MHz", "high tracks, low holds"),
     ("EN",    "input",  "CMOS at VDD",        "low powers down, high wakes"),
@@ -65,8 +65,9 @@ PINS = [
 ]
 
 BLOCKS = [
-    ("camsi_core", "memory pair M1/M3, double-width M5, PMOS mirror M6/M7, switches and dummies, input and sink legs"),
-    ("camsi_bias", "reference mirror and the bias voltages of each range"),
+    ("camsi_core", "memory pair M1/M3, double-width M5, PMOS mirror M6/M7, switches and dummies, input and sink legs, "
+                   "memory-gate follower and input booster"),
+    ("camsi_bias", "reference mirror, the bias voltages of each range and the booster's replica"),
     ("camsi_clk",  "non-overlapping switch clock driver, gated by EN"),
     ("camsi_out",  "regulated-cascode output stage"),
     ("camsi_wake", "enable and range control buffers, wake network"),
@@ -479,13 +480,16 @@ def model_notes(models, corners):
     found = []
     for corner in corners:
         notes = models[corner]["notes"]
-        missing = [key for key in ("track_noise", "ktc_noise", "noise_bandwidth") if key not in notes]
+        missing = [key for key in ("track_noise", "track_noise_low_range", "ktc_noise", "noise_bandwidth")
+                   if key not in notes]
         if not isinstance(notes, dict) or missing:
             raise DatasheetError(f"build/model/{corner}.json: notes lack the noise terms {', '.join(missing)}")
         texts = [f"{key}: {value}" for key, value in notes.items() if isinstance(value, str)]
         texts.append(
             f"noise terms at {corner}: {1e9 * notes['track_noise']:.1f} nA rms from .noise to "
-            f"{notes['noise_bandwidth'] / 1e6:.1f} MHz and {1e9 * notes['ktc_noise']:.1f} nA rms of kT/C on G3 and G5"
+            f"{notes['noise_bandwidth'] / 1e6:.1f} MHz and {1e9 * notes['ktc_noise']:.1f} nA rms of kT/C on G3 and G5; "
+            f"in the low range, with the input booster running, {1e9 * notes['track_noise_low_range']:.1f} nA rms "
+            f"from .noise to the same band"
         )
         for text in texts:
             if text not in found:
@@ -796,7 +800,10 @@ def write(runs, corners):
         "photodiode enters at the source of M1's cascode, which keeps its capacitance off the memory gate. "
         "The input legs and M1's cascode meet at a node H. In the low range an NMOS source follower drives "
         "the memory gate G1 from H, so the charge that G3 and G5 share with G1 at each track start returns "
-        "through the follower and not through the input loop; in the high range H joins G1.")
+        "through the follower and not through the input loop. A common-source booster drives the gate "
+        "of M1's cascode from IN in the low range, which moves the photodiode's pole out by its gain, and "
+        "its replica sets the cascodes' gate so that M3's drain follows IN. In the high range the booster "
+        "is off and H joins G1.")
     add("")
     add("The circuit is built from the following blocks, one SPICE subcircuit each in ip/.")
     add("")
@@ -810,8 +817,10 @@ def write(runs, corners):
     add("")
     add(table(["Pin", "Direction", "Level", "Function"], [list(pin) for pin in PINS]))
     add("")
-    add("I is the full-scale current of the selected range. The OUT range is the compliance of the "
-        "sink stack below OUT and of the regulated-cascode pass device above it.")
+    add("I is the full-scale current of the selected range. IN is held by CAMSI: the booster sets it "
+        "near 0.6 to 0.8 V in the low range, and it sits near 0.7 to 0.9 V in the high range. The OUT "
+        "range is the compliance of the sink stack below OUT and of the regulated-cascode pass device "
+        "above it.")
     add("")
     add("RANGE is set while EN is low. A change of RANGE while EN is high joins or parts the idle input "
         "and sink units' gates from the bias lines VBP and VBN, and no bench covers the recovery from it.")

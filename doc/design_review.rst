@@ -594,3 +594,174 @@ architecture again, so no fresh review was held.
        0.5 ns in acq, compared at tt with the old steps; rows of
        camsi_every_corner listed longest run first (notes section 35).
      - .ci/run of 2026-12-25 on a clean clone, 23.6 minutes
+
+9 Review of the track-loop landing
+==================================
+
+A review of the track-loop landing (the CI run of commit 49484d8) found
+R23 to R27, and one fresh reviewer of the plan for the regulated input
+found R28 to R31 before it was filed. "Sign-off run" below is ``make
+check`` of 2026-12-25 on commit fdd5d8e, core extracted, other blocks on
+their schematics; figures are in the README and in doc/design_notes.md,
+sections 36 to 39.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 10 30 16
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R23
+     - doc/camsi_core_layout.png showed the core before the follower, and
+       the datasheet said ``make layout`` had plotted it on the day of the
+       run: ``make layout`` never ran layout/plot.py, and the caption's
+       date was the file's time on the checkout.
+     - serious
+     - ``make layout`` plots the GDS it has just drawn and stamps the
+       picture with the commit whose GDS it plotted; the datasheet's
+       caption reads that stamp. The committed picture was made again from
+       commit f402885.
+     - ``make layout``; tests/test_stamp.py; the datasheet stops on a picture without a stamp
+   * - R24
+     - hold_load_on_track_phase moved acquisition_lo only from 54.2 to
+       66.5 ns, so ``signoff run signoff/camsi.toml`` ended OPEN.
+     - serious
+     - The listed miss stays in signoff/pending. The same patch is planted
+       in signoff/camsi_every_corner.toml against
+       input_pm_every_photodiode (notes section 39).
+     - faults of signoff/camsi.toml and signoff/camsi_every_corner.toml
+   * - R25
+     - One 30-sample offset sigma moves by about 13% with the draw, and
+       every change of the extracted netlist deals new draws: 1.44% on
+       the fixed seed, 1.27% pooled over seeds 1 to 4.
+     - serious
+     - The margin is held on the expected sigma fitted from each device's
+       own draws, with each matched group's share, the booster's included
+       (``make offset_fit``, notes section 36); seeds 1 to 4 stand beside
+       it.
+     - offset_sigma_lo; ``make offset_fit``
+   * - R26
+     - thd_lo -50.81 dBc at fast_hot, 5 pF acquisition 102.7 ns at ss,
+       85 C, 3.0 V, high-range phase margin 42.2 degrees at 10 pF; all three
+       hang on gm(MC1)/C(IN).
+     - serious
+     - A DC-coupled booster MB drives MC1's gate in the low range, its
+       replica sets VBNC, and C_H is 0.55 pF (notes section 37); VBNH is
+       decoupled so VBNC is an AC ground for MC1 in the high range (notes
+       section 38).
+     - thd_lo, acquisition_every_corner, acquisition_10pf,
+       input_pm_every_photodiode
+   * - R27
+     - After a step from full scale to dark in hold the output first moves
+       the wrong way by about 15 uA for about 20 ns at the track start.
+     - moderate
+     - Sized with the booster on the acq bench: a peak near 68% of I that
+       is back within 1% of I some 12 ns after the track starts (notes
+       sections 37 and 39). It is the charge that G3 and G5 share with G1,
+       which the faster loop removes sooner; no row judges it.
+     - acq bench records (notes section 39)
+   * - R28
+     - A DC-coupled booster sets IN at its own Vgs, about 0.3 V away from
+       D3 over the corners; in the high range IN near 0.6 V at ff, 85 C
+       sits under M1's Vdsat at 2I plus 50 mV.
+     - serious
+     - A replica of MB and one MC1 unit sets VBNC, so D3 follows IN; the
+       in_level bench prints IN - D3 at dark and full scale. It reads -3 to
+       -69 mV, not within the 5 mV asked for (reviewer's B2); the held error
+       it moves stays within 0.25%. The booster is off in the high range.
+     - held_error, in_level bench, cascode_saturation
+   * - R29
+     - With C_H near 0.7 pF the loop crosses near 50 to 60 MHz, and a
+       booster of gain 2 with its pole at 50 MHz costs 14 to 18 degrees at
+       10 pF.
+     - serious
+     - The built booster has a gain of 7 to 15 with its pole at 39 to
+       59 MHz, so the photodiode's pair sits near 69 MHz with a damping
+       of 0.48 at tt by hand; the booster's own loop is injected in the stb
+       bench (notes section 37).
+     - input_pm_every_photodiode; stb's booster_pm_deg
+   * - R30
+     - A high-range acquisition row cannot catch the hold-load slip and
+       would add 6 to 11 minutes to CI.
+     - serious
+     - No acquisition_hi row; the slip is planted against the stability
+       row.
+     - fault of signoff/camsi_every_corner.toml
+   * - R31
+     - A pooled 120-sample sigma still has a 6.5% standard error, so a
+       verdict on it flips with the netlist.
+     - serious
+     - As R25; the expected sigma is the figure held.
+     - ``make offset_fit``
+
+10 Review of the regulated-input proposal
+=========================================
+
+The booster proposal, with its hand model (notes section 37), went to one
+fresh reviewer who had only the specification, the plan and the proposal,
+before it was built. The findings and what was done:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 10 30 16
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - Resizing MC1 to match the booster's level would move the held
+       error, which the 47/0.6 units centre (notes section 30).
+     - moderate
+     - MC1 stays 47/0.6: a 40/0.45 cut read -0.255% held error at tt in
+       the high range.
+     - held_error
+   * - B2
+     - A replica of MB and one MC1 unit does not copy MC1's drain at H nor
+       the memory's drain current, so IN - D3 within 5 mV at five corners
+       is out of reach.
+     - serious
+     - Accepted: IN - D3 reads -3 to -69 mV and is printed by the in_level
+       bench; the held error, about 0.004% of I per mV, is the figure held
+       and stays within 0.25%.
+     - held_error; in_level bench
+   * - B3
+     - RL joins GB to VBNC; a DC current in it would shift GB and the
+       gain.
+     - minor
+     - With the replica, GB rests within 2 mV of VBNC at tt, so RL carries
+       no DC current.
+     - in_level bench (gb_vbnc_mv)
+   * - B4
+     - RL is a triode device, whose resistance and so the booster's gain
+       and pole move about three times over the corners.
+     - moderate
+     - Measured: gain 16.9 to 23.3 dB, pole 39 to 59 MHz, booster phase
+       margin at least 46.7 degrees at the five corners, schematic.
+     - stb's booster_pm_deg
+   * - B5
+     - In the high range MC1's gate VBNC sits behind a diode and a switch
+       and follows IN through MC1's Cgs, which the proposal did not model.
+     - serious
+     - Seen on the transistors: 33 degrees at 10 pF at tt. About 1 pF on
+       VBNH, joined to VBNC in the high range only, gives 50.4 to 52.8
+       degrees at the five corners on the schematic (notes section 38).
+     - input_pm_every_photodiode
+   * - B6
+     - In power-down the replica's nodes VBNR and INR and the booster's
+       output float.
+     - serious
+     - Clamps on ENB (xcbnr, xcinr, xgbd) and on RHI (xcbnh) hold them at
+       VSS; VBB is pulled to VDD.
+     - powerdown rows of signoff/camsi.toml
+   * - B7
+     - MB's noise reaches the input as s C(IN) vn: about 9 nA rms with
+       2 pF and 47 nA with 10 pF to 50 MHz by hand.
+     - minor
+     - The low range's .noise, with the booster, is printed by the model
+       fit beside the high range's (notes section 37).
+     - model bench

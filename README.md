@@ -18,9 +18,13 @@ source, which lowers the mirror's share of offset. The input legs and M1's
 cascode meet at a node H. In the low range an NMOS source follower drives G1
 from H, so the charge that G3 and G5 share with G1 at each track start
 returns through the follower and not through the input loop, and the loop
-is compensated on H by a capacitor behind a small resistance. In the high
-range H joins G1. Bias, clock driver, regulated-cascode output and wake
-network are plain. The core is drawn (layout/camsi_core.py) and signed off
+is compensated on H by a capacitor behind a small resistance. In the low
+range a common-source booster MB drives the gate of M1's cascode from IN,
+which moves the photodiode's pole out by the booster's gain, and its
+replica in camsi_bias sets the cascodes' gate VBNC, so that M3's drain
+follows IN over the corners. In the high range the booster is off and H
+joins G1. Bias, clock driver, regulated-cascode output and wake network
+are plain. The core is drawn (layout/camsi_core.py) and signed off
 from its extracted layout.
 
 ```
@@ -47,40 +51,44 @@ The table below holds the worst figure of each row of the specification over
 the corners tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C) and fast_hot (ff,
 3.6 V, 85 C). camsi_core is simulated from its extracted layout and the other
 blocks from their schematics. The sign-off command's own table calls these
-rows met on the schematic, because four of the five blocks are. Every figure comes from the sign-off run
-`make check` of 2026-12-25 in .ci/run on a clean clone of commit 1a1b705
-(`signoff run signoff/camsi.toml`), and the runs of commits 18aee51 and
-2e357f8 read the same worst figures; its
-per-corner values are in build/signoff/camsi/spec/values.csv after a run.
+rows met on the schematic, because four of the five blocks are. Every figure
+comes from the sign-off run `make check` of 2026-12-25 on commit fdd5d8e
+(`signoff run signoff/camsi.toml`); its per-corner values are in
+build/signoff/camsi/spec/values.csv after a run.
 
 | Row                         | Limit           | Worst figure | Where                        | Source              |
 |-----------------------------|-----------------|--------------|------------------------------|---------------------|
 | function_typ                | at most 2%      | 0.092%       | tt, high range               | extracted core      |
-| function_corners            | at most 2%      | 0.201%       | slow_cold, low range         | extracted core      |
-| thd_hi                      | at most -50 dBc | -61.3 dBc    | fast_hot (tt -63.3 dBc)      | extracted core      |
-| held_error                  | within 0.5%     | -0.201%      | slow_cold, low range         | extracted core      |
-| offset_sigma_lo             | at most 1.5%    | 1.44%        | tt, 30 samples               | extracted core      |
-| droop_lo                    | within 0.5%     | -0.112%      | slow_cold at 85 C            | extracted core      |
-| acquisition_lo              | at most 100 ns  | 54.2 ns      | slow_cold                    | extracted core      |
+| function_corners            | at most 2%      | 0.175%       | fast_hot, high range         | extracted core      |
+| thd_hi                      | at most -50 dBc | -61.2 dBc    | fast_hot (tt -63.3 dBc)      | extracted core      |
+| held_error                  | within 0.5%     | +0.175%      | fast_hot, high range         | extracted core      |
+| offset_sigma_lo             | at most 1.5%    | 1.21%        | tt, 30 samples               | extracted core      |
+| droop_lo                    | within 0.5%     | -0.097%      | slow_cold at 85 C            | extracted core      |
+| acquisition_lo              | at most 100 ns  | 41.2 ns      | slow_cold                    | extracted core      |
 | wake_lo                     | at most 500 ns  | 374.5 ns     | slow_cold                    | extracted core      |
 | power_hi                    | at most 5 mW    | 3.82 mW      | tt                           | extracted core      |
-| rgc_phase_margin            | at least 45 deg | 61.9 deg     | fast_hot, high range         | extracted core      |
-| input_phase_margin          | at least 45 deg | 67.9 deg     | fast_hot, low range          | extracted core      |
-| model_thd_agreement         | at most 3 dB    | 0.25 dB      | tt                           | model against extracted core |
-| thd_hi_stretch (stretch)    | at most -60 dBc | -61.3 dBc    | fast_hot                     | extracted core      |
-| powerdown_stretch (stretch) | at most 100 nA  | 17.1 nA      | fast_hot at 85 C             | extracted core      |
+| rgc_phase_margin            | at least 45 deg | 61.7 deg     | fast_hot, high range         | extracted core      |
+| input_phase_margin          | at least 45 deg | 74.6 deg     | slow_cold, high range        | extracted core      |
+| model_thd_agreement         | at most 3 dB    | 0.32 dB      | tt                           | model against extracted core |
+| thd_hi_stretch (stretch)    | at most -60 dBc | -61.2 dBc    | fast_hot                     | extracted core      |
+| powerdown_stretch (stretch) | at most 100 nA  | 17.9 nA      | fast_hot at 85 C             | extracted core      |
+
+The offset's expected sigma, fitted from each device's own draws, and the
+30-sample figures of seeds 1 to 4 are in design notes section 36. Two
+planted faults of this configuration are listed misses in signoff/pending:
+the hold-load slip and the inverted range select, each with its figures;
+the inverted range select is caught by held_error instead.
 
 Three configurations of the project's own go with it. signoff/camsi_core.toml
 signs off the drawn core: zero DRC errors, an LVS match, and the held error
-of the core alone with the bench's own bias, -0.252% at worst (slow_cold,
+of the core alone with the bench's own bias, -0.253% at worst (slow_cold,
 high range, extracted, same sign-off run). signoff/camsi_schematic.toml
 keeps the whole circuit on its schematic, where device probes exist, and
-holds every cascode and the device under it at least 50 mV above Vdsat at
-dark and full scale in both ranges, at the three corners and at ff, 85 C,
-3.0 V; a unit that the range leaves without current is listed as off. The
-worst margin is 96.1 mV, at ff, 85 C, 3.0 V in the low range (`signoff run
-signoff/camsi_schematic.toml` of 2026-12-25, after the bench's change of
-design notes section 32).
+holds every cascode and the device under it, the input booster and its
+load among them, at least 50 mV above Vdsat at dark and full scale in both
+ranges, at the three corners and at ff, 85 C, 3.0 V; a unit that the range
+leaves without current is listed as off. The worst margin is 96.2 mV, on
+the mirror's M7 at ff, 85 C, 3.0 V in the low range (same sign-off run).
 
 signoff/camsi_every_corner.toml holds the track loop and the clock driver
 to rows of CAMSI's own, beyond the specification, at five corners: the
@@ -92,32 +100,31 @@ extracted:
 
 | Row                                 | Limit            | Worst figure | Where                               |
 |-------------------------------------|------------------|--------------|-------------------------------------|
-| acquisition_every_corner, cpd 2 pF  | at most 100 ns   | 70.9 ns      | fast_hot (54.2 to 70.9 ns)          |
-| acquisition_every_corner, cpd 5 pF  | at most 100 ns   | 102.7 ns, open | slow_hot_low (79.7 to 97.2 ns elsewhere) |
-| acquisition_every_corner_aim (stretch) | at most 85 ns | 102.7 ns     | slow_hot_low, 5 pF                  |
-| acquisition_10pf (stretch)          | at most 100 ns   | 145.6 ns     | slow_hot_low (108.6 ns at tt)       |
-| input_pm_every_photodiode           | at least 45 deg  | 42.2 deg, open | tt, high range, 10 pF (low range at least 53.5 deg) |
-| input_pm_every_photodiode_aim (stretch) | at least 55 deg | 42.2 deg  | tt, high range, 10 pF               |
-| wake_every_corner                   | at most 500 ns   | 434.5 ns     | tt, fast_hot and both 85 C crossings |
+| acquisition_every_corner, cpd 2 pF  | at most 100 ns   | 57.3 ns      | slow_hot_low (41.2 to 57.3 ns)      |
+| acquisition_every_corner, cpd 5 pF  | at most 100 ns   | 59.2 ns      | slow_hot_low (42.4 to 59.2 ns)      |
+| acquisition_every_corner_aim (stretch) | at most 85 ns | 59.2 ns      | slow_hot_low, 5 pF                  |
+| acquisition_10pf (stretch)          | at most 100 ns   | 64.4 ns      | fast_hot (45.9 to 64.4 ns)          |
+| input_pm_every_photodiode           | at least 45 deg  | 53.7 deg     | slow_cold, high range, 10 pF (low range at least 57.1 deg) |
+| input_pm_every_photodiode_aim (stretch) | at least 55 deg | 53.7 deg, unmet | slow_cold, high range, 10 pF   |
+| wake_every_corner                   | at most 500 ns   | 434.5 ns     | fast_hot and both 85 C crossings    |
 | wake_every_corner_aim (stretch)     | at most 450 ns   | 434.5 ns     | as above                            |
-| thd_lo                              | at most -56 dBc  | -50.8 dBc, open | fast_hot (-52.5 dBc at slow_cold) |
-| thd_lo_aim (stretch)                | at most -60 dBc  | -50.8 dBc    | fast_hot                            |
+| thd_lo                              | at most -56 dBc  | -56.6 dBc    | fast_hot (-57.6 dBc at tt, -58.7 dBc at slow_cold) |
+| thd_lo_aim (stretch)                | at most -60 dBc  | -56.6 dBc, unmet | fast_hot                        |
 | clock_gap                           | at least 1 ns    | 2.11 ns      | slow_cold                           |
 
-Before this work the same configuration read, with the core extracted
-(`signoff run` of 2026-12-24 on the landed core): acquisition 90.6 to
-132.2 ns over 2 and 5 pF, wake 434.5 to 504.5 ns, thd_lo -51.7 to
--53.4 dBc and the input phase margin 39.5 degrees at worst. In the low
-range an NMOS follower now drives the memory gate G1, and the idle units'
-gates leave the bias lines (doc/design_notes.md, sections 23 to 25). Three
-rows stay open after three recorded attempts each, and stand in
-signoff/pending with their best figures: acquisition with 5 pF at
-slow_hot_low, which needs the photodiode's own pole moved (section 29);
-the high range's phase margin at 10 pF, where the landed loop stays
-(section 27); and thd_lo, whose delay still moves with M1's gm (section
-28). The corner crossings of `make crossings` are in section 32 of the
-same notes, and the offset's 30-sample figure in section 33, with three
-recorded attempts at the 1.2% that this work holds at tt, none adopted.
+Before the input booster the same configuration read, with the core
+extracted (the CI run of commit 49484d8): acquisition 54.2 to 70.9 ns
+with 2 pF and 79.7 to 102.7 ns with 5 pF, 108.6 to 145.6 ns with 10 pF,
+thd_lo -50.8 to -52.5 dBc and the input phase margin 42.2 degrees at
+worst. The booster (design notes, section 37) drives the gate of M1's
+cascode in the low range and moves the photodiode's pole, and a
+capacitor on VBNH keeps VBNC an AC ground for the high range's loop
+(section 38). Every row is met; the two design targets above stay unmet.
+The hold-load slip planted in this configuration against
+input_pm_every_photodiode takes it to 46.2 degrees, above the row's 45,
+and stands in signoff/pending as a listed miss (section 39). The corner
+crossings of `make crossings` were last run before the booster (section
+32).
 
 The model in camsi/model.py writes each held sample as the photocurrent seen
 through a track delay that follows the level, plus a static polynomial,
@@ -145,7 +152,7 @@ The top cell camsi in ip/camsi.spice has the following pins.
 | VDD   | supply    | 3.0 to 3.6 V           | single supply                                     |
 | VSS   | supply    | 0 V                    | ground and substrate                              |
 | IREF  | input     | about VDD - 1.2 V      | 25 uA drawn out by the system's reference sink; held at VSS while EN is low |
-| IN    | input     | 0.3 to 1.0 V           | photocurrent into the pin, 0 to I                 |
+| IN    | input     | 0.6 to 0.9 V, set by CAMSI | photocurrent into the pin, 0 to I             |
 | OUT   | output    | 0.85 to 1.6 V          | held current out of the pin, 0 to I               |
 | CLK   | input     | CMOS at VDD, 4 MHz     | high tracks, low holds                            |
 | EN    | input     | CMOS at VDD            | low powers down, high wakes                       |
@@ -154,6 +161,13 @@ The top cell camsi in ip/camsi.spice has the following pins.
 RANGE is set while EN is low. A change of RANGE while EN is high joins or
 parts the idle input and sink units' gates from the bias lines VBP and VBN,
 and no bench covers the recovery from it (doc/design_review.rst, T8).
+
+IN is held by CAMSI, not by the system: the input booster sets it at its
+own Vgs in the low range, 0.61 to 0.80 V, and in the high range it sits
+0.69 to 0.86 V, at least 0.13 V above M1's Vdsat at full scale, over the
+corners of signoff/camsi_schematic.toml and at ss, 85 C, 3.0 V (saturation
+bench, schematic, make check of 2026-12-25 and a scratch run at ss, 85 C,
+3.0 V).
 
 The OUT range is the compliance of the sink stack below OUT and of the
 regulated-cascode pass device above it, with 50 mV kept on every device at
@@ -218,6 +232,7 @@ doc/design_notes.md.
 | `make corners`            | runs every bench of signoff/camsi.toml at the three corners     |
 | `make crossings`          | signs off crossings/camsi_crossings.toml, the corner crossings  |
 | `make mc CORNER=slow_cold` | runs the offset row's 30 mismatch samples at one corner (tt by default) |
+| `make offset_fit`         | fits the offset row's expected sigma at tt and each matched group's share from every device's own draws |
 | `make loop CORNER=tt`     | fits the input loop's time constants in track, low range, at 0.5, 2, 5 and 10 pF of photodiode |
 | `make model CORNER=tt,slow_cold,fast_hot` | fits the model at each corner given (tt by default) into build/model/ |
 | `make long`               | runs 1024-sample records on every fitted model and prints SFDR, THD, SNR and ENOB |

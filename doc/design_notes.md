@@ -776,3 +776,221 @@ configurations, are the same to the byte) and took
 2e357f8, 157.4 CPU-minutes) on 8 cores, 2026-12-25. The spread of about
 2.6 minutes over the three runs comes with the same decks and netlists;
 the machine's other load during them was not recorded.
+
+## 36 Expected offset sigma
+
+(filled in below, after the fit on the final extracted core)
+
+## 37 Input booster
+
+The photodiode's pole gm(MC1)/C(IN) sets thd_lo, the 5 pF acquisition and
+the 10 pF phase margin together (entries 27 to 29, R26). MB, an NMOS common
+source with its gate on IN, now drives MC1's gate GB in the low range, so
+the photodiode sees gm(MC1) times 1 + A. It is DC-coupled, unlike the
+booster of entry 26, so no coupling network leaves a tail.
+
+Hand model. With gm_c the transconductance of the two MC1 units, A0 the
+booster's gain and ω_b its pole (RL and the load MBL against C(GB)), the
+input admittance is
+
+    Y_in(s) = s C_IN + gm_c (1 + A0 / (1 + s/ω_b))
+
+and IN answers the photocurrent with the pole pair
+
+    ω_n = sqrt(gm_c (1 + A0) ω_b / C_IN)
+    ζ   = (C_IN + gm_c/ω_b) / (2 sqrt(C_IN gm_c (1 + A0) / ω_b))
+
+The booster is also a loop of its own, GB to IN through MC1 as a follower
+and back through MB:
+
+    T_b(s) = A0 / (1 + s/ω_b) · gm_c / (gm_c + s C_IN)
+
+At tt, dark, low range (`sim` in_level with device prints at tt,
+schematic, scratch copy of 2026-12-25): gm_c = 2 x 0.286 mS, MB 1.83 mS at
+137 uA, C(GB) near 0.9 pF, and the stb bench reads A0 = 18.2 dB (8.2) with
+ω_b/2π = 55 to 59 MHz. With 10 pF the photodiode's own pole, 9.1 MHz
+without the booster, becomes a pair at ω_n/2π near 69 MHz with ζ = 0.48.
+T_b by hand crosses at 53 MHz with 57 degrees at 10 pF, and at 260 MHz
+with 47 degrees at 0.5 pF; the stb bench (injection at GB, `sim` stb at
+five corners, schematic, 2026-12-25) reads 52.4 degrees at 10 pF and a
+crossing of 254 to 263 MHz with 69.8 to 76.0 degrees at 0.5 pF at tt. The
+hand model finds the crossing and leaves out a further 22 degrees of
+phase at 0.5 pF, which was not traced. Over the five corners the booster's
+gain reads 16.9 to 23.3 dB and its pole 39 to 59 MHz: RL is a triode
+device whose resistance moves with its Vgs - Vt, about three times over
+the corners (reviewer's B4).
+
+The proposal of section 9.3 asked for a gain of 2 flat to 250 to 300 MHz
+with C_H near 0.7 pF. The built booster has more gain and a lower pole:
+with a gain of 8 the pair ω_n stays above the loop's crossover even with
+the pole near 50 MHz, and C_H came down to 0.55 pF with 0.2 pF straight on
+H. The review of the proposal is section 10 of doc/design_review.rst.
+
+Level of IN. MB sets IN at its own Vgs at about 137 uA. A replica in
+camsi_bias (MBR at MB's density on the 10/10 gate of its loop, and one MC1
+unit MC1R) sets VBNC = INR + Vgs(MC1R), so D3 = VBNC - Vgs(MC3) follows
+IN over the corners, and RL carries no DC current (GB rests within 2 mV
+of VBNC at tt). The in_level bench prints IN - D3 (`sim` in_level,
+schematic, 2026-12-25), in mV, dark / full scale:
+
+| Corner       | IN - D3, dark / full | IN, low range |
+|--------------|----------------------|---------------|
+| tt           | -55.7 / -27.8        | 0.71 V        |
+| slow_cold    | -40.6 / -16.4        | 0.80 V        |
+| fast_hot     | -68.9 / -37.4        | 0.61 V        |
+| slow_hot_low | -35.0 / -3.1         | 0.75 V        |
+| fast_hot_low | -58.6 / -27.2        | 0.63 V        |
+
+The 5 mV that section 9.3 asked for is missed: the replica copies MB and
+one MC1 unit, not the difference between MC1's drain at H near 1.7 to
+1.9 V and the replica's drain near X, nor the memory's own drain current,
+and the reviewer found the 5 mV out of reach for a replica of this kind
+(B2). The held error is what the level moves, at about 0.004% of I per
+mV: 20 mV added in series with VBNC moved IN - D3 by -6.0 mV and the held
+error at tt, low range, from -0.069% to -0.045% (`sim` in_level and error,
+schematic, scratch copy of 2026-12-25). It stays within 0.25% at the three corners:
+-0.069%, -0.102% and +0.075% in the low range, +0.089%, -0.108% and
++0.170% in the high range (tt, slow_cold, fast_hot; `sim` error,
+schematic, 2026-12-25). MC1 stays 47/0.6 (reviewer's B1): 40/0.45 (cut s4)
+read thd_lo -58.46 / -59.64 / -57.40 dBc but a held error of -0.255% at tt
+in the high range.
+
+Headroom. The saturation bench now probes MB and its load MBL with the
+devices of the input path. At slow_cold and at ss, 85 C, 3.0 V in the low
+range (`sim` saturation, schematic, scratch copy with that corner added,
+2026-12-25), Vds - Vdsat reads, in V, at the worst of dark and full scale:
+MB 1.45 and 1.28, MBL 1.09 and 1.02, MC1 1.01 and 0.91, M1 0.48 and 0.36,
+the input leg 0.32 at ss, 85 C, 3.0 V, the follower's sink 0.52; the
+worst device of the low range stays the mirror's M7 at 0.102 V, as before.
+In the high range MB and MBL are off (under 100 nA) and GB joins VBNC, so
+IN sits where the landed design put it, above M1's Vdsat at 2I.
+
+Power-down. ENB pulls GB to VSS (xgbd), MBL's gate VBB goes to VDD with
+ENL and RLO (xcbb1, xcbb2), and VBB hangs on the start-up diode NSD, not on
+VBP or VBN, as do the replica's gates; the clamps xcbnr, xcbnh and xcinr
+hold VBNR and INR at VSS (reviewer's B6). The booster draws 138 uA in the low range at tt, and its replica and
+VBB branches another 78 uA (34, 15 and 29 uA; `sim` in_level with device
+prints, schematic, scratch copy of 2026-12-25), against the 40 to 80 uA
+that the proposal gave the booster alone. Both are off in the high range,
+where the supply row is judged. A 60 uA booster read booster phase margins
+of 41 to 43 degrees with a 10 pF photodiode (schematic, scratch runs of
+2026-12-25), so the current stays.
+
+Noise. MB's thermal noise, about 3.7 nV/√Hz at 1.83 mS, reaches the input
+as s C(IN) vn: by hand about 9 nA rms with 2 pF and 47 nA with 10 pF to
+50 MHz, before the track loop's own band limits it (reviewer's B7). The
+model's .noise runs in the high range, where the booster is off; the
+low range's .noise, with the booster, is printed beside it (entry 39).
+
+Wrong-way step (R27). After a step from full scale to dark in hold, the
+output at the start of the next track first moves the wrong way. On this
+design the acq bench (`sim` acq at tt, schematic, 2026-12-25, low range)
+reads a peak of 16.9 to 17.0 uA (68% of I) 6.4 to 6.7 ns after the track
+starts, back within 1% of I after 12.2 to 12.4 ns with 2, 5 and 10 pF,
+against about 15 uA for about 20 ns before the booster. The step hardly
+depends on C(IN): it is the charge G3 and G5 share with G1 at the track
+start, which the loop now removes in about 12 ns. The extracted figures
+at the five corners are in entry 39.
+
+## 38 VBNC decoupling for the high range
+
+With the booster in place the high range's input phase margin at 10 pF
+fell to 33.45 degrees at tt (schematic), against 37.75 for the core before
+the booster on the same bench (commit 49484d8, schematic; 42.2 extracted).
+In the high range the booster is off and MC1's gate is VBNC, which sits
+behind the diode xmbn1 and the switch xsbh; MC1's Cgs ties it to IN, so
+VBNC follows IN and MC1's effective gm falls at the loop's crossover. The
+attempts (`sim` stb, tt, high range, 10 pF, schematic, scratch copies of
+2026-12-25):
+
+| Attempt                                              | Input phase margin |
+|------------------------------------------------------|--------------------|
+| a MC1 units 40/0.45 ng=4                             | 35.18 degrees      |
+| b booster devices taken off GB                       | 32.65 degrees      |
+| c xsbh shorted by 1 ohm                              | 33.69 degrees      |
+| d 1 pF on GB                                         | 53.2 degrees       |
+| e 1 pF on VBNC                                       | 52.1 degrees       |
+| f 0.3 pF on VBNC                                     | 42.5 degrees       |
+| g 0.5 pF on VBNC                                     | 46.3 degrees       |
+| p 1 pF on VBNH, xsbh 4/0.45                          | 50.83 degrees      |
+| q 1 pF on VBNH, xsbh 16/0.45 in two fingers          | 51.70 degrees      |
+
+b and c show that neither the booster's devices nor the switch's
+resistance is the cause; d to g show that the node wants to be an AC
+ground. A capacitor on GB would load the booster's pole in the low range.
+Case e, kept first, met the row in the high range (51.6 to 54.2 degrees
+at the five corners) but took the low range at fast_hot with 10 pF from
+55.1 to 48.5 degrees and the booster's own margin from 46.7 to 42.4
+degrees: in the low range VBNC is the replica's output and RL's far end,
+and the capacitor slows the replica's loop. On VBNH the capacitor reaches
+VBNC only through xsbh in the high range, and the low range reads as
+before (55.1 and 46.7 degrees at fast_hot, case p). p was kept: it meets
+the row with the switch as it was, and q's wider switch buys 0.9 degree.
+The capacitor xcvbn is a 20/11 NMOS gate in camsi_bias (about 1 pF).
+
+With p, the stb bench at the five corners (schematic, 2026-12-25) reads,
+in degrees, input phase margin in the high range 50.83 / 50.42 / 51.04 /
+50.51 / 52.78 at 10 pF and 82.4 to 85.4 at 0.5 pF (tt, slow_cold,
+fast_hot, slow_hot_low, fast_hot_low), and in the low range 59.0 / 63.7 /
+55.1 / 62.7 / 58.7 at 10 pF and 78.3 to 81.3 at 0.5 pF; the booster's own
+margin is 46.7 to 54.7 degrees at 10 pF and 54.4 to 71.9 at 0.5 pF. The
+design target of 55 degrees stays missed in the high range at 10 pF. At
+tt wake reads 374.5 ns, the 2, 5 and 10 pF acquisitions 51.5, 53.8 and
+58.3 ns, and thd_lo -58.42 dBc, as before the capacitor (same day,
+schematic). The extracted figures are in entry 39.
+
+## 39 Regulated input, extracted
+
+The core was drawn again at its final sizes (MC1 units 47/0.6 in eight
+fingers, the booster MB beside the bypass, its load MBL above MC1) and
+signed off with zero DRC errors, an LVS match and the coupling check
+within its bounds (`make layout` and `make check` of 2026-12-25 on commit
+fdd5d8e). With the core extracted, the same `make check` reads the rows of
+signoff/camsi_every_corner.toml at the five corners (tt / slow_cold /
+fast_hot / slow_hot_low / fast_hot_low):
+
+| Figure                                         | tt     | slow_cold | fast_hot | ss, 85 C, 3.0 V | ff, 85 C, 3.0 V |
+|------------------------------------------------|--------|-----------|----------|-----------------|-----------------|
+| thd_lo, 437.5 kHz tone (dBc)                   | -57.61 | -58.74    | -56.64   | not judged      | not judged      |
+| acquisition, 2 pF (ns)                         | 48.2   | 41.2      | 54.6     | 57.3            | 55.9            |
+| acquisition, 5 pF (ns)                         | 49.7   | 42.4      | 55.1     | 59.2            | 57.6            |
+| acquisition, 10 pF (ns, stretch)               | 55.6   | 45.9      | 64.4     | 63.8            | 63.7            |
+| input phase margin, high range, 10 pF (deg)    | 53.75  | 53.66     | 53.79    | 55.00           | 55.79           |
+| input phase margin, low range, 10 pF (deg)     | 61.44  | 66.47     | 57.11    | 65.48           | 61.24           |
+| wake (ns)                                      | 374.5  | 374.5     | 434.5    | 434.5           | 434.5           |
+
+Every row is met. The extracted layout reads thd_lo about 0.8 dB worse
+than the schematic (-58.42 and -57.44 dBc at tt and fast_hot), so the row
+keeps 0.64 dB at fast_hot, and the phase margin of the high range at
+10 pF about 3 degrees better (50.8 to 53.7 at tt). The stretch rows
+acquisition_every_corner_aim (85 ns) and acquisition_10pf are met; the
+design targets of 55 degrees (high range, 10 pF, 53.66 at slow_cold) and
+-60 dBc for thd_lo are not. The locked rows read in the same run: held
+error -0.107% to +0.175%, thd_hi -61.17 dBc at fast_hot, droop -0.097% at
+worst, supply power 3.82 mW at tt, power-down 17.9 nA at fast_hot, 85 C,
+model agreement 0.32 dB, acquisition_lo 41.2 ns at slow_cold, against
+54.2 ns before the booster. The cascode margin of
+signoff/camsi_schematic.toml reads 96.2 mV (M7, ff, 85 C, 3.0 V, low
+range), and in the high range at ff, 85 C, 3.0 V IN sits 0.176 V above
+M1's Vdsat at full scale.
+
+The wrong-way step of R27, read from the acq records of the same run:
+after a step from full scale to dark in hold, the output at the start of
+the next track first moves the wrong way by 15.5 to 16.1 uA (62% to 64%
+of I), with its peak 6.4 to 8.9 ns into the track, and is back within 1%
+of I after 11.1 to 15.4 ns, the longest at ss, 85 C, 3.0 V. C(IN) moves
+neither by more than 0.5 ns. The step is the charge that G3 and G5 share
+with G1 at the track start; the faster loop takes it away in about 12 ns
+where it took about 20, and no row judges it.
+
+Planted faults. tests/faults/hold_load_on_track_phase.patch, now also
+planted in signoff/camsi_every_corner.toml against
+input_pm_every_photodiode, lowers the high range's 10 pF margins by 5 to
+9 degrees to 46.23 degrees at worst (ss, 85 C, 3.0 V), above the row's
+45, and acquisition_lo from 41.2 to 53.1 ns: it is a listed miss in both
+configurations. tests/faults/range_select_inverted.patch no longer fails
+function_typ: the low range's settings with the booster carry the high
+range's 100 uA to within 1.57% at full scale (the row's limit is 2%). It
+stays against function_typ as a listed miss, and the same patch planted
+against held_error (-1.58% against 0.5%, tt, schematic, scratch run of
+2026-12-25) is caught.
