@@ -55,7 +55,7 @@ GROUP_RULES = [
     ("camsi_core", r"xtp[npu]|xtn[npd]|xbp2u?|xbn2d?|xmby|xmpd6|xmpdx", "range and power-down switches"),
     ("camsi_bias", r"xien|xienn|xirp|xirn|xtrn|xtrp|xpin|xmps|xmnsd|xmbpc|xmsp1"
                    r"|xmbm[12]|xsbm|xrbm|xmsm[12]|xssm|xmx[scf]|xmps2|xmpsc|xmbns"
-                   r"|xmpbc?|xmbn[12]|xsbn|xmpnc|xmpac?|xmba[12]|xsba"
+                   r"|xmpbc?|xmbn[12]|xsbn|xsbh|xmpnc|xmpac?|xmba[12]|xsba"
                    r"|xk\w+|xc(bp|bpc|bpm|xr|nsd|bn|bnc|bns|ba)", "bias, other"),
     ("camsi_clk",  r".*",                                          "clock"),
     ("camsi_wake", r".*",                                          "wake and range"),

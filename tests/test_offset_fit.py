@@ -94,6 +94,7 @@ def test_groups_by_schematic_name():
     assert fit.group_of("camsi_core", "xmb") == "booster and replica"
     assert fit.group_of("camsi_bias", "xrc") == "booster and replica"
     assert fit.group_of("camsi_core", "xmby") == "range and power-down switches"
+    assert fit.group_of("camsi_bias", "xsbh") == "bias, other"
     assert fit.group_of("camsi_core", "xnew") == "camsi_core, unlisted"
 
 

@@ -122,25 +122,30 @@ capacitor on VBNH keeps VBNC an AC ground for the high range's loop
 (section 38). Every row is met; the two design targets above stay unmet.
 The hold-load slip planted in this configuration against
 input_pm_every_photodiode takes it to 46.2 degrees, above the row's 45,
-and stands in signoff/pending as a listed miss (section 39). The corner
-crossings of `make crossings` were last run before the booster (section
-32).
+and stands in signoff/pending as a listed miss (section 39). On the
+schematic, the run of `make crossings` of 2026-12-25 on a copy of commit
+cbc1b34 meets every
+row at the three corner crossings, with input_pm_every_photodiode at
+48.6 degrees at worst (ff, -40 C, 3.6 V, high range, 10 pF) and thd_lo
+at -57.4 dBc at worst (section 39).
 
 The model in camsi/model.py writes each held sample as the photocurrent seen
 through a track delay that follows the level, plus a static polynomial,
 settling, droop and noise. Its parameters come from the command bench model
 of signoff/camsi.toml, which runs its own decks on the same cells and the
-THD testbench. At tt the model's THD reads -63.08 dBc against -63.33 dBc on
-the transistors with the core extracted (sign-off run `make check` of
-2026-12-25, row model_thd_agreement, 0.25 dB), and `make model` of
-2026-12-25 after that run, on the same clone, reads 0.27 and 0.17 dB apart
-at slow_cold and fast_hot. On
-1024-sample records at 441.4 kHz, `make long` of 2026-12-25 gives SFDR
-64.2 dB, THD -63.2 dBc, SNR 51.8 dB and ENOB 8.3 at tt (model). The
-model's noise, 92.5 nA rms at tt in the same `make model`, is an estimate, because ngspice has no periodic
-noise analysis and its devices are silent in transient. It is the
-track-phase output noise from .noise integrated to the track response's
-noise bandwidth, plus the sampled kT/C of G3 and G5. The datasheet
+THD testbench. At tt the model's THD reads -62.94 dBc against -63.27 dBc on
+the transistors with the core extracted (row model_thd_agreement, 0.32 dB,
+sign-off run `make check` of 2026-12-25), and `make model` of 2026-12-25
+on the same design reads 0.37 and 0.22 dB apart at slow_cold and fast_hot.
+On 1024-sample records at 441.4 kHz, `make long` of the same day gives
+SFDR 64.0 dB, THD -63.1 dBc, SNR 51.9 dB and ENOB 8.3 at tt (model). The
+model's noise, 91.2 nA rms at tt in the same `make model`, is an estimate,
+because ngspice has no periodic noise analysis and its devices are silent
+in transient. It is the track-phase output noise from .noise integrated to
+the track response's noise bandwidth, plus the sampled kT/C of G3 and G5.
+The model is the high range's; the same fit prints the low range's
+track-phase noise, with the input booster running, to the same band:
+34.1 nA rms at tt, 0.14% of the low range's 25 uA. The datasheet
 (doc/datasheet.md) gives these figures at each corner.
 
 ## 2 Pins

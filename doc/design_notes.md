@@ -779,7 +779,49 @@ the machine's other load during them was not recorded.
 
 ## 36 Expected offset sigma
 
-(filled in below, after the fit on the final extracted core)
+One 30-sample sigma moves by about 13% with the draw, and every change of
+the extracted netlist deals the devices other draws (entry 33), so the
+offset margin is held on the expected sigma. `make offset_fit` fits it by
+the method of entry 14: each device's own draws of the 30 fixed-seed
+samples (delvto, factuo, w and l) are read back, each matched group is
+rerun alone with them, and the offset is fitted as a linear function of
+the draws, which gives each group's sigma from the kit's mismatch
+constants. The booster MB, its load, RL and the replica in camsi_bias are
+a group of their own. On the final core, extracted, at tt (`make
+offset_fit` of 2026-12-25 on commit cbc1b34, whose uncommitted changes
+were to documents only; groups recomputed with xsbh named in bias, other,
+where it had been unlisted):
+
+| Group                              | Gate area (um^2) | Expected sigma | Share | Against the memory's area |
+|------------------------------------|------------------|----------------|-------|---------------------------|
+| memory M1, M3, M5                  | 560              | 0.946%         | 64.1% | 1.00                      |
+| mirror M6, M7 and degeneration     | 1402             | 0.558%         | 22.3% | 0.93                      |
+| sink legs and VBN diode            | 960              | 0.351%         | 8.8%  | 0.49                      |
+| input legs and VBP units           | 960              | 0.256%         | 4.7%  | 0.35                      |
+| switches and dummies               | 112              | 0.034%         | 0.1%  | 0.02                      |
+| cascodes                           | 462              | 0.007%         | 0.0%  | 0.01                      |
+| booster and replica                | 549              | 0.003%         | 0.0%  | 0.00                      |
+| bias, other and the rest           |                  | 0.002% or less | 0.0%  |                           |
+
+The expected sigma is 1.182%, within the 1.2% that this work holds. The
+last column is the group's sigma against what Pelgrom's law gives for its
+gate area scaled from the memory's, so a figure above one would be a share
+larger than the area explains; no group has one. The booster and its
+replica add 0.003%: MB's offset moves IN and D3 together, and RL's end
+sits on VBNC, so a mismatch there moves the held level only through IN -
+D3, at about 0.004% of I per mV (entry 37). The fit predicts the 30 drawn
+samples with a correlation of 0.997 (predicted 1.186%, simulated 1.213%,
+rms difference 0.101%).
+
+The 30-sample figure of the row at tt with seeds 1 to 4 (`signoff sim
+signoff/camsi.toml offset --corner tt --seed N` of 2026-12-25, core
+extracted; seed 1 is the row's fixed seed, read in `make check` of the
+same day): 1.213%, 1.106%, 1.414% and 1.280%, and 1.249% over the 120
+samples pooled about their common mean. Before the booster the same
+seeds read 1.44%, 1.14%, 1.28% and 1.21%, 1.27% pooled. The pooled figure
+has a standard error near 6.5%, so 1.249% and the expected 1.182% agree.
+The high range's THD, which the larger memory units of entry 33 would
+cost, stays at -61.17 dBc at fast_hot, and no unit was resized.
 
 ## 37 Input booster
 
@@ -820,11 +862,13 @@ gain reads 16.9 to 23.3 dB and its pole 39 to 59 MHz: RL is a triode
 device whose resistance moves with its Vgs - Vt, about three times over
 the corners (reviewer's B4).
 
-The proposal of section 9.3 asked for a gain of 2 flat to 250 to 300 MHz
-with C_H near 0.7 pF. The built booster has more gain and a lower pole:
-with a gain of 8 the pair ω_n stays above the loop's crossover even with
-the pole near 50 MHz, and C_H came down to 0.55 pF with 0.2 pF straight on
-H. The review of the proposal is section 10 of doc/design_review.rst.
+The proposal (CAMSI architecture, section 9.3) asked for a gain of 2
+flat to 250 to 300 MHz with C_H near 0.7 pF. The built booster has more
+gain and a lower pole: with a gain of 8 the photodiode's pair near 69 MHz
+stays well above the input loop's crossover, 23 to 33 MHz with 10 pF at
+fast_hot in the low range (stb, schematic, 2026-12-25), even with the
+booster's pole near 50 MHz. C_H came down to 0.55 pF, with 0.2 pF
+straight on H. The review of the proposal is section 10 of doc/design_review.rst.
 
 Level of IN. MB sets IN at its own Vgs at about 137 uA. A replica in
 camsi_bias (MBR at MB's density on the 10/10 gate of its loop, and one MC1
@@ -841,7 +885,7 @@ schematic, 2026-12-25), in mV, dark / full scale:
 | slow_hot_low | -35.0 / -3.1         | 0.75 V        |
 | fast_hot_low | -58.6 / -27.2        | 0.63 V        |
 
-The 5 mV that section 9.3 asked for is missed: the replica copies MB and
+The 5 mV that the proposal asked for is missed: the replica copies MB and
 one MC1 unit, not the difference between MC1's drain at H near 1.7 to
 1.9 V and the replica's drain near X, nor the memory's own drain current,
 and the reviewer found the 5 mV out of reach for a replica of this kind
@@ -879,8 +923,13 @@ of 41 to 43 degrees with a 10 pF photodiode (schematic, scratch runs of
 Noise. MB's thermal noise, about 3.7 nV/√Hz at 1.83 mS, reaches the input
 as s C(IN) vn: by hand about 9 nA rms with 2 pF and 47 nA with 10 pF to
 50 MHz, before the track loop's own band limits it (reviewer's B7). The
-model's .noise runs in the high range, where the booster is off; the
-low range's .noise, with the booster, is printed beside it (entry 39).
+model's .noise runs in the high range, where the booster is off. The
+model fit now also runs .noise in the low range, with the booster, and
+prints its track-phase output noise integrated to the high range's band
+(noise_track_low_range_na): 34.1, 32.6 and 34.3 nA rms at tt, slow_cold
+and fast_hot (`make model` of 2026-12-25, core extracted), against 60.5,
+59.9 and 59.8 nA rms in the high range. The model itself stays the high
+range's.
 
 Wrong-way step (R27). After a step from full scale to dark in hold, the
 output at the start of the next track first moves the wrong way. On this
@@ -982,6 +1031,13 @@ of I after 11.1 to 15.4 ns, the longest at ss, 85 C, 3.0 V. C(IN) moves
 neither by more than 0.5 ns. The step is the charge that G3 and G5 share
 with G1 at the track start; the faster loop takes it away in about 12 ns
 where it took about 20, and no row judges it.
+
+The corner crossings (the run of `make crossings`, 2026-12-25, on a copy
+of commit cbc1b34, schematic) meet every row: input_pm_every_photodiode 48.64 degrees at
+worst (fast_cold_high, high range, 10 pF; 35.4 before the booster),
+thd_lo -57.43 dBc at worst (fast_wcs; -51.26 before), the 2 and 5 pF
+acquisition 56.7 ns and 10 pF 63.4 ns at worst, wake 434.5 ns, the held
+error -0.152% to +0.170% and the cascode margin 98.0 mV.
 
 Planted faults. tests/faults/hold_load_on_track_phase.patch, now also
 planted in signoff/camsi_every_corner.toml against
