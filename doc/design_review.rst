@@ -765,3 +765,37 @@ before it was built. The findings and what was done:
      - The low range's .noise, with the booster, is printed by the model
        fit beside the high range's (notes section 37).
      - model bench
+
+11 Findings of the regulated-input work
+=======================================
+
+These came from building and running the booster. Neither altered the
+architecture, so no fresh review was held.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 10 30 16
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L6
+     - The inverted range select no longer fails function_typ: on the low
+       range's settings the booster carries 100 uA to within 1.57% at tt,
+       1.68% at fast_hot, under the row's 2% (``make check`` of 2026-12-25
+       on commit fdd5d8e).
+     - moderate
+     - Kept against function_typ as a listed miss; the same patch is
+       planted in signoff/camsi_schematic.toml against cascode_saturation,
+       which it fails with M7 at -79 mV (notes section 39).
+     - faults of signoff/camsi.toml and signoff/camsi_schematic.toml
+   * - L7
+     - The hold-load slip planted against input_pm_every_photodiode takes
+       the high range's 10 pF margin to 46.2 degrees at worst, above the
+       row's 45.
+     - minor
+     - A listed miss in signoff/pending, with its figures (notes section
+       39); no design change.
+     - fault of signoff/camsi_every_corner.toml

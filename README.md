@@ -77,7 +77,8 @@ The offset's expected sigma, fitted from each device's own draws, and the
 30-sample figures of seeds 1 to 4 are in design notes section 36. Two
 planted faults of this configuration are listed misses in signoff/pending:
 the hold-load slip and the inverted range select, each with its figures;
-the inverted range select is caught by held_error instead.
+the inverted range select is caught instead by the cascode margin row of
+signoff/camsi_schematic.toml, where M7 leaves saturation.
 
 Three configurations of the project's own go with it. signoff/camsi_core.toml
 signs off the drawn core: zero DRC errors, an LVS match, and the held error

@@ -849,7 +849,7 @@ and back through MB:
 
 At tt, dark, low range (`sim` in_level with device prints at tt,
 schematic, scratch copy of 2026-12-25): gm_c = 2 x 0.286 mS, MB 1.83 mS at
-137 uA, C(GB) near 0.9 pF, and the stb bench reads A0 = 18.2 dB (8.2) with
+137 uA, and the stb bench reads A0 = 18.2 dB (8.2) with
 ω_b/2π = 55 to 59 MHz. With 10 pF the photodiode's own pole, 9.1 MHz
 without the booster, becomes a pair at ω_n/2π near 69 MHz with ζ = 0.48.
 T_b by hand crosses at 53 MHz with 57 degrees at 10 pF, and at 260 MHz
@@ -1047,6 +1047,13 @@ input_pm_every_photodiode, lowers the high range's 10 pF margins by 5 to
 configurations. tests/faults/range_select_inverted.patch no longer fails
 function_typ: the low range's settings with the booster carry the high
 range's 100 uA to within 1.57% at full scale (the row's limit is 2%). It
-stays against function_typ as a listed miss, and the same patch planted
-against held_error (-1.58% against 0.5%, tt, schematic, scratch run of
-2026-12-25) is caught.
+stays against function_typ as a listed miss (1.68% and 1.63% at fast_hot
+and slow_cold, so function_corners misses it too; schematic, scratch runs
+of 2026-12-25). held_error catches it (-1.58% against 0.5% at tt,
+schematic), but planted there it reruns six error decks after the core's
+extraction and took 412 s of CI (`make check` of 2026-12-25 on commit
+68eb3dd, 31.0 minutes in all). The same patch is planted instead in
+signoff/camsi_schematic.toml against cascode_saturation: on the low
+range's bias the mirror's M7 leaves saturation, -79 mV against the row's
+50 mV at tt in the high range, and the fault costs 55 s (`signoff run` of
+that configuration on a copy of the tree, 2026-12-25).
