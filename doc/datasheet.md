@@ -2,40 +2,40 @@
 
 # CAMSI switched-current track-and-hold
 
-Datasheet generated at commit 2e357f8 from the sign-off run `make check` of 2026-12-25, the model of `make model` of 2026-12-25 and the long records of `make long` of 2026-12-25. Every figure is tagged with its source: model, schematic, or extracted (camsi_core from its extracted layout, the other blocks from their schematics).
+Datasheet generated at commit 4aff1f5 from the sign-off run `make check` of 2026-12-25, the model of `make model` of 2026-12-25 and the long records of `make long` of 2026-12-25. Every figure is tagged with its source: model, schematic, or extracted (camsi_core from its extracted layout, the other blocks from their schematics).
 
 ## 1 Description
 
 CAMSI is a switched-current track-and-hold on IHP SG13G2 for the monitor photodiode of a burst-mode laser transmitter. It tracks the photocurrent while CLK is high and holds it while CLK is low, so the power-control loop can read a held current between bursts. It runs on one supply and has two full-scale ranges, selected by RANGE.
 
-The core is the clock-feedthrough cancellation cell of the thesis Clock-Feedthrough Cancellation Technique for Current-Mode T/H Circuits (section 3.2.4). Identical switches load the memory pair M1/M3 and a double-width M5, and the PMOS mirror M6/M7 subtracts their currents, so the first-order part of the injected charge cancels in the held output. The photodiode enters at the source of M1's cascode, which keeps its capacitance off the memory gate. The input legs and M1's cascode meet at a node H. In the low range an NMOS source follower drives the memory gate G1 from H, so the charge that G3 and G5 share with G1 at each track start returns through the follower and not through the input loop; in the high range H joins G1.
+The core is the clock-feedthrough cancellation cell of the thesis Clock-Feedthrough Cancellation Technique for Current-Mode T/H Circuits (section 3.2.4). Identical switches load the memory pair M1/M3 and a double-width M5, and the PMOS mirror M6/M7 subtracts their currents, so the first-order part of the injected charge cancels in the held output. The photodiode enters at the source of M1's cascode, which keeps its capacitance off the memory gate. The input legs and M1's cascode meet at a node H. In the low range an NMOS source follower drives the memory gate G1 from H, so the charge that G3 and G5 share with G1 at each track start returns through the follower and not through the input loop. A common-source booster drives the gate of M1's cascode from IN in the low range, which moves the photodiode's pole out by its gain, and its replica sets the cascodes' gate so that M3's drain follows IN. In the high range the booster is off and H joins G1.
 
 The circuit is built from the following blocks, one SPICE subcircuit each in ip/.
 
-| Block        | Contents                                                                                         |
-|--------------|--------------------------------------------------------------------------------------------------|
-| `camsi_core` | memory pair M1/M3, double-width M5, PMOS mirror M6/M7, switches and dummies, input and sink legs |
-| `camsi_bias` | reference mirror and the bias voltages of each range                                             |
-| `camsi_clk`  | non-overlapping switch clock driver, gated by EN                                                 |
-| `camsi_out`  | regulated-cascode output stage                                                                   |
-| `camsi_wake` | enable and range control buffers, wake network                                                   |
+| Block        | Contents                                                                                                                                 |
+|--------------|------------------------------------------------------------------------------------------------------------------------------------------|
+| `camsi_core` | memory pair M1/M3, double-width M5, PMOS mirror M6/M7, switches and dummies, input and sink legs, memory-gate follower and input booster |
+| `camsi_bias` | reference mirror, the bias voltages of each range and the booster's replica                                                              |
+| `camsi_clk`  | non-overlapping switch clock driver, gated by EN                                                                                         |
+| `camsi_out`  | regulated-cascode output stage                                                                                                           |
+| `camsi_wake` | enable and range control buffers, wake network                                                                                           |
 
 ## 2 Pins
 
 The top cell camsi has the following pins, in the order of its subcircuit line.
 
-| Pin   | Direction | Level              | Function                                                                    |
-|-------|-----------|--------------------|-----------------------------------------------------------------------------|
-| VDD   | supply    | 3.0 to 3.6 V       | single supply                                                               |
-| VSS   | supply    | 0 V                | ground and substrate                                                        |
-| IREF  | input     | about VDD - 1.2 V  | 25 uA drawn out by the system's reference sink, held at VSS while EN is low |
-| IN    | input     | 0.3 to 1.0 V       | photocurrent into the pin, 0 to I                                           |
-| OUT   | output    | 0.85 to 1.6 V      | held current out of the pin, 0 to I                                         |
-| CLK   | input     | CMOS at VDD, 4 MHz | high tracks, low holds                                                      |
-| EN    | input     | CMOS at VDD        | low powers down, high wakes                                                 |
-| RANGE | input     | CMOS at VDD        | low sets I = 25 uA, high sets I = 100 uA                                    |
+| Pin   | Direction | Level                      | Function                                                                    |
+|-------|-----------|----------------------------|-----------------------------------------------------------------------------|
+| VDD   | supply    | 3.0 to 3.6 V               | single supply                                                               |
+| VSS   | supply    | 0 V                        | ground and substrate                                                        |
+| IREF  | input     | about VDD - 1.2 V          | 25 uA drawn out by the system's reference sink, held at VSS while EN is low |
+| IN    | input     | 0.6 to 0.9 V, set by CAMSI | photocurrent into the pin, 0 to I                                           |
+| OUT   | output    | 0.85 to 1.6 V              | held current out of the pin, 0 to I                                         |
+| CLK   | input     | CMOS at VDD, 4 MHz         | high tracks, low holds                                                      |
+| EN    | input     | CMOS at VDD                | low powers down, high wakes                                                 |
+| RANGE | input     | CMOS at VDD                | low sets I = 25 uA, high sets I = 100 uA                                    |
 
-I is the full-scale current of the selected range. The OUT range is the compliance of the sink stack below OUT and of the regulated-cascode pass device above it.
+I is the full-scale current of the selected range. IN is held by CAMSI: the booster sets it near 0.6 to 0.8 V in the low range, and it sits near 0.7 to 0.9 V in the high range. The OUT range is the compliance of the sink stack below OUT and of the regulated-cascode pass device above it.
 
 RANGE is set while EN is low. A change of RANGE while EN is high joins or parts the idle input and sink units' gates from the bias lines VBP and VBN, and no bench covers the recovery from it.
 
@@ -67,21 +67,21 @@ The table below holds every row of the specification with its worst figure over 
 | Row                   | Parameter                                                                              | Limit           | Worst     | Where                              | Tag       | Status       |
 |-----------------------|----------------------------------------------------------------------------------------|-----------------|-----------|------------------------------------|-----------|--------------|
 | `function_typ`        | whole circuit woken by EN, staircase input, worst held sample                          | at most 2 %     | 0.0923 %  | tt, high range                     | extracted | met          |
-| `function_corners`    | whole circuit woken by EN, staircase input, worst held sample                          | at most 2 %     | 0.201 %   | slow_cold, low range               | extracted | met          |
-| `thd_hi`              | held output, 437.5 kHz tone, 64 coherent samples, extracted core                       | at most -50 dBc | -61.3 dBc | fast_hot, high range               | extracted | met          |
-| `held_error`          | mean held error of the worst input level, without mismatch                             | within 0.5 %    | -0.201 %  | slow_cold, low range               | extracted | met          |
-| `offset_sigma_lo`     | held offset, fixed-seed mismatch, untrimmed                                            | at most 1.5 %   | 1.44 %    | tt, low range, sigma of 30 samples | extracted | met          |
-| `droop_lo`            | change of the held output over a 10 us hold at 85 C                                    | within 0.5 %    | -0.112 %  | slow_cold, low range, 85 C         | extracted | met          |
-| `acquisition_lo`      | track edge to output within 0.1% of its final value, both step directions              | at most 100 ns  | 54.2 ns   | slow_cold, low range               | extracted | met          |
+| `function_corners`    | whole circuit woken by EN, staircase input, worst held sample                          | at most 2 %     | 0.175 %   | fast_hot, high range               | extracted | met          |
+| `thd_hi`              | held output, 437.5 kHz tone, 64 coherent samples, extracted core                       | at most -50 dBc | -61.2 dBc | fast_hot, high range               | extracted | met          |
+| `held_error`          | mean held error of the worst input level, without mismatch                             | within 0.5 %    | 0.175 %   | fast_hot, high range               | extracted | met          |
+| `offset_sigma_lo`     | held offset, fixed-seed mismatch, untrimmed                                            | at most 1.5 %   | 1.21 %    | tt, low range, sigma of 30 samples | extracted | met          |
+| `droop_lo`            | change of the held output over a 10 us hold at 85 C                                    | within 0.5 %    | -0.0973 % | slow_cold, low range, 85 C         | extracted | met          |
+| `acquisition_lo`      | track edge to output within 0.1% of its final value, both step directions              | at most 100 ns  | 41.2 ns   | slow_cold, low range               | extracted | met          |
 | `wake_lo`             | EN rising to the first held sample within 1%, worst clock phase                        | at most 500 ns  | 374.5 ns  | slow_cold, low range               | extracted | met          |
 | `power_hi`            | supply power, sampling a full-scale tone                                               | at most 5 mW    | 3.82 mW   | tt, high range                     | extracted | met          |
-| `rgc_phase_margin`    | regulated-cascode output loop, loaded by the next stage                                | at least 45 deg | 61.9 deg  | fast_hot, high range               | extracted | met          |
-| `input_phase_margin`  | regulated input loop of M1 and its cascode, with the photodiode                        | at least 45 deg | 67.9 deg  | fast_hot, low range                | extracted | met          |
-| `model_thd_agreement` | model THD against transistor THD, same tone and record                                 | at most 3 dB    | 0.252 dB  | tt                                 | model     | met          |
-| `thd_hi_stretch`      | held output, 437.5 kHz tone, 64 coherent samples, extracted core                       | at most -60 dBc | -61.3 dBc | fast_hot, high range               | extracted | stretch, met |
-| `powerdown_stretch`   | supply current with EN low at 85 C                                                     | at most 100 nA  | 17.1 nA   | fast_hot, 85 C                     | extracted | stretch, met |
-| `core_held_error`     | core alone with the bench's own bias and clocks, high range, dark, half and full scale | within 0.5 %    | -0.252 %  | slow_cold                          | extracted | met          |
-| `cascode_saturation`  | worst Vds - Vdsat of every cascode and the device under it, dark and full scale        | at least 0.05 V | 0.0961 V  | fast_hot_low, low range            | schematic | met          |
+| `rgc_phase_margin`    | regulated-cascode output loop, loaded by the next stage                                | at least 45 deg | 61.7 deg  | fast_hot, high range               | extracted | met          |
+| `input_phase_margin`  | regulated input loop of M1 and its cascode, with the photodiode                        | at least 45 deg | 74.6 deg  | slow_cold, high range              | extracted | met          |
+| `model_thd_agreement` | model THD against transistor THD, same tone and record                                 | at most 3 dB    | 0.321 dB  | tt                                 | model     | met          |
+| `thd_hi_stretch`      | held output, 437.5 kHz tone, 64 coherent samples, extracted core                       | at most -60 dBc | -61.2 dBc | fast_hot, high range               | extracted | stretch, met |
+| `powerdown_stretch`   | supply current with EN low at 85 C                                                     | at most 100 nA  | 17.9 nA   | fast_hot, 85 C                     | extracted | stretch, met |
+| `core_held_error`     | core alone with the bench's own bias and clocks, high range, dark, half and full scale | within 0.5 %    | -0.253 %  | slow_cold                          | extracted | met          |
+| `cascode_saturation`  | worst Vds - Vdsat of every cascode and the device under it, dark and full scale        | at least 0.05 V | 0.0962 V  | fast_hot_low, low range            | schematic | met          |
 
 The held offset is the sigma of 30 fixed-seed mismatch samples at tt, low range, untrimmed.
 
@@ -97,18 +97,18 @@ The rows below are CAMSI's own, beyond the specification, from signoff/camsi_eve
 | slow_hot_low | ss      | 3.0     | 85              | res wcs, cap wcs, hbt wcs |
 | fast_hot_low | ff      | 3.0     | 85              | res bcs, cap bcs, hbt bcs |
 
-| Row                             | Parameter                                                                    | Limit           | Worst     | Where                                     | Tag       | Status           |
-|---------------------------------|------------------------------------------------------------------------------|-----------------|-----------|-------------------------------------------|-----------|------------------|
-| `thd_lo`                        | held output, low range, 437.5 kHz tone, 64 coherent samples                  | at most -56 dBc | -50.8 dBc | fast_hot, low range                       | extracted | not met          |
-| `thd_lo_aim`                    | design target of thd_lo                                                      | at most -60 dBc | -50.8 dBc | fast_hot, low range                       | extracted | stretch, not met |
-| `wake_every_corner`             | EN rising to the first held sample within 1%, five clock phases              | at most 500 ns  | 434.5 ns  | tt, low range                             | extracted | met              |
-| `wake_every_corner_aim`         | design target of wake_every_corner                                           | at most 450 ns  | 434.5 ns  | tt, low range                             | extracted | stretch, met     |
-| `acquisition_every_corner`      | track edge to output within 0.1% of its final value, both step directions    | at most 100 ns  | 102.7 ns  | slow_hot_low, low range, 5 pF photodiode  | extracted | not met          |
-| `acquisition_every_corner_aim`  | design target of acquisition_every_corner                                    | at most 85 ns   | 102.7 ns  | slow_hot_low, low range, 5 pF photodiode  | extracted | stretch, not met |
-| `acquisition_10pf`              | acquisition with a 10 pF photodiode                                          | at most 100 ns  | 145.6 ns  | slow_hot_low, low range, 10 pF photodiode | extracted | stretch, not met |
-| `input_pm_every_photodiode`     | regulated input loop, track and hold, dark and full scale                    | at least 45 deg | 42.2 deg  | tt, high range, 10 pF photodiode          | extracted | not met          |
-| `input_pm_every_photodiode_aim` | design target of input_pm_every_photodiode                                   | at least 55 deg | 42.2 deg  | tt, high range, 10 pF photodiode          | extracted | stretch, not met |
-| `clock_gap`                     | least non-overlap gap of PHI and PHIB at mid-supply, both edges, six periods | at least 1 ns   | 2.11 ns   | slow_cold                                 | extracted | met              |
+| Row                             | Parameter                                                                    | Limit           | Worst     | Where                                    | Tag       | Status           |
+|---------------------------------|------------------------------------------------------------------------------|-----------------|-----------|------------------------------------------|-----------|------------------|
+| `thd_lo`                        | held output, low range, 437.5 kHz tone, 64 coherent samples                  | at most -56 dBc | -56.6 dBc | fast_hot, low range                      | extracted | met              |
+| `thd_lo_aim`                    | design target of thd_lo                                                      | at most -60 dBc | -56.6 dBc | fast_hot, low range                      | extracted | stretch, not met |
+| `wake_every_corner`             | EN rising to the first held sample within 1%, five clock phases              | at most 500 ns  | 434.5 ns  | fast_hot, low range                      | extracted | met              |
+| `wake_every_corner_aim`         | design target of wake_every_corner                                           | at most 450 ns  | 434.5 ns  | fast_hot, low range                      | extracted | stretch, met     |
+| `acquisition_every_corner`      | track edge to output within 0.1% of its final value, both step directions    | at most 100 ns  | 59.2 ns   | slow_hot_low, low range, 5 pF photodiode | extracted | met              |
+| `acquisition_every_corner_aim`  | design target of acquisition_every_corner                                    | at most 85 ns   | 59.2 ns   | slow_hot_low, low range, 5 pF photodiode | extracted | stretch, met     |
+| `acquisition_10pf`              | acquisition with a 10 pF photodiode                                          | at most 100 ns  | 64.4 ns   | fast_hot, low range, 10 pF photodiode    | extracted | stretch, met     |
+| `input_pm_every_photodiode`     | regulated input loop, track and hold, dark and full scale                    | at least 45 deg | 53.7 deg  | slow_cold, high range, 10 pF photodiode  | extracted | met              |
+| `input_pm_every_photodiode_aim` | design target of input_pm_every_photodiode                                   | at least 55 deg | 53.7 deg  | slow_cold, high range, 10 pF photodiode  | extracted | stretch, not met |
+| `clock_gap`                     | least non-overlap gap of PHI and PHIB at mid-supply, both edges, six periods | at least 1 ns   | 2.11 ns   | slow_cold                                | extracted | met              |
 
 ## 5 Model
 
@@ -117,16 +117,16 @@ The Python model of CAMSI holds a static error polynomial, a level-dependent del
 | Parameter (model) | Unit          | tt         | slow_cold  | fast_hot   |
 |-------------------|---------------|------------|------------|------------|
 | `bias`            | A             | 0.0001     | 0.0001     | 0.0001     |
-| `static.e0`       | of bias       | 0.0009542  | 0.0005656  | 0.001218   |
-| `static.e1`       | of bias       | -0.0001821 | -0.001047  | 0.0004546  |
-| `static.e2`       | of bias       | 0.000808   | 0.0006467  | 0.001276   |
-| `static.e3`       | of bias       | -0.001445  | -0.001196  | -0.001235  |
-| `delay[0]`        | s             | 9.256e-09  | 8.564e-09  | 1.005e-08  |
-| `delay[1]`        | s             | -1.864e-09 | -1.377e-09 | -2.316e-09 |
-| `delay[2]`        | s             | 1.018e-09  | 1.188e-09  | 1.086e-09  |
-| `settling`        | of a step     | 7.981e-06  | 2.206e-06  | 1.403e-05  |
+| `static.e0`       | of bias       | 0.0009539  | 0.0005657  | 0.001218   |
+| `static.e1`       | of bias       | -0.0001794 | -0.001048  | 0.0004545  |
+| `static.e2`       | of bias       | 0.0008032  | 0.0006496  | 0.001276   |
+| `static.e3`       | of bias       | -0.001443  | -0.001198  | -0.001235  |
+| `delay[0]`        | s             | 9.288e-09  | 8.584e-09  | 1.01e-08   |
+| `delay[1]`        | s             | -1.887e-09 | -1.387e-09 | -2.357e-09 |
+| `delay[2]`        | s             | 1.028e-09  | 1.186e-09  | 1.108e-09  |
+| `settling`        | of a step     | 0.0001172  | 6.161e-05  | 0.0001688  |
 | `droop_rate`      | of bias per s | -45.8      | -53.99     | -40.64     |
-| `noise_sigma`     | A rms         | 9.254e-08  | 9.219e-08  | 9.088e-08  |
+| `noise_sigma`     | A rms         | 9.123e-08  | 9.111e-08  | 8.947e-08  |
 | `period`          | s             | 2.5e-07    | 2.5e-07    | 2.5e-07    |
 | `track`           | s             | 1.25e-07   | 1.25e-07   | 1.25e-07   |
 
@@ -134,25 +134,25 @@ The fit records the following notes.
 
 - range: high (100 uA)
 - noise: estimate: .noise in the track phase to 1/(4 tau) plus sampled kT/C on G3 and G5
-- noise terms at tt: 62.5 nA rms from .noise to 29.1 MHz and 68.3 nA rms of kT/C on G3 and G5
-- noise terms at slow_cold: 61.5 nA rms from .noise to 30.6 MHz and 68.7 nA rms of kT/C on G3 and G5
-- noise terms at fast_hot: 61.9 nA rms from .noise to 27.3 MHz and 66.6 nA rms of kT/C on G3 and G5
+- noise terms at tt: 60.5 nA rms from .noise to 29.1 MHz and 68.3 nA rms of kT/C on G3 and G5; in the low range, with the input booster running, 34.1 nA rms from .noise to the same band
+- noise terms at slow_cold: 59.9 nA rms from .noise to 30.5 MHz and 68.7 nA rms of kT/C on G3 and G5; in the low range, with the input booster running, 32.6 nA rms from .noise to the same band
+- noise terms at fast_hot: 59.8 nA rms from .noise to 27.2 MHz and 66.6 nA rms of kT/C on G3 and G5; in the low range, with the input booster running, 34.3 nA rms from .noise to the same band
 
 The specification holds the model's THD to the transistors' at tt with the same 437.5 kHz tone and 64-sample record as the THD bench (row model_thd_agreement). The table below gives both, with the THD of the model's long record at tt, which uses another tone and record length.
 
 | Figure                                    | Value     | Tag       | Source                                                                          |
 |-------------------------------------------|-----------|-----------|---------------------------------------------------------------------------------|
 | THD, transistors, 64 samples              | -63.3 dBc | extracted | sign-off run `make check` of 2026-12-25, thd bench                              |
-| THD difference, model against transistors | 0.252 dB  | model     | sign-off run `make check` of 2026-12-25, row model_thd_agreement (at most 3 dB) |
-| THD, model, 1024 samples at 441.4 kHz     | -63.2 dBc | model     | `make long` of 2026-12-25                                                       |
+| THD difference, model against transistors | 0.321 dB  | model     | sign-off run `make check` of 2026-12-25, row model_thd_agreement (at most 3 dB) |
+| THD, model, 1024 samples at 441.4 kHz     | -63.1 dBc | model     | `make long` of 2026-12-25                                                       |
 
 Long records of the model give the following dynamic figures (`make long` of 2026-12-25).
 
 | Corner    | Samples | Tone (kHz) | SFDR (dB) | THD (dBc) | SNR (dB) | SINAD (dB) | ENOB (bit) | Tag   |
 |-----------|---------|------------|-----------|-----------|----------|------------|------------|-------|
-| tt        | 1024    | 441.4      | 64.2      | -63.2     | 51.8     | 51.5       | 8.26       | model |
-| slow_cold | 1024    | 441.4      | 70.1      | -67.1     | 51.8     | 51.7       | 8.29       | model |
-| fast_hot  | 1024    | 441.4      | 62.0      | -61.4     | 51.9     | 51.5       | 8.26       | model |
+| tt        | 1024    | 441.4      | 64.0      | -63.1     | 51.9     | 51.6       | 8.27       | model |
+| slow_cold | 1024    | 441.4      | 70.2      | -67.1     | 51.9     | 51.8       | 8.30       | model |
+| fast_hot  | 1024    | 441.4      | 61.8      | -61.2     | 52.1     | 51.6       | 8.27       | model |
 
 The noise of the model (noise_sigma), and so the SNR, SINAD and ENOB above, is an estimate built on a .noise analysis of the transistors. ngspice has no periodic noise analysis and its devices are silent in a transient run, so the sampled noise cannot be simulated directly.
 
@@ -162,35 +162,35 @@ The curves below are drawn from the raw files and logs of the runs named in each
 
 ![Figure 1](datasheet_held_error.png)
 
-*Figure 1. Held error against input level at each corner, both ranges. Extracted core, sign-off run `make check` of 2026-12-25, signoff/camsi.toml, error bench. Drawn at commit 2e357f8.*
+*Figure 1. Held error against input level at each corner, both ranges. Extracted core, sign-off run `make check` of 2026-12-25, signoff/camsi.toml, error bench. Drawn at commit 4aff1f5.*
 
 ![Figure 2](datasheet_thd_spectrum.png)
 
-*Figure 2. Spectrum of 64 held samples of a 437.5 kHz full-scale tone at tt, high range, harmonics 2 to 9 marked at their aliased bins. Extracted core, sign-off run `make check` of 2026-12-25, signoff/camsi.toml, thd bench. THD -63.3 dBc, SFDR 63.7 dB. Drawn at commit 2e357f8.*
+*Figure 2. Spectrum of 64 held samples of a 437.5 kHz full-scale tone at tt, high range, harmonics 2 to 9 marked at their aliased bins. Extracted core, sign-off run `make check` of 2026-12-25, signoff/camsi.toml, thd bench. THD -63.3 dBc, SFDR 63.7 dB. Drawn at commit 4aff1f5.*
 
 ![Figure 3](datasheet_acquisition.png)
 
-*Figure 3. Acquisition of a full-scale step up and down at slow_cold, low range. The shaded spans are track phases, and the dashed lines mark the last exit from the 0.1% band. Extracted core, `signoff sim signoff/camsi.toml acq --corner slow_cold --at range_hi=0` of 2026-12-25 in build/datasheet/acq. Acquisition 54.2 ns up, 46.2 ns down. Drawn at commit 2e357f8.*
+*Figure 3. Acquisition of a full-scale step up and down at slow_cold, low range. The shaded spans are track phases, and the dashed lines mark the last exit from the 0.1% band. Extracted core, `signoff sim signoff/camsi.toml acq --corner slow_cold --at range_hi=0` of 2026-12-25 in build/datasheet/acq. Acquisition 33.7 ns up, 41.2 ns down. Drawn at commit 4aff1f5.*
 
 ![Figure 4](datasheet_wake.png)
 
-*Figure 4. Five wakes from power-down at slow_cold, low range, with EN rising at five clock phases. The lower panel holds the held samples, and the dashed line marks the worst wake time, from EN rising to the start of the first hold within 1%. Extracted core, `signoff sim signoff/camsi.toml wake --corner slow_cold --at range_hi=0` of 2026-12-25 in build/datasheet/wake. Worst wake 374.5 ns. Drawn at commit 2e357f8.*
+*Figure 4. Five wakes from power-down at slow_cold, low range, with EN rising at five clock phases. The lower panel holds the held samples, and the dashed line marks the worst wake time, from EN rising to the start of the first hold within 1%. Extracted core, `signoff sim signoff/camsi.toml wake --corner slow_cold --at range_hi=0` of 2026-12-25 in build/datasheet/wake. Worst wake 374.5 ns. Drawn at commit 4aff1f5.*
 
 ![Figure 5](datasheet_offset.png)
 
-*Figure 5. Held offset of 30 mismatch samples at tt, low range. Extracted core, sign-off run `make check` of 2026-12-25, signoff/camsi.toml, offset bench. Sigma 1.436%. Drawn at commit 2e357f8.*
+*Figure 5. Held offset of 30 mismatch samples at tt, low range. Extracted core, sign-off run `make check` of 2026-12-25, signoff/camsi.toml, offset bench. Sigma 1.213%. Drawn at commit 4aff1f5.*
 
 ![Figure 6](datasheet_powerdown.png)
 
-*Figure 6. Supply current with EN low against temperature at each corner. Extracted core, `signoff sim signoff/camsi.toml pd --corner tt,slow_cold,fast_hot --at temp=-40,27,85` of 2026-12-25 in build/datasheet/pd. Drawn at commit 2e357f8.*
+*Figure 6. Supply current with EN low against temperature at each corner. Extracted core, `signoff sim signoff/camsi.toml pd --corner tt,slow_cold,fast_hot --at temp=-40,27,85` of 2026-12-25 in build/datasheet/pd. Drawn at commit 4aff1f5.*
 
 The power-down current of figure 6 reads as follows, in nA.
 
 | Corner    | -40 C | 27 C | 85 C |
 |-----------|-------|------|------|
-| tt        | 2.53  | 2.50 | 5.35 |
-| slow_cold | 2.09  | 2.54 | 3.38 |
-| fast_hot  | 3.64  | 5.49 | 17.1 |
+| tt        | 2.70  | 2.67 | 5.66 |
+| slow_cold | 2.22  | 2.70 | 3.58 |
+| fast_hot  | 3.89  | 5.79 | 17.9 |
 
 ## 7 Layout
 
@@ -198,7 +198,7 @@ camsi_core is drawn with gdstk from the kit's PCells (layout/camsi_core.py). M1 
 
 ![Figure 7](camsi_core_layout.png)
 
-*Figure 7. Drawn layout of camsi_core, the view that is extracted. build/gds/camsi_core.gds plotted by layout/plot.py in `make layout`, picture of 2026-12-25, signed off by `signoff run signoff/camsi_core.toml` in the sign-off run `make check` of 2026-12-25.*
+*Figure 7. Drawn layout of camsi_core, the view that is extracted. build/gds/camsi_core.gds of commit f402885 plotted by layout/plot.py in `make layout`, signed off by `signoff run signoff/camsi_core.toml` in the sign-off run `make check` of 2026-12-25.*
 
 The layout checks of the core read as follows.
 
@@ -214,33 +214,32 @@ The layout checks of the core read as follows.
 
 | Configuration                   | Verdict      | Checks                | Run        |
 |---------------------------------|--------------|-----------------------|------------|
-| signoff/camsi_core.toml         | SIGNOFF PASS | 4 n/a, 5 pass         | 2026-12-25 |
-| signoff/camsi.toml              | SIGNOFF OPEN | 7 n/a, 1 open, 1 pass | 2026-12-25 |
-| signoff/camsi_every_corner.toml | SIGNOFF OPEN | 7 n/a, 1 open, 1 pass | 2026-12-25 |
-| signoff/camsi_schematic.toml    | SIGNOFF PASS | 8 n/a, 1 pass         | 2026-12-25 |
+| signoff/camsi_core.toml         | SIGNOFF PASS | 3 n/a, 6 pass         | 2026-12-25 |
+| signoff/camsi.toml              | SIGNOFF OPEN | 6 n/a, 1 open, 2 pass | 2026-12-25 |
+| signoff/camsi_every_corner.toml | SIGNOFF OPEN | 6 n/a, 1 open, 2 pass | 2026-12-25 |
+| signoff/camsi_schematic.toml    | SIGNOFF PASS | 6 n/a, 3 pass         | 2026-12-25 |
 
 Each planted fault is a patch in tests/faults/ that the sign-off applies to a copy of the project. The faults and the checks that caught them in the same run are listed below.
 
 | Fault                         | Configuration                   | Status | Caught by                                                                     |
 |-------------------------------|---------------------------------|--------|-------------------------------------------------------------------------------|
-| `layout_g5_on_g3`             | signoff/camsi_core.toml         | pass   | caught by lvs:camsi_core: sg13_hv_nmos: 40 in the layout, 39 in the schematic |
-| `dummy_g5_full_width`         | signoff/camsi_core.toml         | pass   | caught by spec:core_held_error: 1.78295 %                                     |
+| `layout_g5_on_g3`             | signoff/camsi_core.toml         | pass   | caught by lvs:camsi_core: sg13_hv_nmos: 45 in the layout, 44 in the schematic |
+| `dummy_g5_full_width`         | signoff/camsi_core.toml         | pass   | caught by spec:core_held_error: 1.78035 %                                     |
 | `hold_load_on_track_phase`    | signoff/camsi.toml              | fail   | no item of spec:acquisition_lo went from pass to fail                         |
-| `range_select_inverted`       | signoff/camsi.toml              | pass   | caught by spec:function_typ: 3.41938 %                                        |
-| `follower_sink_on_high_range` | signoff/camsi.toml              | pass   | caught by spec:function_typ: 97.69813 %                                       |
+| `follower_sink_on_high_range` | signoff/camsi.toml              | pass   | caught by spec:function_typ: 97.70215 %                                       |
+| `range_select_inverted`       | signoff/camsi.toml              | fail   | no item of spec:function_typ went from pass to fail                           |
 | `phi_waits_on_phib_request`   | signoff/camsi_every_corner.toml | pass   | caught by spec:clock_gap: -0.0352087 ns                                       |
+| `hold_load_on_track_phase`    | signoff/camsi_every_corner.toml | fail   | no item of spec:input_pm_every_photodiode went from pass to fail              |
+| `range_select_inverted`       | signoff/camsi_schematic.toml    | pass   | caught by spec:cascode_saturation: -0.1041189 V                               |
 
-The open items of signoff/pending are rows of signoff/camsi.toml; rows of crossings/camsi_crossings.toml, which `make crossings` runs outside CI; rows of signoff/camsi_every_corner.toml; and parts of the specification not built yet. They read as follows.
+The open items of signoff/pending are rows of signoff/camsi.toml; rows of signoff/camsi_every_corner.toml; and parts of the specification not built yet. They read as follows.
 
-| Item                                                | Reason                                                                                                                                                                                                                                                                                                                                                                                                                                                 |
-|-----------------------------------------------------|--------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------|
-| `camsi:faults:hold_load_on_track_phase`             | listed miss: with the follower driving G1 in the low range, the 0.5 pF that the fault leaves on G1 in track moves acquisition_lo at slow_cold from 54.2 to 66.5 ns (core extracted, make check of 2026-12-25 in .ci/run on a clean clone), under its 100 ns, so the row no longer catches it; the new fault follower_sink_on_high_range guards the follower; no row judges acquisition in the high range, where the fault was not run                  |
-| `camsi_crossings:spec:input_pm_every_photodiode`    | 35.4 deg at fast_cold_high (ff, -40 C, 3.6 V) in the high range with a 10 pF photodiode (schematic, make crossings of 2026-12-24); the same row of signoff/camsi_every_corner.toml stands open below, with its three attempts                                                                                                                                                                                                                          |
-| `camsi_crossings:spec:thd_lo`                       | -51.26 dBc at fast_wcs, -52.97 to -51.26 dBc at the three crossings (schematic, make crossings of 2026-12-24); the same row of signoff/camsi_every_corner.toml stands open below, with its three attempts                                                                                                                                                                                                                                              |
-| `camsi_every_corner:spec:acquisition_every_corner`  | 102.66 ns at slow_hot_low with a 5 pF photodiode (core extracted, run of signoff/camsi_every_corner.toml in make check of 2026-12-25); 2 pF reads 54.2 to 70.9 ns at the five corners and 5 pF 79.7 to 97.2 ns at the other four; three attempts recorded (design notes, sections 26 and 29: MC1 53/0.6, a booster on MC1, R_Z doubled) did not meet it, because the photodiode's pole gm(MC1)/C(IN) needs a booster gain near 6 flat to about 400 MHz |
-| `camsi_every_corner:spec:input_pm_every_photodiode` | 42.25 deg at tt in the high range with a 10 pF photodiode, 42.2 to 47.6 deg over the five corners (same run); the low range reads at least 53.5 deg and 0.5 pF at least 78.7 deg; three attempts recorded (design notes, section 27) did not meet it without costing thd_hi                                                                                                                                                                            |
-| `camsi_every_corner:spec:thd_lo`                    | -50.81 dBc at fast_hot, -52.49 to -50.81 dBc at the three corners (same run); three attempts recorded (design notes, section 28) with a smaller capacitor C_H on the follower's input node H reached -55.5 dBc at tt on the schematic at the cost of the 10 pF phase margin; the loop's delay still moves with gm1 of M1 in strong inversion                                                                                                           |
-| `drawn_blocks`                                      | camsi_bias, camsi_out, camsi_clk and camsi_wake are simulated from their schematics with estimated wire loads; their layouts, their configurations of kind analog with a row on each block alone, and the whole circuit with all five blocks extracted (CAMSI architecture, section 9.2) are not built yet                                                                                                                                             |
-| `integrator`                                        | the second-order current-mode integrator built from two of these cells, named by the specification as later work (CAMSI architecture, section 9.3), is not built yet                                                                                                                                                                                                                                                                                   |
+| Item                                                 | Reason                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                         |
+|------------------------------------------------------|------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------|
+| `camsi:faults:hold_load_on_track_phase`              | listed miss: with the follower driving G1 in the low range, the 0.5 pF that the fault leaves on G1 in track moves acquisition_lo at slow_cold only from 41.2 to 53.1 ns (core extracted, make check of 2026-12-25 on commit fdd5d8e), under its 100 ns, so the row does not catch it; the same patch is planted against input_pm_every_photodiode in signoff/camsi_every_corner.toml, listed below; the follower has its own fault, follower_sink_on_high_range                                                                                                                                |
+| `camsi:faults:range_select_inverted`                 | listed miss: with RANGE inverted the high range runs on the low range's settings, and with the input booster they carry 100 uA to within 1.57% in function_typ (tt, high range, full scale; make check of 2026-12-25 on commit fdd5d8e), under the row's 2%, so the row does not catch it; the same patch, planted in signoff/camsi_schematic.toml against cascode_saturation, is caught there: M7 leaves saturation, -79 mV against the row's 50 mV (tt, high range, schematic, 2026-12-25); held_error would catch it too (-1.58% against 0.5% at tt, schematic), at five more minutes of CI |
+| `camsi_every_corner:faults:hold_load_on_track_phase` | listed miss: the fault takes input_pm_every_photodiode from 53.66 to 46.23 deg at worst (high range, 10 pF; 55.00 to 46.23 deg at slow_hot_low, 53.66 to 48.24 at slow_cold; core extracted, make check of 2026-12-25 on commit fdd5d8e), still above the row's 45 deg, so the row does not catch it                                                                                                                                                                                                                                                                                           |
+| `drawn_blocks`                                       | camsi_bias, camsi_out, camsi_clk and camsi_wake are simulated from their schematics with estimated wire loads; their layouts, their configurations of kind analog with a row on each block alone, and the whole circuit with all five blocks extracted (CAMSI architecture, section 9.2) are not built yet                                                                                                                                                                                                                                                                                     |
+| `integrator`                                         | the second-order current-mode integrator built from two of these cells, named by the specification as later work (CAMSI architecture, section 9.4), is not built yet                                                                                                                                                                                                                                                                                                                                                                                                                           |
 
 CAMSI holds no synthesised logic. Every device is sg13_hv, and the kit's standard cells are thin-oxide 1.2 V devices, so the non-overlap clock, enable gating and range select are drawn as hv CMOS gates. The Icarus reset test and the OpenROAD flow therefore have nothing to judge.
