@@ -220,10 +220,11 @@ The table below gives what each command does and what it prints at its end.
 Each sign-off run of `make check` is headed by a line `== signoff run` with
 its configuration, and its last line is the verdict (SIGNOFF PASS, SIGNOFF
 OPEN or SIGNOFF FAIL). `make check` exits with 1 when any run fails.
-.ci/run took 25.2 minutes on 8 cores (157.4 CPU-minutes) on a clean clone
-of commit 2e357f8 with an empty HOME on 2026-12-25, and between 23.6 and
-26.2 minutes in the three runs of that day after the decks' time steps were
-changed (doc/design_notes.md, section 35).
+.ci/run took 28.7 minutes on 8 cores (174.9 CPU-minutes) on a clean clone
+of commit 1f5e585 with an empty HOME on 2026-12-25, and read every figure of
+the four configurations as the `make check` of the same commit's design
+that the tables above quote. Before the input booster it took 23.6 to 26.2
+minutes (doc/design_notes.md, sections 35 and 39).
 `make layout` makes the kit's PCells and draws the GDS again whether or not
 a script changed, plots it into doc/camsi_core_layout.png stamped with the
 commit (layout/plot.py), checks LU.b and the wide-line metal spacing, extracts

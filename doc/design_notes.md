@@ -1057,3 +1057,15 @@ signoff/camsi_schematic.toml against cascode_saturation: on the low
 range's bias the mirror's M7 leaves saturation, -79 mV against the row's
 50 mV at tt in the high range, and the fault costs 55 s (`signoff run` of
 that configuration on a copy of the tree, 2026-12-25).
+
+.ci/run on a clean clone of commit 1f5e585 with an empty HOME took 28.7
+minutes on 8 cores (174.9 CPU-minutes, 2026-12-25): camsi_core 53 s for
+spec and 53 s for faults, camsi 761 s and 128 s, camsi_every_corner 430 s
+and 135 s, camsi_schematic 51 s and 57 s. Its values tables of the four
+configurations read as those of the runs in the working tree quoted
+above. Against the run of commit 1a1b705 (entry 35) the faults of
+camsi_every_corner take 114 s more, with the hold-load slip planted there,
+camsi_schematic's new fault 57 s, and the spec runs of camsi and
+camsi_every_corner 50 s and 54 s more; the cause of the last two was not
+traced. Every corner of every row was run.
+
