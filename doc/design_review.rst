@@ -598,8 +598,8 @@ architecture again, so no fresh review was held.
 9 Review of the track-loop landing
 ==================================
 
-A review of the track-loop landing (the CI run of commit 49484d8) found
-R23 to R27, and one fresh reviewer of the plan for the regulated input
+A review of the track-loop landing (the CI run of commit 49484d8, core
+extracted, the other blocks on their schematics) found R23 to R27, and one fresh reviewer of the plan for the regulated input
 found R28 to R31 before it was filed. "Sign-off run" below is ``make
 check`` of 2026-12-25 on commit fdd5d8e, core extracted, other blocks on
 their schematics; figures are in the README and in doc/design_notes.md,
@@ -658,9 +658,10 @@ sections 36 to 39.
      - After a step from full scale to dark in hold the output first moves
        the wrong way by about 15 uA for about 20 ns at the track start.
      - moderate
-     - Sized with the booster on the acq bench: a peak near 68% of I that
-       is back within 1% of I some 12 ns after the track starts (notes
-       sections 37 and 39). It is the charge that G3 and G5 share with G1,
+     - Sized with the booster on the acq bench: a peak of 15.5 to 16.1 uA
+       (62% to 64% of I) that is back within 1% of I 11 to 15 ns after the
+       track starts at the five corners (core extracted, sign-off run;
+       notes sections 37 and 39). It is the charge that G3 and G5 share with G1,
        which the faster loop removes sooner; no row judges it.
      - acq bench records (notes section 39)
    * - R28
@@ -670,7 +671,8 @@ sections 36 to 39.
      - serious
      - A replica of MB and one MC1 unit sets VBNC, so D3 follows IN; the
        in_level bench prints IN - D3 at dark and full scale. It reads -3 to
-       -69 mV, not within the 5 mV asked for (reviewer's B2); the held error
+       -69 mV over the five corners (schematic, 2026-12-25), not within the
+       5 mV asked for (reviewer's B2); the held error
        it moves stays within 0.25%. The booster is off in the high range.
      - held_error, in_level bench, cascode_saturation
    * - R29
@@ -679,8 +681,9 @@ sections 36 to 39.
        10 pF.
      - serious
      - The built booster has a gain of 7 to 15 with its pole at 39 to
-       59 MHz, so the photodiode's pair sits near 69 MHz with a damping
-       of 0.48 at tt by hand; the booster's own loop is injected in the stb
+       59 MHz (stb, schematic, five corners, 2026-12-25), so the
+       photodiode's pair sits near 69 MHz with a damping of 0.48 at tt by
+       hand; the booster's own loop is injected in the stb
        bench (notes section 37).
      - input_pm_every_photodiode; stb's booster_pm_deg
    * - R30
@@ -725,16 +728,16 @@ before it was built. The findings and what was done:
        the memory's drain current, so IN - D3 within 5 mV at five corners
        is out of reach.
      - serious
-     - Accepted: IN - D3 reads -3 to -69 mV and is printed by the in_level
-       bench; the held error, about 0.004% of I per mV, is the figure held
+     - Accepted: IN - D3 reads -3 to -69 mV (schematic, five corners) and
+       is printed by the in_level bench; the held error, about 0.004% of I per mV, is the figure held
        and stays within 0.25%.
      - held_error; in_level bench
    * - B3
      - RL joins GB to VBNC; a DC current in it would shift GB and the
        gain.
      - minor
-     - With the replica, GB rests within 2 mV of VBNC at tt, so RL carries
-       no DC current.
+     - With the replica, GB rests within 2 mV of VBNC at tt (in_level,
+       schematic), so RL carries no DC current.
      - in_level bench (gb_vbnc_mv)
    * - B4
      - RL is a triode device, whose resistance and so the booster's gain
@@ -747,7 +750,7 @@ before it was built. The findings and what was done:
      - In the high range MC1's gate VBNC sits behind a diode and a switch
        and follows IN through MC1's Cgs, which the proposal did not model.
      - serious
-     - Seen on the transistors: 33 degrees at 10 pF at tt. About 1 pF on
+     - Seen on the schematic: 33 degrees at 10 pF at tt. About 1 pF on
        VBNH, joined to VBNC in the high range only, gives 50.4 to 52.8
        degrees at the five corners on the schematic (notes section 38).
      - input_pm_every_photodiode
@@ -784,8 +787,8 @@ architecture, so no fresh review was held.
    * - L6
      - The inverted range select no longer fails function_typ: on the low
        range's settings the booster carries 100 uA to within 1.57% at tt,
-       1.68% at fast_hot, under the row's 2% (``make check`` of 2026-12-25
-       on commit fdd5d8e).
+       under the row's 2% (core extracted, ``make check`` of 2026-12-25 on
+       commit fdd5d8e), and 1.68% at fast_hot on the schematic.
      - moderate
      - Kept against function_typ as a listed miss; the same patch is
        planted in signoff/camsi_schematic.toml against cascode_saturation,
@@ -794,7 +797,7 @@ architecture, so no fresh review was held.
    * - L7
      - The hold-load slip planted against input_pm_every_photodiode takes
        the high range's 10 pF margin to 46.2 degrees at worst, above the
-       row's 45.
+       row's 45 (core extracted, ``make check`` of 2026-12-25).
      - minor
      - A listed miss in signoff/pending, with its figures (notes section
        39); no design change.

@@ -146,7 +146,8 @@ in transient. It is the track-phase output noise from .noise integrated to
 the track response's noise bandwidth, plus the sampled kT/C of G3 and G5.
 The model is the high range's; the same fit prints the low range's
 track-phase noise, with the input booster running, to the same band:
-34.1 nA rms at tt, 0.14% of the low range's 25 uA. The datasheet
+34.1 nA rms at tt, 0.14% of the low range's 25 uA (estimate from .noise,
+core extracted, same `make model`). The datasheet
 (doc/datasheet.md) gives these figures at each corner.
 
 ## 2 Pins
