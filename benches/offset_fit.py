@@ -22,6 +22,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
+from camsi import stamp  # noqa: E402
 from camsi.records import RecordError, log_figure, scaled_number  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -858,10 +859,10 @@ def main():
             shutil.rmtree(work)
         work.mkdir(parents=True)
         measured = simulate(context, options, steps, work)
-        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
-                                capture_output=True, text=True).stdout.strip()
-        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
-                               capture_output=True, text=True).stdout.strip()
+        try:
+            commit, dirty = stamp.revision(ROOT, untracked=False)
+        except stamp.StampError as error:
+            raise FitError(str(error)) from None
         measured.update({
             "date": datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC"),
             "commit": commit + (" with uncommitted changes" if dirty else ""),

@@ -3,6 +3,7 @@
 # ==============================================================================
 
 import re
+import subprocess
 
 from PIL import Image, PngImagePlugin
 
@@ -15,6 +16,19 @@ FIELDS = {
 
 class StampError(ValueError):
     pass
+
+
+def revision(root, paths=(".",), untracked=True):
+    """Return the short HEAD and whether files under paths differ from it."""
+    def git(*arguments):
+        try:
+            return subprocess.run(["git", *arguments], cwd=root, capture_output=True, text=True,
+                                  check=True).stdout.strip()
+        except (OSError, subprocess.CalledProcessError) as error:
+            raise StampError(f"cannot read the commit with git ({error})") from None
+
+    status = ["status", "--porcelain"] + ([] if untracked else ["--untracked-files=no"])
+    return git("rev-parse", "--short", "HEAD"), bool(git(*status, "--", *paths))
 
 
 def checked(fields):

@@ -7,7 +7,6 @@ import datetime
 import io
 import json
 import math
-import subprocess
 import sys
 import tomllib
 from pathlib import Path
@@ -165,16 +164,10 @@ def commit():
     # count as outputs like the datasheet's own figures
     exclude = [":!doc/datasheet.md", ":!doc/datasheet_*.png", ":!doc/*_layout.png"]
     try:
-        head = subprocess.run(
-            ["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True, check=True
-        ).stdout.strip()
-        changes = subprocess.run(
-            ["git", "status", "--porcelain", "--", ".", *exclude],
-            cwd=ROOT, capture_output=True, text=True, check=True,
-        ).stdout.strip()
-    except (OSError, subprocess.CalledProcessError) as error:
-        raise DatasheetError(f"cannot read the commit with git ({error})") from None
-    return f"{head} with uncommitted changes" if changes else head
+        head, changed = stamp.revision(ROOT, [".", *exclude])
+    except stamp.StampError as error:
+        raise DatasheetError(str(error)) from None
+    return f"{head} with uncommitted changes" if changed else head
 
 
 def post_arguments(config, name, script):

@@ -5,7 +5,6 @@
 import argparse
 import io
 import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -24,16 +23,11 @@ LIMIT = 300 * 1024
 SHOWN = {(1, 0), (5, 0), (8, 0), (10, 0), (30, 0), (50, 0), (8, 25), (10, 25)}
 
 
-def git(*arguments):
-    try:
-        return subprocess.run(["git", *arguments], cwd=ROOT, capture_output=True, text=True, check=True).stdout.strip()
-    except (OSError, subprocess.CalledProcessError) as error:
-        sys.exit(f"plot.py: cannot read the commit with git ({error})")
-
-
 def commit():
-    head = git("rev-parse", "--short", "HEAD")
-    changed = git("status", "--porcelain", "--untracked-files=no", "--", "layout", "ip")
+    try:
+        head, changed = stamp.revision(ROOT, ["layout", "ip"], untracked=False)
+    except stamp.StampError as error:
+        sys.exit(f"plot.py: {error}")
     return head + "-dirty" if changed else head
 
 

@@ -83,19 +83,22 @@ def test_groups_sorted_largest_first_in_either_order(order):
 # Groups and names
 # ------------------------------------------------------------------------------
 
-def test_groups_by_schematic_name():
-    assert fit.group_of("camsi_core", "xm1a") == "memory M1, M3, M5"
-    assert fit.group_of("camsi_core", "xm5d") == "memory M1, M3, M5"
-    assert fit.group_of("camsi_core", "xr7b") == "mirror M6, M7 and degeneration"
-    assert fit.group_of("camsi_bias", "xmpr") == "input legs and VBP units"
-    assert fit.group_of("camsi_bias", "xmpn") == "input legs and VBP units"
-    assert fit.group_of("camsi_bias", "xmpnc") == "bias, other"
-    assert fit.group_of("camsi_core", "xmc1a") == "cascodes"
-    assert fit.group_of("camsi_core", "xmb") == "booster and replica"
-    assert fit.group_of("camsi_bias", "xrc") == "booster and replica"
-    assert fit.group_of("camsi_core", "xmby") == "range and power-down switches"
-    assert fit.group_of("camsi_bias", "xsbh") == "bias, other"
-    assert fit.group_of("camsi_core", "xnew") == "camsi_core, unlisted"
+@pytest.mark.parametrize("block, name, group", [
+    ("camsi_core", "xm1a",  "memory M1, M3, M5"),
+    ("camsi_core", "xm5d",  "memory M1, M3, M5"),
+    ("camsi_core", "xr7b",  "mirror M6, M7 and degeneration"),
+    ("camsi_bias", "xmpr",  "input legs and VBP units"),
+    ("camsi_bias", "xmpn",  "input legs and VBP units"),
+    ("camsi_bias", "xmpnc", "bias, other"),
+    ("camsi_core", "xmc1a", "cascodes"),
+    ("camsi_core", "xmb",   "booster and replica"),
+    ("camsi_bias", "xrc",   "booster and replica"),
+    ("camsi_core", "xmby",  "range and power-down switches"),
+    ("camsi_bias", "xsbh",  "bias, other"),
+    ("camsi_core", "xnew",  "camsi_core, unlisted"),
+])
+def test_groups_by_schematic_name(block, name, group):
+    assert fit.group_of(block, name) == group
 
 
 SCHEMATIC = """\

@@ -2,6 +2,9 @@
 # test_stamp.py    Commit stamp of the layout pictures
 # ==============================================================================
 
+import re
+import subprocess
+
 import pytest
 from PIL import Image, PngImagePlugin
 
@@ -56,3 +59,33 @@ def test_missing_file_and_bad_stamp_are_refused(tmp_path):
     with pytest.raises(stamp.StampError, match="no size"):
         stamp.save(picture(), tmp_path / "short.png", {"commit": "2e357f8", "cell": "camsi_core"})
     assert not (tmp_path / "short.png").exists()
+
+
+def git(folder, *arguments):
+    subprocess.run(["git", "-c", "user.name=test", "-c", "user.email=test@localhost", *arguments],
+                   cwd=folder, check=True, capture_output=True)
+
+
+def test_revision_sees_changes_under_the_paths_given(tmp_path):
+    git(tmp_path, "init", "-q")
+    (tmp_path / "ip").mkdir()
+    (tmp_path / "ip" / "core.spice").write_text("* core\n")
+    (tmp_path / "notes.md").write_text("notes\n")
+    git(tmp_path, "add", ".")
+    git(tmp_path, "commit", "-q", "-m", "first")
+    head, changed = stamp.revision(tmp_path)
+    assert re.fullmatch(r"[0-9a-f]{7,40}", head) and not changed
+
+    (tmp_path / "new.txt").write_text("untracked\n")
+    assert stamp.revision(tmp_path)[1]
+    assert not stamp.revision(tmp_path, untracked=False)[1]
+
+    (tmp_path / "notes.md").write_text("changed\n")
+    assert stamp.revision(tmp_path, untracked=False)[1]
+    assert not stamp.revision(tmp_path, ["ip"], untracked=False)[1]
+    assert stamp.revision(tmp_path, [".", ":!notes.md", ":!new.txt"]) == (head, False)
+
+
+def test_revision_outside_a_repository_fails(tmp_path):
+    with pytest.raises(stamp.StampError, match="cannot read the commit with git"):
+        stamp.revision(tmp_path)
