@@ -119,7 +119,7 @@ loop: $(PYTHON_READY) $(GDS)
 # The kit's PCells need KLayout's own Python; placement and wiring need gdstk.
 # The GDS is made again when either script changes, because pcells.py reads
 # its cell list from the size table of camsi_core.py.
-$(GDS): layout/pcells.py layout/camsi_core.py | $(PYTHON_READY)
+$(GDS): layout/pcells.py layout/drawing.py layout/camsi_core.py | $(PYTHON_READY)
 	$(need_python_exe)$(need_pdk_root)
 	$(PYTHON_EXE) layout/pcells.py
 	$(PYTHON) layout/camsi_core.py

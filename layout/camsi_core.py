@@ -2,15 +2,13 @@
 # camsi_core.py    Placement and wiring of the camsi_core layout
 # ==============================================================================
 
-import math
-import pathlib
 import sys
+from pathlib import Path
 
-import gdstk
+sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-ROOT   = pathlib.Path(__file__).resolve().parent.parent
-PCELLS = ROOT / "build" / "pcells"
-OUTPUT = ROOT / "build" / "gds" / "camsi_core.gds"
+from drawing import (DIFF_SIDE, GATE_SIDE, NWELL, POWER, RING_GAP, TAP_ROOM, TGO,  # noqa: E402
+                     M2, TRACK, UNIT_GAP, Block, bounds, snap)
 
 # ------------------------------------------------------------------------------
 # Device sizes
@@ -127,306 +125,20 @@ DEVICES = {
     "xbn2d":  ("n",  2,     0.45, 1, "VBN2", "RHIB", "VSS"),
 }
 
-# tie tile (w, l) in um, placed with a gap so that contacts of neighbours keep
-# their spacing
-TAP_TILE = (1, 2)
-TAP_GAP  = 0.1
-
-# ------------------------------------------------------------------------------
-# Layers and rules
-# ------------------------------------------------------------------------------
-
-ACTIV  = (1, 0)
-POLY   = (5, 0)
-CONT   = (6, 0)
-M1     = (8, 0)
-M2     = (10, 0)
-M3     = (30, 0)
-M4     = (50, 0)
-PSD    = (14, 0)
-NWELL  = (31, 0)
-TGO    = (44, 0)
-M2TEXT = (10, 25)
-
-TRACK     = 0.3     # signal track width
-POWER     = 0.8     # supply track width
-GAP       = 0.6     # track to track, clear of the wide-metal rule
-GATE_SIDE = 1.3     # last gate-side track centre to active edge
-DIFF_SIDE = 0.9     # last diffusion-side track centre to active edge
-RING_GAP  = 1.6     # contents to the inner edge of a tie ring
-UNIT_GAP  = 1.0     # between NMOS units of one array
-TAP_ROOM  = 2.8     # between PMOS units, for an n-tap strip
-G3_TRIM   = -1.25   # half-length change of the G3 track
-
 # G3_TRIM brings the extracted C(G5)/C(G3) to 2.00. Read it again from
 # build/extracted/camsi_core.spice after any change near G3 or G5.
+G3_TRIM = -1.25   # half-length change of the G3 track
 
 # ------------------------------------------------------------------------------
-# Cell and helpers
+# Drawing
 # ------------------------------------------------------------------------------
 
-top = gdstk.Cell("camsi_core")
-library = gdstk.Library("camsi", unit=1e-6, precision=1e-9)
-library.add(top)
-loaded = {}
-
-
-def cell(name):
-    if name not in loaded:
-        path = PCELLS / f"{name}.gds"
-        if not path.exists():
-            sys.exit(f"camsi_core.py: {path} is missing, run layout/pcells.py first")
-        source = gdstk.read_gds(str(path))
-        for each in source.cells:
-            if each.name == name:
-                loaded[name] = each
-                library.add(each)
-                break
-        else:
-            sys.exit(f"camsi_core.py: {path} holds no cell {name}")
-    return loaded[name]
-
-
-def rect(layer, x1, y1, x2, y2):
-    top.add(gdstk.rectangle((min(x1, x2), min(y1, y2)), (max(x1, x2), max(y1, y2)),
-                            layer=layer[0], datatype=layer[1]))
-
-
-def via(kind, x, y):
-    top.add(gdstk.Reference(cell(f"via_{kind}"), (x, y)))
-
-
-def snap(value):
-    return round(value / 0.005) * 0.005
-
-
-class Track:
-    def __init__(self, net, y, width):
-        self.net, self.y, self.width = net, y, width
-        self.xs = []
-        self.taps = []
-
-    def tap(self, x):
-        # a Via1 closer than the via spacing becomes a Metal1 bridge
-        for other in self.taps:
-            if abs(other - x) < 0.45:
-                rect(M1, min(x, other) - 0.145, self.y - 0.145, max(x, other) + 0.145, self.y + 0.145)
-                return
-        via("12", x, self.y)
-        self.taps.append(x)
-        self.xs.append(x)
-
-    def draw(self):
-        if not self.xs:
-            return
-        rect(M2, min(self.xs) - 0.3, self.y - self.width / 2,
-             max(self.xs) + 0.3, self.y + self.width / 2)
-
-
-tracks = []
-
-
-def channel(y, nets):
-    # tracks stacked upward from y, returned by net with the top edge
-    found = {}
-    for net in nets:
-        width = POWER if net in ("VSS", "VDD") else TRACK
-        y += width / 2
-        track = Track(net, snap(y), width)
-        tracks.append(track)
-        found.setdefault(net, []).append(track)
-        y += width / 2 + GAP
-    return found, y - GAP
-
-
-# ------------------------------------------------------------------------------
-# Devices
-# ------------------------------------------------------------------------------
-
-class Device:
-    def __init__(self, name, x, y, gate_top, swap=False):
-        kind, w, l, ng, drain, gate, source = DEVICES[name]
-        self.name, self.kind, self.l, self.ng = name, kind, l, ng
-        self.finger = w / ng
-        self.pitch = l + 0.38
-        self.width = ng * self.pitch + 0.3
-        self.x, self.y, self.gate_top = x, y, gate_top
-        self.gate = gate
-        nets = [source if i % 2 == 0 else drain for i in range(ng + 1)]
-        if swap:
-            nets.reverse()
-        self.columns = [(snap(x + i * self.pitch + 0.15), net) for i, net in enumerate(nets)]
-        self.top = y + self.finger
-        pcell = f"{'nmosHV' if kind == 'n' else 'pmosHV'}_w{w}_l{l}_ng{ng}".replace(".", "p")
-        if gate_top:
-            top.add(gdstk.Reference(cell(pcell), (x, y)))
-        else:
-            top.add(gdstk.Reference(cell(pcell), (x, self.top), x_reflection=True))
-        self.draw_gate()
-
-    def draw_gate(self):
-        # The PCell's poly ends 0.18 um past the active area, so a bar joins
-        # the fingers there and carries the contacts.
-        x1 = self.x + 0.34
-        x2 = self.x + (self.ng - 1) * self.pitch + 0.34 + self.l
-        sign = 1 if self.gate_top else -1
-        edge = self.top if self.gate_top else self.y
-        rect(POLY, x1, edge + sign * 0.18, x2, edge + sign * 0.62)
-        count = int((x2 - x1 - 0.30) / 0.36) + 1
-        start = (x1 + x2) / 2 - (count - 1) * 0.18 - 0.08
-        for i in range(count):
-            cx = snap(start + i * 0.36)
-            rect(CONT, cx, edge + sign * 0.32, cx + 0.16, edge + sign * 0.48)
-        left, right = start - 0.05, start + (count - 1) * 0.36 + 0.21
-        if right - left < 0.36:
-            middle = (left + right) / 2
-            left, right = middle - 0.18, middle + 0.18
-        rect(M1, snap(left), edge + sign * 0.27, snap(right), edge + sign * 0.53)
-        self.strap = edge + sign * 0.40
-        self.gate_x = snap((x1 + x2) / 2)
-
-    def connect(self, over, diffusion, gate):
-        # source and drain columns, through Metal1 to tracks outside the active area
-        for x, net in self.columns:
-            if net in over:
-                track = over[net][0]
-            elif net in diffusion:
-                track = diffusion[net][0]
-            else:
-                raise SystemExit(f"camsi_core.py: no track for {self.name} {net}")
-            inside = self.y + 0.2 < track.y < self.top - 0.2
-            if not inside and self.gate_top:
-                assert track.y < self.y, (self.name, net)
-                rect(M1, x - 0.08, track.y - 0.145, x + 0.08, self.y + 0.1)
-            elif not inside:
-                assert track.y > self.top, (self.name, net)
-                rect(M1, x - 0.08, self.top - 0.1, x + 0.08, track.y + 0.145)
-            track.tap(x)
-        if self.gate not in gate:
-            raise SystemExit(f"camsi_core.py: no gate track for {self.name} {self.gate}")
-
-        # gate strap
-        track = gate[self.gate][0]
-        x = self.gate_x
-        rect(M1, x - 0.15, self.strap, x + 0.15, track.y)
-        rect(M1, x - 0.15, track.y - 0.145, x + 0.15, track.y + 0.145)
-        track.tap(x)
-
-    def box(self):
-        low = self.y - (0.7 if not self.gate_top else 0.6)
-        high = self.top + (0.7 if self.gate_top else 0.6)
-        return (self.x - 0.7, low, self.x + self.width + 0.7, high)
-
-
-def row(names, x, pitch, y, gate_top, band=None, gap=None, flipped=()):
-    # left to right, top-aligned in the band when the gate is on top
-    placed = []
-    for name in names:
-        up = gate_top != (name in flipped)
-        yy = y + band - finger(name) if (band and up) else y
-        device = Device(name, snap(x), snap(yy), up)
-        placed.append(device)
-        x += pitch if gap is None else device.width + gap
-    return placed
-
-
-def riser(net, x, *links, ends=()):
-    ys = []
-    for track in links:
-        assert track.net == net, (net, track.net)
-        via("23", x, track.y)
-        track.xs.append(x)
-        ys.append(track.y)
-    for y in ends:
-        via("34", x, y)
-        ys.append(y)
-    rect(M3, x - 0.15, min(ys) - 0.15, x + 0.15, max(ys) + 0.15)
-
-
-def jog(y, x1, x2):
-    rect(M4, x1 - 0.15, y - 0.15, x2 + 0.15, y + 0.15)
-
-
-def label(net, track):
-    x = (min(track.xs) + max(track.xs)) / 2
-    top.add(gdstk.Label(net, (x, track.y), layer=M2TEXT[0], texttype=M2TEXT[1]))
-
-
-def span(name):
-    _, w, l, ng, *_ = DEVICES[name]
-    return ng * (l + 0.38) + 0.3
-
-
-def finger(name):
-    _, w, l, ng, *_ = DEVICES[name]
-    return w / ng
-
-
-def bounds(boxes):
-    return (min(b[0] for b in boxes), min(b[1] for b in boxes),
-            max(b[2] for b in boxes), max(b[3] for b in boxes))
-
-
-# ------------------------------------------------------------------------------
-# Tie rings
-# ------------------------------------------------------------------------------
-
-def ring(kind, inner):
-    side, length = TAP_TILE
-    step = length + TAP_GAP
-    x0, y0 = inner[0] - RING_GAP - side, inner[1] - RING_GAP - side
-    across = int((inner[2] - inner[0] + 2 * RING_GAP - TAP_GAP) / step) + 1
-    up = int((inner[3] - inner[1] + 2 * RING_GAP + 2 * side) / step) + 1
-    width = 2 * side + TAP_GAP + across * step
-    height = up * step - TAP_GAP
-    tile = cell(f"{kind}tap_tile")
-    for i in range(up):
-        top.add(gdstk.Reference(tile, (x0, y0 + i * step)))
-        top.add(gdstk.Reference(tile, (x0 + width - side, y0 + i * step)))
-    for i in range(across):
-        x = x0 + side + TAP_GAP + i * step
-        top.add(gdstk.Reference(tile, (x + length, y0), rotation=math.pi / 2))
-        top.add(gdstk.Reference(tile, (x + length, y0 + height - side),
-                                rotation=math.pi / 2))
-    outer = (x0, y0, x0 + width, y0 + height)
-    hole = (x0 + side, y0 + side, x0 + width - side, y0 + height - side)
-    for layer, grow in ((ACTIV, 0), (M1, -0.08)):
-        frame(layer, outer, hole, grow)
-    if kind == "p":
-        frame(PSD, outer, hole, 0.03)
-    return outer, hole
-
-
-def frame(layer, outer, hole, grow):
-    x1, y1, x2, y2 = outer[0] - grow, outer[1] - grow, outer[2] + grow, outer[3] + grow
-    h1, h2, h3, h4 = hole[0] + grow, hole[1] + grow, hole[2] - grow, hole[3] - grow
-    rect(layer, x1, y1, h1, y2)
-    rect(layer, h3, y1, x2, y2)
-    rect(layer, h1, y1, h3, h2)
-    rect(layer, h1, h4, h3, y2)
-
-
-def strip(kind, x, y1, y2, supplies):
-    side, length = TAP_TILE
-    step = length + TAP_GAP
-    count = int((y2 - y1 + TAP_GAP) / step) + 1
-    x0 = snap(x - side / 2)
-    tile = cell(f"{kind}tap_tile")
-    for i in range(count):
-        top.add(gdstk.Reference(tile, (x0, y1 + i * step)))
-    y2 = y1 + count * step - TAP_GAP
-    rect(ACTIV, x0, y1, x0 + side, y2)
-    rect(M1, x0 + 0.08, y1 + 0.08, x0 + side - 0.08, y2 - 0.08)
-    if kind == "p":
-        rect(PSD, x0 - 0.03, y1 - 0.03, x0 + side + 0.03, y2 + 0.03)
-    for track in supplies:
-        assert y1 + 0.3 < track.y < y2 - 0.3, (x, track.net)
-        track.tap(snap(x))
-
-
-def to_ring(track, outer, hole):
-    for x in ((outer[0] + hole[0]) / 2, (outer[2] + hole[2]) / 2):
-        track.tap(snap(x))
+block = Block("camsi_core", DEVICES)
+rect, via, channel, row, riser, jog = (block.rect, block.via, block.channel, block.row,
+                                       block.riser, block.jog)
+ring, strip, to_ring, span, finger = block.ring, block.strip, block.to_ring, block.span, block.finger
+Device, Track = block.device, block.track
+tracks = block.tracks
 
 
 # ==============================================================================
@@ -805,9 +517,6 @@ for x in ((p1_outer[2] + p1_hole[2]) / 2, (p2_outer[0] + p2_hole[0]) / 2):
 # Tracks, labels and output
 # ==============================================================================
 
-for track in tracks:
-    track.draw()
-
 labels = [
     ("VSS",  over_memory["VSS"][0]), ("VDD",  over_degeneration["VDD"][0]),
     ("IN",   ch_c["IN"][0]),         ("OUT",  over_sinkc["OUT"][0]),
@@ -827,10 +536,4 @@ labels = [
     ("VBN2", ch_l["VBN2"][0]),       ("VBB",  ch_e["VBB"][0]),
     ("GB",   ch_d["GB"][0]),
 ] + [(net, track) for net, track in sorted(unit_sources.items())]
-for net, track in labels:
-    label(net, track)
-
-OUTPUT.parent.mkdir(parents=True, exist_ok=True)
-library.write_gds(str(OUTPUT))
-(x1, y1), (x2, y2) = top.bounding_box()
-print(f"camsi_core {x2 - x1:.2f} x {y2 - y1:.2f} um, {OUTPUT}")
+block.write(labels)

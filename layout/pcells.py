@@ -1,5 +1,5 @@
 # ==============================================================================
-# pcells.py    Device cells of camsi_core from the kit PCells
+# pcells.py    Device cells of the CAMSI blocks from the kit PCells
 # ==============================================================================
 
 import ast
@@ -43,28 +43,39 @@ except Exception as error:
 
 
 # ------------------------------------------------------------------------------
-# Cell list from the size table of camsi_core.py
+# Cell list from the size tables of the block scripts
 # ------------------------------------------------------------------------------
+# Every layout/camsi_*.py holds a DEVICES table, and may hold a MIMS table of
+# name: (w, l, top plate, bottom plate). The tie tile comes from drawing.py.
 
-def read_table(name):
-    source = (ROOT / "layout" / "camsi_core.py").read_text()
+def read_table(script, name, required=True):
+    source = script.read_text()
     for node in ast.parse(source).body:
         if isinstance(node, ast.Assign) and any(
                 isinstance(t, ast.Name) and t.id == name for t in node.targets):
             return ast.literal_eval(node.value)
-    fail(f"camsi_core.py has no table {name}")
+    if required:
+        fail(f"{script.name} has no table {name}")
+    return {}
 
 
 def cell_name(kind, w, l, ng):
     return f"{kind}_w{w}_l{l}_ng{ng}".replace(".", "p")
 
 
-cells = {}
-for name, (kind, w, l, ng, *_) in read_table("DEVICES").items():
-    pcell = {"n": "nmosHV", "p": "pmosHV"}[kind]
-    cells[cell_name(pcell, w, l, ng)] = (pcell, {"w": f"{w}u", "l": f"{l}u", "ng": ng})
+scripts = sorted((ROOT / "layout").glob("camsi_*.py"))
+if not scripts:
+    fail("no block script layout/camsi_*.py")
 
-tile = read_table("TAP_TILE")
+cells = {}
+for script in scripts:
+    for name, (kind, w, l, ng, *_) in read_table(script, "DEVICES").items():
+        pcell = {"n": "nmosHV", "p": "pmosHV"}[kind]
+        cells[cell_name(pcell, w, l, ng)] = (pcell, {"w": f"{w}u", "l": f"{l}u", "ng": ng})
+    for name, (w, l, *_) in read_table(script, "MIMS", required=False).items():
+        cells[f"cmim_w{w}_l{l}".replace(".", "p")] = ("cmim", {"w": f"{w}u", "l": f"{l}u"})
+
+tile = read_table(ROOT / "layout" / "drawing.py", "TAP_TILE")
 cells["ptap_tile"] = ("ptap1", {"w": f"{tile[0]}u", "l": f"{tile[1]}u"})
 cells["ntap_tile"] = ("ntap1", {"w": f"{tile[0]}u", "l": f"{tile[1]}u"})
 
