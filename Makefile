@@ -8,14 +8,20 @@ HOST_PYTHON ?= python3
 PYTHON      ?= $(VENV)/bin/python
 SIGNOFF     ?= signoff
 CONFIG      := signoff/camsi.toml
+BLOCKS      := camsi_core camsi_bias camsi_out camsi_clk camsi_wake
 GDS         := build/gds/camsi_core.gds
+ALL_GDS     := $(BLOCKS:%=build/gds/%.gds)
 RANGE       ?= hi
 CORNER      ?= tt
 
-# make check signs off every configuration in signoff/, the drawn core first.
+# make check signs off every configuration in signoff/, the drawn blocks first.
 # A configuration run by hand lives elsewhere (crossings/); one left in
 # signoff/ but not named here stops make.
 CONFIGS := signoff/camsi_core.toml \
+           signoff/camsi_bias.toml \
+           signoff/camsi_out.toml \
+           signoff/camsi_clk.toml \
+           signoff/camsi_wake.toml \
            signoff/camsi.toml \
            signoff/camsi_every_corner.toml \
            signoff/camsi_schematic.toml
@@ -78,12 +84,12 @@ tables: $(PYTHON_READY)
 # ------------------------------------------------------------------------------
 # Benches
 # ------------------------------------------------------------------------------
-typ: $(PYTHON_READY) $(GDS)
+typ: $(PYTHON_READY) $(ALL_GDS)
 	$(need_pdk_root)
 	$(SIGNOFF) sim $(CONFIG) typ --corner tt --at range_hi=$(RANGE_HI) --out build/typ
 	$(PYTHON) benches/typ_plot.py build/typ --range-hi $(RANGE_HI)
 
-corners: $(PYTHON_READY) $(GDS)
+corners: $(PYTHON_READY) $(ALL_GDS)
 	$(need_pdk_root)
 	$(SIGNOFF) sim $(CONFIG) $(BENCHES) --corner $(CORNERS) --samples 0 --out build/corners
 
@@ -91,7 +97,7 @@ crossings: $(PYTHON_READY)
 	$(need_pdk_root)
 	$(SIGNOFF) run crossings/camsi_crossings.toml
 
-mc: $(PYTHON_READY) $(GDS)
+mc: $(PYTHON_READY) $(ALL_GDS)
 	$(need_pdk_root)
 	$(SIGNOFF) sim $(CONFIG) offset --corner $(CORNER) --samples 30 --out build/mc/$(CORNER)
 
@@ -100,7 +106,7 @@ mc: $(PYTHON_READY) $(GDS)
 # linear model against the row's 30 samples.
 OFFSET_FIT := build/offset_fit
 
-offset_fit: $(PYTHON_READY) $(GDS)
+offset_fit: $(PYTHON_READY) $(ALL_GDS)
 	$(need_pdk_root)
 	$(SIGNOFF) sim $(CONFIG) offset --corner $(CORNER) --samples 0 --out $(OFFSET_FIT)/nominal
 	$(SIGNOFF) sim $(CONFIG) offset --corner $(CORNER) --samples 30 -j 3 --out $(OFFSET_FIT)/samples
@@ -108,29 +114,36 @@ offset_fit: $(PYTHON_READY) $(GDS)
 	    --corner $(CORNER) --jobs 3 --out $(OFFSET_FIT)
 
 # Time constants of the input loop in track, low range, four photodiodes
-loop: $(PYTHON_READY) $(GDS)
+loop: $(PYTHON_READY) $(ALL_GDS)
 	$(need_pdk_root)
 	$(SIGNOFF) sim signoff/camsi_every_corner.toml loop --corner $(CORNER) --at range_hi=0 \
 	    --at cpd=0.5p,2p,5p,10p --out build/loop
 
 # ------------------------------------------------------------------------------
-# Layout of the core
+# Layout of the blocks
 # ------------------------------------------------------------------------------
 # The kit's PCells need KLayout's own Python; placement and wiring need gdstk.
-# The GDS is made again when either script changes, because pcells.py reads
-# its cell list from the size table of camsi_core.py.
-$(GDS): layout/pcells.py layout/drawing.py layout/camsi_core.py | $(PYTHON_READY)
+# pcells.py reads its cell list from the size table of every block script, so
+# the PCells are made again when any script changes.
+PCELLS := build/pcells/made
+
+$(PCELLS): layout/pcells.py layout/drawing.py $(BLOCKS:%=layout/%.py) | $(PYTHON_READY)
 	$(need_python_exe)$(need_pdk_root)
 	$(PYTHON_EXE) layout/pcells.py
-	$(PYTHON) layout/camsi_core.py
+	touch $@
 
-# The picture of the core is plotted from the GDS just drawn and stamped with
-# the commit, which the datasheet names.
+build/gds/%.gds: layout/%.py layout/drawing.py $(PCELLS) | $(PYTHON_READY)
+	$(PYTHON) layout/$*.py
+
+# The pictures are plotted from the GDS just drawn and stamped with the
+# commit, which the datasheet names.
 layout: $(PYTHON_READY)
 	$(need_python_exe)$(need_pdk_root)
 	$(PYTHON_EXE) layout/pcells.py
+	mkdir -p build/pcells && touch $(PCELLS)
 	$(MAKE) gds
 	$(PYTHON) layout/plot.py $(GDS) --cell camsi_core
+	$(PYTHON) layout/plot.py $(ALL_GDS) --out doc/camsi_blocks.png
 	$(MAKE) rules
 	$(SIGNOFF) extract signoff/camsi_core.toml camsi_core
 	$(PYTHON) layout/coupling.py build/extracted/camsi_core.spice
@@ -138,16 +151,24 @@ layout: $(PYTHON_READY)
 # Planted faults run this in a copy of the project, whose build/pcells is
 # copied, so it must not call pcells.py, nor plot over doc/.
 gds: $(PYTHON_READY)
-	$(PYTHON) layout/camsi_core.py
+	@for block in $(BLOCKS); do \
+	  echo "$(PYTHON) layout/$$block.py"; \
+	  $(PYTHON) layout/$$block.py || exit 1; \
+	done
 
-rules: $(PYTHON_READY) $(GDS)
-	$(PYTHON) layout/rules.py $(GDS) --cell camsi_core
+rules: $(PYTHON_READY) $(ALL_GDS)
+	@status=0; \
+	for block in $(BLOCKS); do \
+	  echo "== $$block"; \
+	  $(PYTHON) layout/rules.py build/gds/$$block.gds --cell $$block || status=1; \
+	done; \
+	exit $$status
 
 # ------------------------------------------------------------------------------
 # Model
 # ------------------------------------------------------------------------------
 # CORNER takes one corner or a comma list; each fit lands in build/model/.
-model: $(PYTHON_READY) $(GDS)
+model: $(PYTHON_READY) $(ALL_GDS)
 	$(need_pdk_root)
 	$(SIGNOFF) sim $(CONFIG) model --corner $(CORNER) --out build/model/runs
 	@mkdir -p build/model
@@ -167,7 +188,7 @@ long: $(PYTHON_READY)
 # model and make long, and the three runs below, which are made again only
 # when a deck, a netlist or the GDS changes.
 DATASHEET_RUNS := build/datasheet
-DATASHEET_DEPS := $(wildcard ip/*.spice benches/parts/*.spice) $(GDS) $(CONFIG)
+DATASHEET_DEPS := $(wildcard ip/*.spice benches/parts/*.spice) $(ALL_GDS) $(CONFIG)
 
 datasheet: $(PYTHON_READY) $(DATASHEET_RUNS)/pd/spec/values.csv $(DATASHEET_RUNS)/acq/spec/values.csv $(DATASHEET_RUNS)/wake/spec/values.csv
 	$(PYTHON) doc/datasheet.py
@@ -190,7 +211,7 @@ $(DATASHEET_RUNS)/wake/spec/values.csv: benches/wake.sp $(DATASHEET_DEPS) | $(PY
 test: $(PYTHON_READY)
 	$(PYTHON) -m pytest -q tests
 
-check: test rules $(GDS)
+check: test rules $(ALL_GDS)
 	$(need_pdk_root)
 	@status=0; \
 	for config in $(CONFIGS); do \

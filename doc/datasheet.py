@@ -35,11 +35,14 @@ SIGNOFF   = BUILD / "signoff"
 MODEL     = BUILD / "model"
 RUNS      = BUILD / "datasheet"
 LAYOUT    = DOC / "camsi_core_layout.png"
+BLOCKS_PNG = DOC / "camsi_blocks.png"
 PENDING   = ROOT / "signoff" / "pending"
 TOP_LEVEL = ROOT / "ip" / "camsi.spice"
 
 # Sign-off configurations in the order make check runs them
-CONFIGURATIONS = ("camsi_core", "camsi", "camsi_every_corner", "camsi_schematic")
+CONFIGURATIONS = ("camsi_core", "camsi_bias", "camsi_out", "camsi_clk", "camsi_wake",
+                  "camsi", "camsi_every_corner", "camsi_schematic")
+DRAWN = ("camsi_core", "camsi_bias", "camsi_out", "camsi_clk", "camsi_wake")
 
 MODEL_FIELDS = ("corner", "bias", "static", "delay", "settling", "droop_rate", "noise_sigma", "notes")
 MODEL_UNITS  = {"bias": "A", "static": "of bias", "delay": "s", "settling": "of a step", "droop_rate": "of bias per s",
@@ -90,7 +93,7 @@ def relative(path):
 
 
 def needed_files():
-    files = [PENDING, TOP_LEVEL, LAYOUT, MODEL / "long.json"]
+    files = [PENDING, TOP_LEVEL, LAYOUT, BLOCKS_PNG, MODEL / "long.json"]
     for name in CONFIGURATIONS:
         files += [
             ROOT / "signoff" / f"{name}.toml",
@@ -162,7 +165,7 @@ def layout_commit(path, cell):
 def commit():
     # make layout plots the layout pictures again in the same run, so they
     # count as outputs like the datasheet's own figures
-    exclude = [":!doc/datasheet.md", ":!doc/datasheet_*.png", ":!doc/*_layout.png"]
+    exclude = [":!doc/datasheet.md", ":!doc/datasheet_*.png", ":!doc/*_layout.png", ":!doc/camsi_blocks.png"]
     try:
         head, changed = stamp.revision(ROOT, [".", *exclude])
     except stamp.StampError as error:
@@ -775,7 +778,7 @@ def write(runs, corners):
     add(f"Datasheet generated at commit {head} from the {check_run}, the model of "
         f"`make model` of {model_date} and the long records of `make long` of {long_date}. "
         "Every figure is tagged with its source: model, schematic, or extracted "
-        "(camsi_core from its extracted layout, the other blocks from their schematics).")
+        "(all five blocks from their extracted layouts, the wiring between them estimated).")
     add("")
 
     # 1 Description
@@ -847,8 +850,8 @@ def write(runs, corners):
     add("")
     add("The table below holds every row of the specification with its worst figure over the corners "
         "and the condition where it occurs. Rows marked stretch are goals beyond the specification and "
-        "gate nothing. Figures tagged extracted come from signoff/camsi.toml (camsi_core extracted, the "
-        "other blocks schematic) or from signoff/camsi_core.toml (the core alone, extracted), and those "
+        "gate nothing. Figures tagged extracted come from signoff/camsi.toml (all five blocks extracted) "
+        "or from signoff/camsi_core.toml (the core alone, extracted), and those "
         "tagged schematic from signoff/camsi_schematic.toml. Percentages are of the range's full scale I. "
         f"Every figure comes from the {check_run}.")
     add("")
@@ -869,7 +872,7 @@ def write(runs, corners):
     add("### 4.1 Track loop and clock at five corners")
     add("")
     add("The rows below are CAMSI's own, beyond the specification, from signoff/camsi_every_corner.toml "
-        "(camsi_core extracted, the other blocks schematic). cpd is the photodiode's capacitance. They "
+        "(all five blocks extracted). cpd is the photodiode's capacitance. They "
         "hold at the corners below, the specification's three and the two crossings at 85 C and 3.0 V, "
         "unless a row names fewer. Rows marked stretch are design targets and gate nothing; rows not met "
         f"stand in signoff/pending (section 8). Every figure comes from the {check_run}.")
@@ -884,6 +887,21 @@ def write(runs, corners):
         [f"`{line['name']}`", line["spec"].get("about", ""), line["limit"], line["worst"],
          line["where"], line["tag"], line["status"]]
         for line in every.rows()
+    ]))
+    add("")
+
+    # 4.2 Rows on one block
+    add("### 4.2 Blocks alone")
+    add("")
+    add("Each drawn block other than the core is signed off on its own by a configuration of its own, "
+        "extracted, with one row on the block alone at the specification's three corners. The bench feeds "
+        "the block from real sources and loads it with the gates and wiring it drives in the whole circuit. "
+        f"Every figure comes from the {check_run}.")
+    add("")
+    add(table(["Block", "Row", "Parameter", "Limit", "Worst", "Where", "Status"], [
+        [f"`{name}`", f"`{line['name']}`", line["spec"].get("about", ""), line["limit"], line["worst"],
+         line["where"], line["status"]]
+        for name in DRAWN[1:] for line in runs[name].rows()
     ]))
     add("")
 
@@ -946,24 +964,24 @@ def write(runs, corners):
     add("")
     captions = [
         (held_png, "Held error against input level at each corner, both ranges",
-         f"Extracted core, {check_run}, signoff/camsi.toml, error bench."),
+         f"Extracted blocks, {check_run}, signoff/camsi.toml, error bench."),
         (thd_png, f"Spectrum of {record} held samples of a {tone / 1e3:g} kHz full-scale tone at tt, high range, "
                   "harmonics 2 to 9 marked at their aliased bins",
-         f"Extracted core, {check_run}, signoff/camsi.toml, thd bench. THD {thd.thd_dbc:.1f} dBc, SFDR {thd.sfdr_db:.1f} dB."),
+         f"Extracted blocks, {check_run}, signoff/camsi.toml, thd bench. THD {thd.thd_dbc:.1f} dBc, SFDR {thd.sfdr_db:.1f} dB."),
         (acq_png, "Acquisition of a full-scale step up and down at slow_cold, low range. The shaded spans are "
                   "track phases, and the dashed lines mark the last exit from the 0.1% band",
-         f"Extracted core, `signoff sim signoff/camsi.toml acq --corner slow_cold --at range_hi=0` of "
+         f"Extracted blocks, `signoff sim signoff/camsi.toml acq --corner slow_cold --at range_hi=0` of "
          f"{file_date(RUNS / 'acq' / 'spec' / 'values.csv')} in build/datasheet/acq. "
          f"Acquisition {number(acq['acq_up_ns'])} ns up, {number(acq['acq_down_ns'])} ns down."),
         (wake_png, "Five wakes from power-down at slow_cold, low range, with EN rising at five clock phases. "
                    "The lower panel holds the held samples, and the dashed line marks the worst wake time, "
                    "from EN rising to the start of the first hold within 1%",
-         f"Extracted core, `signoff sim signoff/camsi.toml wake --corner slow_cold --at range_hi=0` of "
+         f"Extracted blocks, `signoff sim signoff/camsi.toml wake --corner slow_cold --at range_hi=0` of "
          f"{file_date(RUNS / 'wake' / 'spec' / 'values.csv')} in build/datasheet/wake. Worst wake {number(wake_ns)} ns."),
         (offset_png, f"Held offset of {sample_count} mismatch samples at {offset_place}",
-         f"Extracted core, {check_run}, signoff/camsi.toml, offset bench. Sigma {sigma:.3f}%."),
+         f"Extracted blocks, {check_run}, signoff/camsi.toml, offset bench. Sigma {sigma:.3f}%."),
         (pd_png, "Supply current with EN low against temperature at each corner",
-         f"Extracted core, `signoff sim signoff/camsi.toml pd --corner {','.join(corners)} "
+         f"Extracted blocks, `signoff sim signoff/camsi.toml pd --corner {','.join(corners)} "
          f"--at temp={','.join(str(temp) for temp in temperatures)}` of {file_date(RUNS / 'pd' / 'spec' / 'values.csv')} "
          "in build/datasheet/pd."),
     ]
@@ -981,34 +999,53 @@ def write(runs, corners):
     add("")
 
     # 7 Layout
-    core = runs["camsi_core"]
+    blocks_head = layout_commit(BLOCKS_PNG, "camsi_blocks")
     add("## 7 Layout")
     add("")
-    add("camsi_core is drawn with gdstk from the kit's PCells (layout/camsi_core.py). M1 and M3 are two "
-        "units and M5 four, placed about one common centroid. The drawn core is checked for DRC and LVS "
-        "and extracted by signoff/camsi_core.toml, and that extraction is what the figures tagged "
-        "extracted simulate.")
+    add("Every block is drawn with gdstk from the kit's PCells, one script a block in layout/, which share "
+        "the placement and wiring helpers of layout/drawing.py. In camsi_core M1 and M3 are two units and "
+        "M5 four, placed about one common centroid. The bias block's replicas keep the orientation and "
+        "fingers of the core units that they copy, with their ratio pairs interdigitated between dummies, "
+        "and the output stage's input pair is interdigitated. Each block is checked for DRC and LVS and "
+        "extracted by its own configuration, and those extractions are what the figures tagged extracted "
+        "simulate.")
     add("")
-    add(f"![Figure {len(captions) + 1}](camsi_core_layout.png)")
+    area_rows = []
+    total = 0.0
+    for name in DRAWN:
+        report = runs[name].report
+        area = report["figures"].get(f"{name}.area_um2")
+        if area is None:
+            raise DatasheetError(f"{relative(runs[name].folder / 'report.json')}: no figure {name}.area_um2")
+        statuses = []
+        for check in ("drc", "lvs", "pex"):
+            if check not in report["checks"]:
+                raise DatasheetError(f"{relative(runs[name].folder / 'report.json')}: no {check} check")
+            statuses.append(report["checks"][check]["status"])
+        total += area
+        area_rows.append([f"`{name}`", f"{area:,.0f}", *statuses])
+    area_rows.append(["total", f"{total:,.0f}", "", "", ""])
+    add(f"The blocks' areas (the LVS figure CELL.area_um2) and layout checks read as follows in the {check_run}. "
+        "The wiring between the blocks is not drawn yet and is estimated in ip/camsi.spice.")
     add("")
-    add(f"*Figure {len(captions) + 1}. Drawn layout of camsi_core, the view that is extracted. "
+    add(table(["Block", "Area (um2)", "DRC", "LVS", "PEX"], area_rows))
+    add("")
+    add(f"![Figure {len(captions) + 1}](camsi_blocks.png)")
+    add("")
+    add(f"*Figure {len(captions) + 1}. The five drawn blocks at one scale, build/gds/*.gds of commit "
+        f"{blocks_head} plotted by layout/plot.py in `make layout`.*")
+    add("")
+    add(f"![Figure {len(captions) + 2}](camsi_core_layout.png)")
+    add("")
+    add(f"*Figure {len(captions) + 2}. Drawn layout of camsi_core, the view that is extracted. "
         f"build/gds/camsi_core.gds of commit {layout_head} plotted by layout/plot.py "
         f"in `make layout`, signed off by `signoff run signoff/camsi_core.toml` in the {check_run}.*")
-    add("")
-    layout_rows = []
-    for check in ("drc", "lvs", "pex"):
-        if check not in core.report["checks"]:
-            raise DatasheetError(f"{relative(core.folder / 'report.json')}: no {check} check")
-        layout_rows.append([check.upper(), core.report["checks"][check]["status"]])
-    add("The layout checks of the core read as follows.")
-    add("")
-    add(table(["Check", "Status"], layout_rows))
     add("")
 
     # 8 Verification status
     add("## 8 Verification status")
     add("")
-    add(f"`make check` signs off four configurations. Their verdicts in the {check_run} are listed below, "
+    add(f"`make check` signs off {len(CONFIGURATIONS)} configurations. Their verdicts in the {check_run} are listed below, "
         "with the count of checks by status.")
     add("")
     verdict_rows = []

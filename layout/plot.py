@@ -8,6 +8,7 @@ import os
 import sys
 from pathlib import Path
 
+import klayout.db as db
 import klayout.lay as lay
 from PIL import Image, ImageDraw, ImageFont
 
@@ -31,7 +32,7 @@ def commit():
     return head + "-dirty" if changed else head
 
 
-def render(gds, cell):
+def render(gds, cell, width=WIDTH):
     props = Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"
     if not props.is_file():
         sys.exit(f"plot.py: no layer properties at {props}, PDK_ROOT must hold the IHP SG13G2 kit")
@@ -59,29 +60,73 @@ def render(gds, cell):
 
     box = cellview.cell.dbbox()
     frame = box.enlarged(0.01 * box.width(), 0.01 * box.height())
-    height = round(WIDTH * frame.height() / frame.width())
-    pixels = view.get_pixels_with_options(WIDTH, height, target=frame)
+    height = round(width * frame.height() / frame.width())
+    pixels = view.get_pixels_with_options(width, height, target=frame)
     return Image.open(io.BytesIO(pixels.to_png_data())).convert("RGB"), box
 
 
-def main():
-    parser = argparse.ArgumentParser(description="Plot a drawn block into a PNG stamped with its commit.")
-    parser.add_argument("gds", type=Path)
-    parser.add_argument("--cell", default="camsi_core")
-    parser.add_argument("--out", type=Path, help="PNG to write (doc/CELL_layout.png by default)")
-    arguments = parser.parse_args()
-    out = arguments.out or ROOT / "doc" / f"{arguments.cell}_layout.png"
-    if not arguments.gds.is_file():
-        sys.exit(f"plot.py: {arguments.gds} is missing, draw it first")
-
-    picture, box = render(arguments.gds, arguments.cell)
+def plot_block(gds, cell, out):
+    picture, box = render(gds, cell)
 
     # Title band
-    fields = {"commit": commit(), "cell": arguments.cell, "size": f"{box.width():.1f} x {box.height():.1f} um"}
+    fields = {"commit": commit(), "cell": cell, "size": f"{box.width():.1f} x {box.height():.1f} um"}
     image = Image.new("RGB", (WIDTH, picture.height + BAND), "white")
     image.paste(picture, (0, BAND))
     title = f"{fields['cell']}    {fields['size']}    commit {fields['commit']}"
     ImageDraw.Draw(image).text((12, 10), title, fill="black", font=ImageFont.load_default(size=24))
+    return image, fields, title
+
+
+def plot_blocks(files, out):
+    # Side by side at one scale, each named under its picture
+    sizes = []
+    for gds in files:
+        layout = db.Layout()
+        layout.read(str(gds))
+        if not layout.has_cell(gds.stem):
+            sys.exit(f"plot.py: {gds} holds no cell {gds.stem}")
+        box = layout.cell(gds.stem).dbbox()
+        sizes.append((box.width(), box.height()))
+    space = 30
+    scale = (WIDTH - space * (len(files) + 1)) / sum(w * 1.02 for w, _ in sizes)
+    pictures = [render(gds, gds.stem, max(round(w * 1.02 * scale), 8))[0]
+                for gds, (w, _) in zip(files, sizes)]
+    tallest = max(picture.height for picture in pictures)
+    image = Image.new("RGB", (WIDTH, BAND + tallest + 2 * BAND), "white")
+    draw = ImageDraw.Draw(image)
+    font = ImageFont.load_default(size=18)
+    x = space
+    for gds, (w, h), picture in zip(files, sizes, pictures):
+        image.paste(picture, (x, BAND + tallest - picture.height))
+        draw.text((x, BAND + tallest + 8), gds.stem, fill="black", font=font)
+        draw.text((x, BAND + tallest + 30), f"{w:.0f} x {h:.0f} um", fill="black", font=font)
+        x += picture.width + space
+    total = sum(w * h for w, h in sizes)
+    fields = {"commit": commit(), "cell": "camsi_blocks",
+              "size": f"{sum(w for w, _ in sizes):.1f} x {max(h for _, h in sizes):.1f} um"}
+    title = f"CAMSI blocks at one scale    {total / 1e6:.4f} mm2 in all    commit {fields['commit']}"
+    draw.text((12, 10), title, fill="black", font=ImageFont.load_default(size=24))
+    return image, fields, title
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Plot drawn blocks into a PNG stamped with their commit.")
+    parser.add_argument("gds", type=Path, nargs="+", help="one block, or several to show side by side")
+    parser.add_argument("--cell", default="camsi_core", help="cell of a single block")
+    parser.add_argument("--out", type=Path, help="PNG to write (doc/CELL_layout.png by default)")
+    arguments = parser.parse_args()
+    for gds in arguments.gds:
+        if not gds.is_file():
+            sys.exit(f"plot.py: {gds} is missing, draw it first")
+
+    if len(arguments.gds) == 1:
+        out = arguments.out or ROOT / "doc" / f"{arguments.cell}_layout.png"
+        image, fields, title = plot_block(arguments.gds[0], arguments.cell, out)
+    else:
+        if not arguments.out:
+            sys.exit("plot.py: several blocks need --out")
+        out = arguments.out
+        image, fields, title = plot_blocks(arguments.gds, out)
 
     stamp.save(image.quantize(64), out, fields)
     if out.stat().st_size > LIMIT:
