@@ -34,12 +34,15 @@ xmprc VBP  VBPC PR  VDD sg13_hv_pmos w=40u l=0.4u ng=2 as=13.6p ad=7.6p ps=81.36
 * The uncascoded unit MPS does not need VBPC, so it breaks the loop through
 * the cascoded diode that would otherwise rest with no current.
 xmps  NSD  VBP  VDD VDD sg13_hv_pmos w=10u l=1u   as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xmnsd NSD  NSD  VSS VSS sg13_hv_nmos w=12u l=4u   as=4.08p ad=4.08p ps=24.68u pd=24.68u
+* Every NMOS on NSD is drawn in 6/4 fingers. The diode is two halves around
+* the replica's sink xrci, which it sets at half its current.
+xmnsd  NSD NSD  VSS VSS sg13_hv_nmos w=6u  l=4u   as=2.04p ad=2.04p ps=12.68u pd=12.68u
+xmnsd2 NSD NSD  VSS VSS sg13_hv_nmos w=6u  l=4u   as=2.04p ad=2.04p ps=12.68u pd=12.68u
 
 * VBPC diode 5.5/2: VDD - 1.47 V at 25 uA (tt). Every PMOS it cascodes runs
 * at 25 uA a unit in both ranges, so it is not switched.
 xmbpc VBPC VBPC VDD VDD sg13_hv_pmos w=5.5u l=2u  as=1.87p ad=1.87p ps=11.68u pd=11.68u
-xmsp1 VBPC NSD  VSS VSS sg13_hv_nmos w=12u l=4u   as=4.08p ad=4.08p ps=24.68u pd=24.68u
+xmsp1 VBPC NSD  VSS VSS sg13_hv_nmos w=12u l=4u ng=2 as=4.08p ad=2.04p ps=24.68u pd=12.34u
 
 * ------------------------------------------------------------------------------
 * VBPM and VXREF
@@ -50,12 +53,15 @@ xmsp1 VBPC NSD  VSS VSS sg13_hv_nmos w=12u l=4u   as=4.08p ad=4.08p ps=24.68u pd
 * low range's at the same width. The triode PMOS under it is a quarter of
 * the mirror's source degeneration at a quarter of its full-scale current,
 * so VBPM follows the same drop.
-xmbm1 VBPM VBPM RBM VDD sg13_hv_pmos w=2.4u l=0.4u  as=0.82p ad=0.82p ps=5.48u pd=5.48u
+* The diode is three units of xmbm2's size, drawn interdigitated with it.
+xmbm1  VBPM VBPM RBM VDD sg13_hv_pmos w=0.8u l=0.4u  as=0.27p ad=0.27p ps=2.28u pd=2.28u
+xmbm1b VBPM VBPM RBM VDD sg13_hv_pmos w=0.8u l=0.4u  as=0.27p ad=0.27p ps=2.28u pd=2.28u
+xmbm1c VBPM VBPM RBM VDD sg13_hv_pmos w=0.8u l=0.4u  as=0.27p ad=0.27p ps=2.28u pd=2.28u
 xmbm2 BM2  VBPM RBM VDD sg13_hv_pmos w=0.8u l=0.4u  as=0.27p ad=0.27p ps=2.28u pd=2.28u
 xsbm  VBPM RLO  BM2 VDD sg13_hv_pmos w=4u  l=0.4u  as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xrbm  RBM  VSS  VDD VDD sg13_hv_pmos w=19u l=1u as=6.46p ad=6.46p ps=39.68u pd=39.68u
-xmsm1 VBPM NSD  VSS VSS sg13_hv_nmos w=12u l=4u   as=4.08p ad=4.08p ps=24.68u pd=24.68u
-xmsm2 SM2  NSD  VSS VSS sg13_hv_nmos w=36u l=4u   as=12.2p ad=12.2p ps=72.68u pd=72.68u
+xmsm1 VBPM NSD  VSS VSS sg13_hv_nmos w=12u l=4u ng=2 as=4.08p ad=2.04p ps=24.68u pd=12.34u
+xmsm2 SM2  NSD  VSS VSS sg13_hv_nmos w=36u l=4u ng=6 as=8.16p ad=6.12p ps=49.36u pd=37.02u
 xssm  VBPM RHI  SM2 VSS sg13_hv_nmos w=8u  l=0.45u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
 * X must sit a little below where M7's cascode leaves saturation, which is
@@ -63,7 +69,7 @@ xssm  VBPM RHI  SM2 VSS sg13_hv_nmos w=8u  l=0.45u as=2.72p ad=2.72p ps=16.68u p
 * in its own well lifts VBPM by slightly less than one Vt.
 xmxs  PX   VBP  VDD VDD sg13_hv_pmos w=10u l=5u   as=3.4p ad=3.4p ps=20.68u pd=20.68u
 xmxc  VXREF VBPC PX VDD sg13_hv_pmos w=10u l=0.4u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xmxf  VSS  VBPM VXREF VXREF sg13_hv_pmos w=80u l=0.4u as=27.2p ad=27.2p ps=160.68u pd=160.68u
+xmxf  VSS  VBPM VXREF VXREF sg13_hv_pmos w=80u l=0.4u ng=4 as=18.2p ad=15.2p ps=103.6u pd=83.04u
 
 * ------------------------------------------------------------------------------
 * VBNS
@@ -71,7 +77,7 @@ xmxf  VSS  VBPM VXREF VXREF sg13_hv_pmos w=80u l=0.4u as=27.2p ad=27.2p ps=160.6
 * The sink legs run at 25 uA a unit in both ranges. A long 5/5 diode sits
 * near 1.3 V at every corner, which leaves the sinks about 0.5 V.
 xmps2 PS   VBP  VDD VDD sg13_hv_pmos w=10u l=1u   as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xmpsc VBNS VBPC PS  VDD sg13_hv_pmos w=40u l=0.4u as=13.6p ad=13.6p ps=80.68u pd=80.68u
+xmpsc VBNS VBPC PS  VDD sg13_hv_pmos w=40u l=0.4u ng=2 as=13.6p ad=7.6p ps=81.36u pd=40.76u
 xmbns VBNS VBNS VSS VSS sg13_hv_nmos w=5u  l=5u   as=1.7p ad=1.7p ps=10.68u pd=10.68u
 
 * ------------------------------------------------------------------------------
@@ -80,7 +86,7 @@ xmbns VBNS VBNS VSS VSS sg13_hv_nmos w=5u  l=5u   as=1.7p ad=1.7p ps=10.68u pd=1
 * A diode at about three times the current density of M1 sets VBNC, so IN
 * sits one cascode Vgs lower with M1 saturated at full scale.
 xmpb  PB   VBP  VDD VDD sg13_hv_pmos w=10u l=1u   as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xmpbc VBNH VBPC PB  VDD sg13_hv_pmos w=40u l=0.4u as=13.6p ad=13.6p ps=80.68u pd=80.68u
+xmpbc VBNH VBPC PB  VDD sg13_hv_pmos w=40u l=0.4u ng=2 as=13.6p ad=7.6p ps=81.36u pd=40.76u
 xmbn1 VBNH VBNH VSS VSS sg13_hv_nmos w=2.6u l=5u  as=0.88p ad=0.88p ps=5.88u  pd=5.88u
 xsbh  VBNH RHI  VBNC VSS sg13_hv_nmos w=4u  l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
@@ -89,14 +95,14 @@ xsbh  VBNH RHI  VBNC VSS sg13_hv_nmos w=4u  l=0.45u as=1.36p ad=1.36p ps=8.68u p
 * with a 10 pF photodiode kept 33 deg of margin at tt. About 1 pF on VBNH,
 * which xsbh joins to VBNC in the high range only, gives 51 deg and leaves the
 * low range's replica loop unloaded (design notes, section 38).
-xcvbn VSS  VBNH VSS VSS sg13_hv_nmos w=20u l=11u as=6.8p ad=6.8p ps=40.68u pd=40.68u
+xcvbn VSS  VBNH VSS VSS sg13_hv_nmos w=20u l=11u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u
 
 * ------------------------------------------------------------------------------
 * VBB and VBNC, low range
 * ------------------------------------------------------------------------------
 * VBB biases the booster's load in the core. It hangs on the start-up diode
 * NSD, not on VBP, whose settling after a wake is set by its gate load.
-xbbn  VBB  NSD  BBS VSS sg13_hv_nmos w=12u l=4u   as=4.08p ad=4.08p ps=24.68u pd=24.68u
+xbbn  VBB  NSD  BBS VSS sg13_hv_nmos w=12u l=4u ng=2 as=4.08p ad=2.04p ps=24.68u pd=12.34u
 xbbs  BBS  RLO  VSS VSS sg13_hv_nmos w=4u  l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xbbd  VBB  VBB  VDD VDD sg13_hv_pmos w=10u l=1u   as=3.4p ad=3.4p ps=20.68u pd=20.68u
 
@@ -127,18 +133,26 @@ xmnr  NR   VBN  VSS VSS sg13_hv_nmos w=24u l=8u   ng=2 as=8.16p ad=4.56p ps=49.3
 * One unit into 5/8 gives the 40 uA density of an 8/8 sink, and the low range
 * adds 15/8 for the 10 uA density.
 xmpa  PA   VBP  VDD VDD sg13_hv_pmos w=10u l=1u   as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xmpac VBA  VBPC PA  VDD sg13_hv_pmos w=40u l=0.4u as=13.6p ad=13.6p ps=80.68u pd=80.68u
+xmpac VBA  VBPC PA  VDD sg13_hv_pmos w=40u l=0.4u ng=2 as=13.6p ad=7.6p ps=81.36u pd=40.76u
 xmba1 VBA  VBA  VSS VSS sg13_hv_nmos w=5u  l=8u   as=1.7p  ad=1.7p  ps=10.68u pd=10.68u
-xmba2 BA2  VBA  VSS VSS sg13_hv_nmos w=15u l=8u   as=5.1p  ad=5.1p  ps=30.68u pd=30.68u
+* 15/8 is three units of 5/8, drawn interdigitated with xmba1.
+xmba2  BA2 VBA  VSS VSS sg13_hv_nmos w=5u  l=8u   as=1.7p  ad=1.7p  ps=10.68u pd=10.68u
+xmba2b BA2 VBA  VSS VSS sg13_hv_nmos w=5u  l=8u   as=1.7p  ad=1.7p  ps=10.68u pd=10.68u
+xmba2c BA2 VBA  VSS VSS sg13_hv_nmos w=5u  l=8u   as=1.7p  ad=1.7p  ps=10.68u pd=10.68u
 xsba  VBA  RLO  BA2 VSS sg13_hv_nmos w=4u  l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * ------------------------------------------------------------------------------
 * Wake kick
 * ------------------------------------------------------------------------------
-* For about 60 ns after EN rises, extra current pulls VBP down and VBN up,
+* For about 40 ns after EN rises, extra current pulls VBP down and VBN up,
 * because 25 uA alone slews their unit gates in over 150 ns. The diodes take
-* over as the kick fades, so its size needs no trim.
-xkdn  KDB  ENL VSS VSS sg13_hv_nmos w=0.5u l=30u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* over as the kick fades. The kick also lifts NSD, so VBPC comes down with VBP
+* and the IREF diode's cascode conducts early: a late VBPC let the reference
+* drive VBP 0.1 V past its level, and the high range's units were still 2%
+* off 255 ns after EN. The length of xkdn and the capacitance of KDB, its
+* drawn wiring included (about 70 fF), set the kick's width, which the high
+* range's VBN needs within a few ns. Retune xkdn after a change near KDB.
+xkdn  KDB  ENL VSS VSS sg13_hv_nmos w=0.5u l=11u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xkdp  KDB  ENL VDD VDD sg13_hv_pmos w=2u   l=0.4u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xkdc  VSS  KDB VSS VSS sg13_hv_nmos w=6u   l=6u   as=2.04p ad=2.04p ps=12.68u pd=12.68u
 xkbp1 KICKB ENL VDD VDD sg13_hv_pmos w=1u  l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -149,6 +163,7 @@ xkip  KICK KICKB VDD VDD sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=
 xkin  KICK KICKB VSS VSS sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xkvbp VBP  KICK  VSS VSS sg13_hv_nmos w=1u l=6u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xkvbn VBN  KICKB VDD VDD sg13_hv_pmos w=2.5u l=6u as=0.85p ad=0.85p ps=5.68u pd=5.68u
+xknsd NSD  KICKB VDD VDD sg13_hv_pmos w=2u   l=6u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * ------------------------------------------------------------------------------
 * Power-down clamps
@@ -167,18 +182,5 @@ xcbb1 VBB  ENL VDD VDD sg13_hv_pmos w=2u  l=0.4u  as=0.68p ad=0.68p ps=4.68u pd=
 xcbb2 VBB  RLO VDD VDD sg13_hv_pmos w=2u  l=0.4u  as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xcbns VBNS ENB VSS VSS sg13_hv_nmos w=1u  l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xcba  VBA  ENB VSS VSS sg13_hv_nmos w=1u  l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-
-* ------------------------------------------------------------------------------
-* Wire estimates
-* ------------------------------------------------------------------------------
-cw_vbp  VBP  VSS 80f
-cw_vbpc VBPC VSS 80f
-cw_vbpm VBPM VSS 80f
-cw_vbn  VBN  VSS 80f
-cw_vbnc VBNC VSS 80f
-cw_vbns VBNS VSS 80f
-cw_vba  VBA  VSS 40f
-cw_vxr  VXREF VSS 40f
-cw_vbb  VBB  VSS 40f
 
 .ends camsi_bias

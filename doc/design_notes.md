@@ -1069,3 +1069,48 @@ camsi_schematic's new fault 57 s, and the spec runs of camsi and
 camsi_every_corner 50 s and 54 s more; the cause of the last two was not
 traced. Every corner of every row was run.
 
+
+## 40 Drawn bias block and its settling row
+
+camsi_bias is drawn by layout/camsi_bias.py in seven rows, each in its own
+tie ring, with the follower xmxf in a well of its own on VXREF. The replica
+units face and finger as the core units they copy. xmba2 is three 5/8 units
+beside xmba1, xmbm1 three 0.8/0.4 units beside xmbm2, and the NSD diode two
+6/4 halves around the replica's sink xrci, each ratio row with dummies at
+both ends. In the high range VBNC comes from the diode xmbn1 at xmpb's
+current, in the low range from the replica of MB and one MC1 unit, whose
+density against the core's booster (xrb to xmb and xrbl to xmbl, 1:4) is
+kept by equal finger widths; the replica's own current is set inside the
+block by the 1:2 mirror of xrci on the NSD diode. The wire-estimate
+capacitors of the schematic are gone.
+
+The row on the block alone (signoff/camsi_bias.toml, benches/bias_settle.sp)
+reads the current of one leg unit and one sink unit, loaded by every gate
+that the bias nets drive in the core and camsi_out plus the core's extracted
+wiring, 255 ns after EN against the mean over 4.5 to 5 us. With the first
+landing's kick the high range read 2.17%, 1.18% and 3.71% (tt, slow_cold,
+fast_hot, schematic) against a limit of 0.25%, and the low range 0.014% at
+worst. VBPC stayed at VDD for about 70 ns, because NSD only rises once VBP
+is a threshold below VDD, so the IREF diode's cascode was off while the
+reference kept pulling VBP down, 0.45 V past its level at tt.
+
+| Attempt                                             | tt     | slow_cold | fast_hot |
+|-----------------------------------------------------|--------|-----------|----------|
+| kick of 38 ns (xkdn 0.5/15) alone                   | 1.05%  | not run   | not run  |
+| 1/6 kick on NSD, xkdn 0.5/15                        | 0.175% | 0.258%    | 0.222%   |
+| 2/6 kick on NSD (xknsd), xkdn 0.5/17                | 0.060% | 0.082%    | 0.143%   |
+
+The figures are the high range's, on the schematic (scratch decks and `sim`,
+2026-12-25). The third was kept. Drawn, KDB carries about 70 fF of wiring,
+which widened the kick and read 1.10% at tt, so xkdn is 0.5/11 in the drawn
+block. `signoff run signoff/camsi_bias.toml` then reads 0.048%, 0.104% and
+0.153% in the high range and under 0.001% in the low range, with zero DRC
+errors and an LVS match. The schematic alone, without that wiring, reads
+0.83%, 0.28% and 1.23% in the high range, so a configuration that simulates
+camsi_bias from its schematic sees a kick that is too short. The kick is a
+fixed width and its margin is about 0.1%.
+
+Without xkvbp (scratch copy, schematic and drawing) the row reads 5.12% at tt
+in the high range, against 0.048%. With the new kick, wake_lo reads 314.5 ns
+at tt and the power-down current 17.97 nA at fast_hot, 85 C (`sim` wake and
+pd of signoff/camsi.toml, bias schematic), against 374.5 ns and 17.9 nA.
