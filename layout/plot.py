@@ -87,8 +87,12 @@ def plot_blocks(files, out):
             sys.exit(f"plot.py: {gds} holds no cell {gds.stem}")
         box = layout.cell(gds.stem).dbbox()
         sizes.append((box.width(), box.height()))
-    space = 30
+    # a narrow block still takes room for its name
+    space, room = 30, 120
     scale = (WIDTH - space * (len(files) + 1)) / sum(w * 1.02 for w, _ in sizes)
+    for _ in range(3):
+        extra = sum(max(room - w * 1.02 * scale, 0) for w, _ in sizes)
+        scale = (WIDTH - space * (len(files) + 1) - extra) / sum(w * 1.02 for w, _ in sizes)
     pictures = [render(gds, gds.stem, max(round(w * 1.02 * scale), 8))[0]
                 for gds, (w, _) in zip(files, sizes)]
     tallest = max(picture.height for picture in pictures)
@@ -100,7 +104,7 @@ def plot_blocks(files, out):
         image.paste(picture, (x, BAND + tallest - picture.height))
         draw.text((x, BAND + tallest + 8), gds.stem, fill="black", font=font)
         draw.text((x, BAND + tallest + 30), f"{w:.0f} x {h:.0f} um", fill="black", font=font)
-        x += picture.width + space
+        x += max(picture.width, room) + space
     total = sum(w * h for w, h in sizes)
     fields = {"commit": commit(), "cell": "camsi_blocks",
               "size": f"{sum(w for w, _ in sizes):.1f} x {max(h for _, h in sizes):.1f} um"}
