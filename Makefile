@@ -14,7 +14,7 @@ ALL_GDS     := $(BLOCKS:%=build/gds/%.gds)
 RANGE       ?= hi
 CORNER      ?= tt
 
-# make check signs off every configuration in signoff/, the drawn blocks first.
+# make check signs off every configuration in signoff/.
 # A configuration run by hand lives elsewhere (crossings/); one left in
 # signoff/ but not named here stops make.
 CONFIGS := signoff/camsi_core.toml \
@@ -211,12 +211,31 @@ $(DATASHEET_RUNS)/wake/spec/values.csv: benches/wake.sp $(DATASHEET_DEPS) | $(PY
 test: $(PYTHON_READY)
 	$(PYTHON) -m pytest -q tests
 
+# The drawn blocks' runs are light, so they go in the background beside the
+# whole circuit's, which fills the idle cores at the end of each of its runs.
+# Their logs are printed once every run is done.
+BLOCK_CONFIGS := $(filter-out signoff/camsi.toml signoff/camsi_every_corner.toml signoff/camsi_schematic.toml,$(CONFIGS))
+WHOLE_CONFIGS := $(filter-out $(BLOCK_CONFIGS),$(CONFIGS))
+
 check: test rules $(ALL_GDS)
 	$(need_pdk_root)
 	@status=0; \
-	for config in $(CONFIGS); do \
+	mkdir -p build/check; \
+	for config in $(BLOCK_CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  rm -f build/check/$$name.log build/check/$$name.status; \
+	  { $(SIGNOFF) run $$config > build/check/$$name.log 2>&1; echo $$? > build/check/$$name.status; } & \
+	done; \
+	for config in $(WHOLE_CONFIGS); do \
 	  echo "== $(SIGNOFF) run $$config"; \
 	  $(SIGNOFF) run $$config || status=1; \
+	done; \
+	wait; \
+	for config in $(BLOCK_CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  echo "== $(SIGNOFF) run $$config"; \
+	  cat build/check/$$name.log; \
+	  test "$$(cat build/check/$$name.status 2>/dev/null)" = 0 || { echo "make check: $$config did not finish with status 0" >&2; status=1; }; \
 	done; \
 	echo "== signoff/pending"; \
 	cat signoff/pending; \

@@ -3,7 +3,7 @@ thd: held output of a 437.5 kHz full-scale tone, 64 coherent samples
 * thd.sp    Distortion of the held output, 64 coherent samples
 * ==============================================================================
 * 437.5 kHz is 7 cycles in 64 samples at 4 MHz. The first hold that counts
-* ends at 2.5 us, after the wake at 200 ns and 2 us of settling.
+* ends at 1.25 us, after the wake at 200 ns and about 0.6 us of settling.
 
 .include ../ip/camsi.spice
 .include parts/photodiode.spice
@@ -41,12 +41,13 @@ ipd   VPD PDA sin({ibias/2} {ibias/2} 437.5k 0 0 0)
 .control
 save i(v.xnext.vsense)
 * Steps of at most 1 ns: the held samples read as with 0.5 ns, THD to 0.01 dB
-* (design notes, section 35).
-tran 1n 18.3u
+* (design notes, section 35). The record starts 1.05 us after EN, where the
+* low range's THD at fast_hot reads as with a 2.3 us lead (section 42).
+tran 1n 17.05u
 let iout = i(v.xnext.vsense)
 settype notype iout
 write thd.raw iout
-meas tran iout_mean avg i(v.xnext.vsense) from=2.3u to=18.25u
+meas tran iout_mean avg i(v.xnext.vsense) from=1.05u to=17u
 .endc
 
 .end

@@ -802,3 +802,63 @@ architecture, so no fresh review was held.
      - A listed miss in signoff/pending, with its figures (notes section
        39); no design change.
      - fault of signoff/camsi_every_corner.toml
+
+12 Findings carried by the drawn blocks
+=======================================
+
+R18, R19 and R22 were found by the fresh reviewer of the track-loop plan
+(section 6) and are closed by the drawing of camsi_bias, camsi_out,
+camsi_clk and camsi_wake. "Sign-off run" below is ``make check`` of
+2026-12-25 with all five blocks drawn and extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 10 30 16
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R18
+     - A camsi_bias row in volts passes the wake miss, where 4 mV on VBP
+       moves the held sample by 2.4%, and on the block alone VBP loses the
+       core's gate load.
+     - serious
+     - Row bias_settle_255ns in current: a leg unit and a sink unit,
+       loaded by every core and camsi_out gate on the bias nets and the
+       core's extracted wiring, within 0.25% of their settled current
+       255 ns after EN. The first drawn block read 2.17% to 3.71% in the
+       high range; a kick on NSD and a shorter kick bring it to 0.153% at
+       worst (fast_hot), and without the VBP kick it reads 5.12% at tt
+       (scratch copy; design notes, section 40).
+     - bias_settle of signoff/camsi_bias.toml, sign-off run
+   * - R19
+     - A camsi_out row comparing OUT's current with X's holds by
+       Kirchhoff's law whatever the amplifier does.
+     - serious
+     - Row out_x_band on V(X) - VXREF within 45 mV, the regulated
+       cascode's 0.05% of I over the held sample's 0.0011% of I a mV, at
+       OUT of 0.85 and 1.6 V, dark and full scale, both ranges, X fed from
+       a cascoded replica of M6/M7 and MC3. It reads 4.58 mV at worst
+       (fast_hot), and +888.6 mV with the input pair swapped (scratch copy).
+       A tail ten times weaker does not move X's level and passes this
+       row; the loop's speed is judged by rgc_phase_margin and
+       acquisition_lo of signoff/camsi.toml, where no such fault is planted
+       (design notes, section 41).
+     - out_band of signoff/camsi_out.toml, sign-off run
+   * - R22
+     - The inverted range select patched only camsi_wake's schematic, so
+       once the block was drawn its patched netlist would never be
+       simulated, and ``make gds`` drew only the core.
+     - serious
+     - Both faults on the drawn small blocks (range_select_inverted and
+       phi_waits_on_phib_request) patch the drawing's size table too and
+       rebuild with build = "make gds", which now draws every block. Each
+       was applied, drawn and matched in LVS on a clean copy. They are
+       planted against wake_edges and clock_gap of the blocks' own
+       configurations, which catch them (wake_edges 99.5 ns, clock_gap
+       -0.02 to 0.03 ns over the three corners, sign-off run), and stay
+       where they were before.
+     - faults of signoff/camsi_wake.toml, camsi_clk.toml, camsi.toml and
+       camsi_every_corner.toml, sign-off run

@@ -7,7 +7,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from drawing import DIFF_SIDE, GATE_SIDE, TRACK, UNIT_GAP, Block, bounds, snap  # noqa: E402
+from drawing import DIFF_SIDE, GAP, GATE_SIDE, POWER, RING_GAP, TRACK, UNIT_GAP, Block, bounds, snap  # noqa: E402
 
 # ------------------------------------------------------------------------------
 # Device sizes
@@ -75,8 +75,11 @@ TOPVIA1   = (125, 0)
 TOPMETAL1 = (126, 0)
 
 block = Block("camsi_out", DEVICES)
-rect, via, channel, row, riser = block.rect, block.via, block.channel, block.row, block.riser
-span, finger, Device = block.span, block.finger, block.device
+rect, riser, span, Device, Track = block.rect, block.riser, block.span, block.device, block.track
+tracks = block.tracks
+
+RING_SPAN = 2.0     # between the substrate ring and the well ring
+CLEAR     = 0.45    # riser via to a tap of the same track
 
 
 def square(layer, x, y, half):
@@ -94,85 +97,196 @@ def topvia1(x, y):
     square(M5, x, y, 0.4)
 
 
+def lanes(y, rows):
+    # Tracks stacked upward from y, one row of nets a height. Nets that share
+    # a height are used in separate stretches of the row. A name after a
+    # colon tells apart two stretches of one net.
+    found = {}
+    for names in rows:
+        width = POWER if names[0].startswith(("VSS", "VDD")) else TRACK
+        y += width / 2
+        for name in names:
+            track = Track(name.split(":")[0], snap(y), width)
+            tracks.append(track)
+            found[name] = track
+        y += width / 2 + GAP
+    return found, y - GAP
+
+
+def nets(found, *names):
+    return {name.split(":")[0]: [found[name]] for name in names}
+
+
+def link(net, x, *links, ends=()):
+    x = snap(x)
+    for track in links:
+        for tap in track.taps:
+            assert abs(tap - x) >= CLEAR, f"{net} riser at {x} meets a tap at {tap}"
+    riser(net, x, *links, ends=ends)
+
+
+def apart(tracks):
+    heights = {}
+    for track in tracks:
+        if track.xs:
+            heights.setdefault(track.y, []).append((min(track.xs) - 0.3, max(track.xs) + 0.3, track.net))
+    for y, spans in heights.items():
+        spans.sort()
+        for (_, end, net), (start, _, other) in zip(spans, spans[1:]):
+            assert start - end >= 0.3, f"{net} and {other} meet at y = {y}"
+
+
+def ring_tap(track, outer, hole, side):
+    # one side of a tie ring only, so the track stays out of the far side
+    track.tap(snap((outer[side] + hole[side]) / 2))
+
+
 # ==============================================================================
 # N: amplifier NMOS
 # ==============================================================================
+# One row, every device hung from the top so that drains reach the diffusion
+# channel without long Metal1. The tail and clamp stand left of the pair, the
+# clears and the output mirror right of it, under the load array.
 
-N_X = 0.0
 N_Y = 0.0
-PAIR = span("xsense_a") + UNIT_GAP
-RISERS = ["X", "LEFT", "RIGHT", "MIRROR", "GATE", "ENABLE", "ENB", "LEFT_LOAD", "RIGHT_LOAD"]
 
-ch_ng, y = channel(N_Y, ["VSS", "VBA", "X", "VXREF", "MIRROR", "GATE", "ENABLE", "ENB"])
-y_n = y + GATE_SIDE
+ng, y = lanes(N_Y, [("VSS",), ("ENB",), ("ENABLE",), ("VBA", "X"), ("GATE:clamp", "VXREF")])
+n_band = max(block.finger(name) for name in DEVICES if DEVICES[name][0] == "n")
+n_top = snap(y + GATE_SIDE + n_band)
 
-# small switches on the left, then the riser corridor, the pair, the tail
-# and the output mirror
-n_small = row(["xinvn", "xclrl", "xclrr", "xclrt", "xclrm", "xclampen", "xclamp"],
-              N_X, 0, y_n, False, gap=1.6)
-corridor = snap(n_small[-1].x + n_small[-1].width + 1.6)
-pair_x = snap(corridor + 0.6 * len(RISERS) + 1.0)
-pair = row(["dpair_l", "xsense_a", "xref_a", "xref_b", "xsense_b", "dpair_r"],
-           pair_x, PAIR, y_n, False)
-pair_centre = snap(pair_x + 3 * PAIR - UNIT_GAP / 2)
-rest = row(["xtail"], pair[-1].x + pair[-1].width + 1.6, 0, y_n, False)
-rest += row(["xdiode", "xsink"], rest[-1].x + rest[-1].width + 1.6,
-            span("xdiode") + UNIT_GAP, y_n, False)
-n_devices = n_small + pair + rest
-n_band = max(d.finger for d in n_devices)
+ORDER = [("xtail", 1.6, False), ("xclamp", 1.0, True), ("xclampen", 1.0, True), ("xclrt", 1.0, False),
+         ("dpair_l", UNIT_GAP, False), ("xsense_a", UNIT_GAP, False), ("xref_a", UNIT_GAP, False),
+         ("xref_b", UNIT_GAP, True), ("xsense_b", UNIT_GAP, True), ("dpair_r", 1.0, False),
+         ("xclrl", 1.0, False), ("xclrm", 1.0, False), ("xdiode", 1.0, True), ("xsink", 1.0, False),
+         ("xclrr", 1.0, False), ("xinvn", 1.0, False)]
+n = {}
+x = 0.0
+for name, gap, swap in ORDER:
+    n[name] = Device(name, snap(x), snap(n_top - block.finger(name)), False, swap)
+    x += span(name) + gap
 
-ch_nd, y_nd = channel(y_n + n_band + DIFF_SIDE - TRACK / 2,
-                      ["TAIL", "LEFT", "RIGHT", "MIRROR", "GATE", "CLAMP", "ENABLE", "VSS"])
-for device in n_devices:
-    device.connect({}, ch_nd, ch_ng)
+nd, y_nd = lanes(n_top + DIFF_SIDE - TRACK / 2,
+                 [("VSS",),
+                  ("TAIL", "MIRROR", "GATE:sink", "RIGHT:clear", "ENABLE"),
+                  ("GATE:clamp", "CLAMP", "LEFT"),
+                  ("RIGHT",)])
 
-n_inner = bounds([d.box() for d in n_devices] + [(N_X, N_Y, N_X, y_nd)])
-n_outer, n_hole = block.well("p", n_inner)
-for track in block.tracks:
-    if track.net == "VSS":
-        block.to_ring(track, n_outer, n_hole)
-n_tracks = list(block.tracks)
+# The diode and sink gates meet on a short track of their own under the pair
+# of devices, rather than in the gate channel.
+diode = n["xdiode"]
+mirror_gate = Track("MIRROR", snap(diode.y - GATE_SIDE - TRACK / 2), TRACK)
+tracks.append(mirror_gate)
+
+n_gates = {net: [track] for net, track in ng.items() if ":" not in net}
+n_gates["GATE"] = [ng["GATE:clamp"]]
+n_gates["MIRROR"] = [mirror_gate]
+for name, device in n.items():
+    if name == "xclamp":
+        diffusion = nets(nd, "VSS", "GATE:clamp", "CLAMP")
+    elif name == "xsink":
+        diffusion = nets(nd, "VSS", "GATE:sink")
+    elif name == "xclrr":
+        diffusion = nets(nd, "VSS", "RIGHT:clear")
+    else:
+        diffusion = nets(nd, "VSS", "TAIL", "MIRROR", "CLAMP", "LEFT", "RIGHT", "ENABLE")
+    device.connect({}, diffusion, n_gates)
 
 # ==============================================================================
 # P: pass device, loads and PMOS switches
 # ==============================================================================
-# The pass device stands over the pair, which keeps X short from its source
-# strips to the sense gate.
+# The loads stand over the output mirror and the pass device over the left
+# half of the pair. Both face their diffusion channel down towards the NMOS,
+# so LEFT, RIGHT and MIRROR cross the rings on short risers.
 
-P_Y = n_outer[3] + 5.0
 LOAD = span("xloadl_a") + 1.2
+LOADS = [("dload_l", False), ("xloadr_a", False), ("xcopyr_a", False), ("xloadl_a", False),
+         ("xcopyl_a", False), ("xcopyl_b", True), ("xloadl_b", True), ("xcopyr_b", True),
+         ("xloadr_b", True), ("dload_r", False)]
 
-ch_pg, y = channel(P_Y, ["VDD", "GATE", "LEFT_LOAD", "RIGHT_LOAD", "ENB", "ENABLE"])
-y_p = y + GATE_SIDE
-p_small = row(["xinvp", "xoffg", "xoffl", "xoffr", "xlinkl", "xlinkr"], N_X, 0, y_p, False,
-              gap=2.0)
-xpass = Device("xpass", snap(pair_centre - span("xpass") / 2), snap(y_p), False)
-loads = row(["dload_l", "xloadl_a", "xcopyl_a", "xloadr_a", "xcopyr_a",
-             "xcopyr_b", "xloadr_b", "xcopyl_b", "xloadl_b", "dload_r"],
-            xpass.x + xpass.width + 2.0, LOAD, y_p, False)
-p_devices = p_small + [xpass] + loads
-p_band = max(d.finger for d in p_devices)
+# MIRROR rises between the clear and diode drains, and the two halves of the
+# left copy sit either side of that riser.
+mirror_x = snap((n["xclrm"].columns[1][0] + diode.columns[0][0]) / 2)
+load_x = snap(mirror_x - 4.5 * LOAD - span("xcopyl_a") / 2)
+pass_x = snap(n["dpair_l"].x - 6.5)
 
-ch_pd, y_pd = channel(y_p + p_band + DIFF_SIDE - TRACK / 2,
-                      ["OUT", "X", "LEFT", "RIGHT", "MIRROR", "GATE", "LEFT_LOAD", "RIGHT_LOAD",
-                       "ENABLE", "VDD"])
-for device in p_devices:
-    device.connect({}, ch_pd, ch_pg)
+# ENABLE and ENB rise right of both rows, GATE left of the pass device
+enable_x = snap(max(load_x + 10 * LOAD, n["xinvn"].x + span("xinvn")) + 0.8)
+enb_x = snap(enable_x + 0.6)
+clamp_x = snap(n["xclamp"].x - 0.6)
 
-p_inner = bounds([d.box() for d in p_devices] + [(N_X, P_Y, N_X, y_pd)])
+n_inner = bounds([d.box() for d in n.values()] + [(N_Y, N_Y, enb_x + 0.5, y_nd)])
+n_outer, n_hole = block.well("p", n_inner)
+block.to_ring(ng["VSS"], n_outer, n_hole)
+block.to_ring(nd["VSS"], n_outer, n_hole)
+
+P_Y = n_outer[3] + RING_SPAN + 1.0 + RING_GAP
+pd, y = lanes(P_Y, [("VDD",), ("RIGHT", "OUT"), ("LEFT", "X"), ("MIRROR", "GATE:a", "GATE:b")])
+p_row = snap(y + DIFF_SIDE)
+
+xpass = Device("xpass", pass_x, p_row, True)
+loads = {}
+for i, (name, swap) in enumerate(LOADS):
+    loads[name] = Device(name, snap(load_x + i * LOAD), p_row, True, swap)
+load_top = p_row + block.finger("xloadl_a")
+
+pm, y = lanes(load_top + GATE_SIDE - TRACK / 2,
+              [("VDD",), ("RIGHT_LOAD",), ("GATE:off", "LEFT:link", "RIGHT:link", "ENABLE:inv"),
+               ("LEFT_LOAD",)])
+s_row = snap(y + DIFF_SIDE)
+
+# Switches sit between the load gate straps, one a gap, so that their
+# columns keep clear of the straps that pass up to LEFT_LOAD.
+SWITCHES = {"xoffg": 2, "xlinkl": 3, "xoffl": 4, "xlinkr": 6, "xoffr": 7, "xinvp": 8}
+switches = {}
+for name, slot in SWITCHES.items():
+    strap = loads[LOADS[slot][0]].gate_x
+    switches[name] = Device(name, snap(strap + LOAD / 2 - span(name) / 2), s_row, True)
+s_top = s_row + max(block.finger(name) for name in SWITCHES)
+
+pt, y = lanes(s_top + GATE_SIDE - TRACK / 2, [("ENB",), ("ENABLE",)])
+gate_y = snap(max(y + GAP + TRACK / 2, xpass.top + GATE_SIDE))
+top_gate = Track("GATE", gate_y, TRACK)
+tracks.append(top_gate)
+y_top = gate_y + TRACK / 2
+
+xpass.connect({}, nets(pd, "OUT", "X"), {"GATE": [top_gate]})
+load_gates = nets(pm, "VDD", "RIGHT_LOAD", "LEFT_LOAD")
+for name, device in loads.items():
+    diffusion = nets(pd, "VDD", "RIGHT", "LEFT", "MIRROR")
+    if name == "xcopyr_a":
+        diffusion["GATE"] = [pd["GATE:a"]]
+    if name == "xcopyr_b":
+        diffusion["GATE"] = [pd["GATE:b"]]
+    device.connect({}, diffusion, load_gates)
+for device in switches.values():
+    device.connect({}, nets(pm, "VDD", "RIGHT_LOAD", "LEFT_LOAD", "GATE:off", "LEFT:link",
+                           "RIGHT:link", "ENABLE:inv"), nets(pt, "ENB", "ENABLE"))
+
+p_devices = [xpass] + list(loads.values()) + list(switches.values())
+p_inner = bounds([d.box() for d in p_devices] + [(clamp_x - 0.5, P_Y, enb_x + 0.5, y_top)])
 p_outer, p_hole = block.well("n", p_inner)
-for track in block.tracks[len(n_tracks):]:
-    if track.net == "VDD":
-        block.to_ring(track, p_outer, p_hole)
+block.to_ring(pd["VDD"], p_outer, p_hole)
+ring_tap(pm["VDD"], p_outer, p_hole, 2)
 
 # ==============================================================================
-# Risers between the channels, in the corridor left of the pair
+# Risers
 # ==============================================================================
 
-channels = [ch_ng, ch_nd, ch_pg, ch_pd]
-for i, net in enumerate(RISERS):
-    links = [ch[net][0] for ch in channels if net in ch]
-    riser(net, snap(corridor + 0.5 + 0.6 * i), *links)
+pair_right = (n["xref_a"].columns[1][0] + n["xref_b"].columns[0][0]) / 2
+left_x = switches["xlinkl"].columns[0][0] + 0.57
+right_x = n["xclrr"].columns[1][0] + 0.5
+x_riser = xpass.columns[10][0]
+
+link("MIRROR", mirror_x, mirror_gate, nd["MIRROR"], pd["MIRROR"])
+link("LEFT",   left_x, nd["LEFT"], pd["LEFT"], pm["LEFT:link"])
+link("RIGHT",  pair_right, nd["RIGHT"], pd["RIGHT"])
+link("RIGHT",  right_x, nd["RIGHT:clear"], pd["RIGHT"], pm["RIGHT:link"])
+link("X",      x_riser, ng["X"], pd["X"])
+link("GATE",   clamp_x, ng["GATE:clamp"], nd["GATE:clamp"], top_gate)
+link("GATE",   loads["xcopyr_a"].columns[1][0] - 0.5, pd["GATE:a"], pm["GATE:off"], top_gate)
+link("GATE",   loads["xcopyr_b"].columns[0][0] + 0.5, nd["GATE:sink"], pd["GATE:b"], top_gate)
+link("ENABLE", enable_x, ng["ENABLE"], nd["ENABLE"], pm["ENABLE:inv"], pt["ENABLE"])
+link("ENB",    enb_x, ng["ENB"], pt["ENB"])
 
 # ==============================================================================
 # Compensation capacitor
@@ -181,7 +295,7 @@ for i, net in enumerate(RISERS):
 # on Metal5 from the right, each down to its Metal2 track on a riser.
 
 MIM_X = snap(max(n_outer[2], p_outer[2]) + 6.0)
-MIM_Y = snap(ch_pd["GATE"][0].y - 7.0)
+MIM_Y = snap(gate_y - 7.0)
 block.place("cmim_w14_l14", MIM_X, MIM_Y)
 
 mid = MIM_Y + 7.0
@@ -191,23 +305,24 @@ topvia1(gate_x, mid)
 rect(M5, gate_x - 0.4, mid - 1.9, gate_x + 0.4, mid)
 via4(gate_x, mid - 1.5)
 rect(M4, gate_x - 0.3, mid - 3.3, gate_x + 0.3, mid - 1.5)
-riser("GATE", gate_x, ch_pd["GATE"][0], ends=[snap(mid - 3.0)])
+riser("GATE", gate_x, top_gate, ends=[snap(mid - 3.0)])
 
 vdd_x = snap(MIM_X + 15.8)
 via4(snap(MIM_X + 14.3), mid)
 rect(M4, MIM_X + 14.0, mid - 0.3, vdd_x + 0.3, mid + 0.3)
-riser("VDD", vdd_x, ch_pd["VDD"][0], ends=[mid])
+riser("VDD", vdd_x, pm["VDD"], ends=[mid])
 
 # ==============================================================================
 # Labels and output
 # ==============================================================================
 
+apart(tracks)
 labels = [
-    ("VDD",    ch_pd["VDD"][0]),    ("VSS",    ch_nd["VSS"][0]),
-    ("X",      ch_pd["X"][0]),      ("OUT",    ch_pd["OUT"][0]),
-    ("VBA",    ch_ng["VBA"][0]),    ("VXREF",  ch_ng["VXREF"][0]),
-    ("ENB",    ch_ng["ENB"][0]),    ("GATE",   ch_pd["GATE"][0]),
-    ("TAIL",   ch_nd["TAIL"][0]),   ("LEFT",   ch_nd["LEFT"][0]),
-    ("RIGHT",  ch_nd["RIGHT"][0]),  ("MIRROR", ch_nd["MIRROR"][0]),
+    ("VDD",    pd["VDD"]),    ("VSS",    nd["VSS"]),
+    ("X",      pd["X"]),      ("OUT",    pd["OUT"]),
+    ("VBA",    ng["VBA"]),    ("VXREF",  ng["VXREF"]),
+    ("ENB",    ng["ENB"]),    ("GATE",   top_gate),
+    ("TAIL",   nd["TAIL"]),   ("LEFT",   nd["LEFT"]),
+    ("RIGHT",  nd["RIGHT"]),  ("MIRROR", nd["MIRROR"]),
 ]
 block.write(labels)

@@ -1069,7 +1069,6 @@ camsi_schematic's new fault 57 s, and the spec runs of camsi and
 camsi_every_corner 50 s and 54 s more; the cause of the last two was not
 traced. Every corner of every row was run.
 
-
 ## 40 Drawn bias block and its settling row
 
 camsi_bias is drawn by layout/camsi_bias.py in seven rows, each in its own
@@ -1114,3 +1113,68 @@ Without xkvbp (scratch copy, schematic and drawing) the row reads 5.12% at tt
 in the high range, against 0.048%. With the new kick, wake_lo reads 314.5 ns
 at tt and the power-down current 17.97 nA at fast_hot, 85 C (`sim` wake and
 pd of signoff/camsi.toml, bias schematic), against 374.5 ns and 17.9 nA.
+
+## 41 Drawn output stage, clock driver and wake buffers
+
+camsi_out is drawn by layout/camsi_out.py. The input pair stands ABBA in
+5/1 halves between dummies, the loads and their copies in 1.5/0.6 halves
+about one centroid, and the pass device directly over the pair, which
+keeps X short. The 14 x 14 um MIM sits beside the PMOS group with GATE on
+its top plate. Its row (signoff/camsi_out.toml, benches/out_band.sp) holds
+V(X) - VXREF within 45 mV at OUT of 0.85 and 1.6 V, dark and full scale,
+both ranges. X is fed from copies of M6/M7 with their degeneration and
+cascodes on VBPM and from MC3 with the memory current below it, and VBA,
+VBPM and VXREF come from diodes and the follower of camsi_bias's own
+devices. The band is the 0.05% of I that the held-error budget gives the
+regulated cascode over the held sample's largest sensitivity to X,
+0.0011% of I a millivolt (core extracted, X moved by 50 mV in the core
+bench, tt, high range; 0.0006% and 0.0004% at slow_cold and fast_hot). At
++45 mV it also leaves 50 mV of the 96 mV saturation margin of M7's
+cascode. The drawn block reads -3.14, +3.14 and -4.58 mV at tt, slow_cold
+and fast_hot, and with the input pair swapped +888.6 mV at tt (scratch
+copy, schematic and drawing). A tail ten times weaker still reads -4.8 mV
+(scratch run, schematic), because it does not move X's level; the
+amplifier's speed and stability are judged by rgc_phase_margin and
+acquisition in the whole circuit.
+
+The first drawing of camsi_out ran the amplifier's inner nets along the
+block's full width, and with every block extracted rgc_phase_margin fell
+from 61.9 degrees (camsi_out on its schematic) to 50.95 degrees at
+fast_hot in the high range (`sim` stb of signoff/camsi.toml on scratch
+copies, 2026-12-25). Capacitors of the extracted sizes added to the
+schematic gave 47.8 degrees, MIRROR's 37 fF alone 56.4 degrees, and X's
+and GATE's wiring none of the loss, so the mirror pole and the load
+diodes' poles had come down to the loop's crossover. camsi_out is now
+drawn with its two diffusion channels facing each other across the tie
+rings, so LEFT, RIGHT and MIRROR reach the loads on risers of about
+12 um, and the load array stands over the output mirror, still about one
+centroid, with the left copies in the middle. The inner nets carry 4 to
+10 fF each (MIRROR 5 fF, LEFT 8 fF, RIGHT 10 fF), the block shrinks from
+95.8 x 66.0 to 80.9 x 53.0 um, and the same stb run reads 62.5 degrees at
+fast_hot and 64.6 and 68.3 degrees at tt in the high and low ranges.
+
+camsi_clk is drawn with each NMOS under its PMOS and the PHIB path the
+mirror image of the PHI path. The late and request nets of the two paths
+swap heights between the two gate channels, so each net's extracted
+wiring equals its twin's within 0.05 fF. The wiring of the long-L delay
+stages (23 and 12.8 fF on the late and delay nets) doubles the gap: the
+row clock_gap of signoff/camsi_clk.toml reads 4.09, 4.01 and 4.09 ns at
+tt, slow_cold and fast_hot, against 2.2 ns on the schematic, which takes
+about 2 ns more of each track and hold phase. The planted
+phi_waits_on_phib_request closes it to 0.0007 ns at tt.
+
+camsi_wake is drawn in the same way, the enable chain beside the range
+chain, with range_b and range_buffered each on a gate track of its own so
+that the planted swap still draws. Its row wake_edges times ENB, RHI and
+RHIB from the midpoint of EN or RANGE until each is within 5% of the
+supply of its rail, into copies of every gate that the three nets drive in
+the core, camsi_bias and camsi_out plus the core's extracted wiring. It
+reads 2.09, 2.41 and 1.93 ns at tt, slow_cold and fast_hot against 10 ns.
+An RHI driver cut to 0.3/0.45 and 0.3/0.4 reads 11.87 ns, and the inverted
+range select 99.5 ns (scratch copies, schematic and drawing, tt).
+
+Both faults on these blocks now patch the drawing's size table as well as
+the schematic and rebuild every GDS (build = "make gds"). Each was applied
+to a clean copy, drawn, and matched in LVS against its patched schematic
+before it was planted.
+
