@@ -1118,8 +1118,8 @@ pd of signoff/camsi.toml, bias schematic), against 374.5 ns and 17.9 nA.
 
 camsi_out is drawn by layout/camsi_out.py. The input pair stands ABBA in
 5/1 halves between dummies, the loads and their copies in 1.5/0.6 halves
-about one centroid, and the pass device directly over the pair, which
-keeps X short. The 14 x 14 um MIM sits beside the PMOS group with GATE on
+about one centroid, and the pass device over the pair, which keeps X
+short. The 14 x 14 um MIM sits beside the PMOS group with GATE on
 its top plate. Its row (signoff/camsi_out.toml, benches/out_band.sp) holds
 V(X) - VXREF within 45 mV at OUT of 0.85 and 1.6 V, dark and full scale,
 both ranges. X is fed from copies of M6/M7 with their degeneration and
