@@ -211,27 +211,32 @@ $(DATASHEET_RUNS)/wake/spec/values.csv: benches/wake.sp $(DATASHEET_DEPS) | $(PY
 test: $(PYTHON_READY)
 	$(PYTHON) -m pytest -q tests
 
-# The drawn blocks' runs are light, so they go in the background beside the
-# whole circuit's, which fills the idle cores at the end of each of its runs.
-# Their logs are printed once every run is done.
-BLOCK_CONFIGS := $(filter-out signoff/camsi.toml signoff/camsi_every_corner.toml signoff/camsi_schematic.toml,$(CONFIGS))
-WHOLE_CONFIGS := $(filter-out $(BLOCK_CONFIGS),$(CONFIGS))
+# The whole circuit's locked configuration runs in front. The others run in
+# two chains beside it at a lower priority, the whole circuit's in one and
+# the drawn blocks' in the other, so they take the cores that the lead
+# leaves idle at the tail of each of its runs. Their logs are printed once
+# every run is done.
+LEAD_CONFIG  := signoff/camsi.toml
+WHOLE_CHAIN  := signoff/camsi_every_corner.toml signoff/camsi_schematic.toml
+BLOCK_CHAIN  := $(filter-out $(LEAD_CONFIG) $(WHOLE_CHAIN),$(CONFIGS))
+BACKGROUND   := $(WHOLE_CHAIN) $(BLOCK_CHAIN)
 
 check: test rules $(ALL_GDS)
 	$(need_pdk_root)
 	@status=0; \
 	mkdir -p build/check; \
-	for config in $(BLOCK_CONFIGS); do \
-	  name=$$(basename $$config .toml); \
-	  rm -f build/check/$$name.log build/check/$$name.status; \
-	  { $(SIGNOFF) run $$config > build/check/$$name.log 2>&1; echo $$? > build/check/$$name.status; } & \
+	rm -f build/check/*.log build/check/*.status; \
+	for chain in "$(WHOLE_CHAIN)" "$(BLOCK_CHAIN)"; do \
+	  for config in $$chain; do \
+	    name=$$(basename $$config .toml); \
+	    nice -n 10 $(SIGNOFF) run $$config > build/check/$$name.log 2>&1; \
+	    echo $$? > build/check/$$name.status; \
+	  done & \
 	done; \
-	for config in $(WHOLE_CONFIGS); do \
-	  echo "== $(SIGNOFF) run $$config"; \
-	  $(SIGNOFF) run $$config || status=1; \
-	done; \
+	echo "== $(SIGNOFF) run $(LEAD_CONFIG)"; \
+	$(SIGNOFF) run $(LEAD_CONFIG) || status=1; \
 	wait; \
-	for config in $(BLOCK_CONFIGS); do \
+	for config in $(BACKGROUND); do \
 	  name=$$(basename $$config .toml); \
 	  echo "== $(SIGNOFF) run $$config"; \
 	  cat build/check/$$name.log; \

@@ -808,7 +808,9 @@ architecture, so no fresh review was held.
 
 R18, R19 and R22 were found by the fresh reviewer of the track-loop plan
 (section 6) and are closed by the drawing of camsi_bias, camsi_out,
-camsi_clk and camsi_wake. "Sign-off run" below is ``make check`` of
+camsi_clk and camsi_wake. L8 and L9 came from building and running the
+drawn blocks; neither altered the architecture, so no fresh review was
+held. "Sign-off run" below is ``make check`` of
 2026-12-25 with all five blocks drawn and extracted.
 
 .. list-table::
@@ -862,3 +864,20 @@ camsi_clk and camsi_wake. "Sign-off run" below is ``make check`` of
        where they were before.
      - faults of signoff/camsi_wake.toml, camsi_clk.toml, camsi.toml and
        camsi_every_corner.toml, sign-off run
+   * - L8
+     - The first drawing of camsi_out ran LEFT, RIGHT and MIRROR across
+       the block's width, 30 to 37 fF each, and with every block extracted
+       rgc_phase_margin fell from 61.9 to 50.95 degrees at fast_hot, high
+       range (scratch runs of the stb bench, 2026-12-25).
+     - moderate
+     - The amplifier is drawn with its two diffusion channels facing each
+       other and the loads over the output mirror, 4 to 10 fF a net;
+       62.5 degrees at worst (design notes, section 41).
+     - rgc_phase_margin of signoff/camsi.toml, sign-off run
+   * - L9
+     - Splitting VBPM's 2.4/0.4 diode into three 0.8/0.4 units beside
+       xmbm2, for matching, lowers M7's saturation margin at ff, 85 C,
+       3.0 V from 96.2 to 82.7 mV (scratch run with one 2.4/0.4 device).
+     - minor
+     - Kept; the row's 50 mV holds (design notes, section 42).
+     - cascode_saturation of signoff/camsi_schematic.toml, sign-off run

@@ -1178,3 +1178,50 @@ the schematic and rebuild every GDS (build = "make gds"). Each was applied
 to a clean copy, drawn, and matched in LVS against its patched schematic
 before it was planted.
 
+
+## 42 Whole circuit from five extracted blocks
+
+signoff/camsi.toml and signoff/camsi_every_corner.toml now name the layout
+of every leaf block, so each row of the whole circuit simulates all five
+blocks extracted. The schematics hold no wire-load capacitors. The wiring
+between the blocks, not drawn yet, is estimated in ip/camsi.spice for a
+floorplan with the bias block above the core, the wake block at its right
+edge, the clock driver under the switch channel and the output stage under
+the core, each line at 0.08 fF/um of Metal2 or Metal3 (Magic's area and
+fringe values of the kit), 4 to 40 fF a net. The figures below come from
+`make check` of 2026-12-25 on commit 8571f7e and are set against those of
+the regulated-input work (entry 39). The table lists every figure that moved
+by more than a tenth of its margin, and its cause.
+
+| Figure                                   | Before       | Now          | Cause |
+|------------------------------------------|--------------|--------------|-------|
+| clock_gap, five corners                  | 2.11 ns      | 4.01 ns      | wiring of the long-L delay stages in the drawn camsi_clk (entry 41) |
+| wake_lo and wake_every_corner            | 374.5 to 434.5 ns | 374.5 ns at every corner | the kick on NSD in camsi_bias (entry 40) |
+| offset_sigma_lo, tt, 30 samples          | 1.21%        | 1.13%        | every extracted netlist deals new draws (entry 36); the expected sigma was not fitted again |
+| cascode_saturation (schematic)           | 96.2 mV      | 82.7 mV      | VBPM's 2.4/0.4 diode is three 0.8/0.4 units beside xmbm2 for matching; with one 2.4/0.4 device again the same bench reads 96.2 mV at ff, 85 C, 3.0 V (scratch run) |
+
+The other rows moved by less: acquisition_lo 41.2 to 43.7 ns,
+acquisition_every_corner 59.2 to 62.8 ns, acquisition_10pf 64.4 to 67.6
+ns (the wider clock gap takes about 2 ns of each track; the rest was not
+traced), held
+error +0.175% to +0.161%, thd_hi -61.17 to -61.18 dBc, thd_lo -56.64 to
+-56.67 dBc, input_pm_every_photodiode 53.66 to 54.11 degrees, power-down
+17.9 to 15.4 nA, model agreement 0.32 to 0.29 dB, rgc_phase_margin 61.7 to
+62.5 degrees (after the redrawn output stage, entry 41), power 3.82 mW.
+
+The THD record now starts with its first hold ending 1.25 us after time
+zero, 1.05 us after EN, instead of 2.5 us. The low range at fast_hot,
+thd_lo's worst case, read -56.66 dBc with both leads (`sim` thd of
+signoff/camsi_every_corner.toml on a copy with the shorter record), and the
+sign-off run reads -56.67 dBc. This takes 1.25 us off each of the seven THD
+runs of a sign-off, the longest decks.
+
+`make check` took 30.5 minutes on 8 cores (198.9 CPU-minutes) with the
+configurations one after another, against 26.5 minutes of its share in the
+CI run of entry 39. The whole circuit's spec runs took 904 s and 464 s,
+against 761 s and 430 s, and the drawn blocks' own configurations add
+about 9 minutes of runs. Most of the whole circuit's time sits at the tail
+of its run, where the model bench's THD deck runs alone for about 5
+minutes. `make check` therefore runs the locked configuration in front and
+the others in two chains beside it at a lower priority, so that they take
+the idle cores.
