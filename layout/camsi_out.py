@@ -7,7 +7,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from drawing import DIFF_SIDE, GAP, GATE_SIDE, POWER, RING_GAP, TRACK, UNIT_GAP, Block, bounds, snap  # noqa: E402
+from drawing import DIFF_SIDE, GAP, GATE_SIDE, RING_GAP, TRACK, UNIT_GAP, Block, bounds, snap  # noqa: E402
 
 # ------------------------------------------------------------------------------
 # Device sizes
@@ -98,19 +98,8 @@ def topvia1(x, y):
 
 
 def lanes(y, rows):
-    # Tracks stacked upward from y, one row of nets a height. Nets that share
-    # a height are used in separate stretches of the row. A name after a
-    # colon tells apart two stretches of one net.
-    found = {}
-    for names in rows:
-        width = POWER if names[0].startswith(("VSS", "VDD")) else TRACK
-        y += width / 2
-        for name in names:
-            track = Track(name.split(":")[0], snap(y), width)
-            tracks.append(track)
-            found[name] = track
-        y += width / 2 + GAP
-    return found, y - GAP
+    found, top = block.lanes(y, rows)
+    return {name: stack[0] for name, stack in found.items()}, top
 
 
 def nets(found, *names):
@@ -123,17 +112,6 @@ def link(net, x, *links, ends=()):
         for tap in track.taps:
             assert abs(tap - x) >= CLEAR, f"{net} riser at {x} meets a tap at {tap}"
     riser(net, x, *links, ends=ends)
-
-
-def apart(tracks):
-    heights = {}
-    for track in tracks:
-        if track.xs:
-            heights.setdefault(track.y, []).append((min(track.xs) - 0.3, max(track.xs) + 0.3, track.net))
-    for y, spans in heights.items():
-        spans.sort()
-        for (_, end, net), (start, _, other) in zip(spans, spans[1:]):
-            assert start - end >= 0.3, f"{net} and {other} meet at y = {y}"
 
 
 def ring_tap(track, outer, hole, side):
@@ -316,7 +294,7 @@ riser("VDD", vdd_x, pm["VDD"], ends=[mid])
 # Labels and output
 # ==============================================================================
 
-apart(tracks)
+block.apart()
 labels = [
     ("VDD",    pd["VDD"]),    ("VSS",    nd["VSS"]),
     ("X",      pd["X"]),      ("OUT",    pd["OUT"]),

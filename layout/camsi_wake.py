@@ -7,7 +7,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from drawing import DIFF_SIDE, GAP, GATE_SIDE, POWER, RING_GAP, TRACK, Block, bounds, snap  # noqa: E402
+from drawing import DIFF_SIDE, GATE_SIDE, RING_GAP, TRACK, Block, bounds, snap  # noqa: E402
 
 # ------------------------------------------------------------------------------
 # Device sizes
@@ -39,38 +39,10 @@ DEVICES = {
 # ------------------------------------------------------------------------------
 
 block = Block("camsi_wake", DEVICES)
-Device, Track, riser, span = block.device, block.track, block.riser, block.span
-tracks = block.tracks
+Device, riser, span, lanes = block.device, block.riser, block.span, block.lanes
 
 SLOT_GAP  = 1.6     # between neighbouring devices, room for two risers
 RING_SPAN = 2.0     # between the substrate ring and the well ring
-
-
-def lanes(y, rows):
-    # Tracks stacked upward from y, one row of nets a height. Nets that share
-    # a height are used in separate stretches of the row, and the check at the
-    # end keeps their tracks apart.
-    found = {}
-    for nets in rows:
-        width = POWER if nets[0] in ("VSS", "VDD") else TRACK
-        y += width / 2
-        for net in nets:
-            track = Track(net, snap(y), width)
-            tracks.append(track)
-            found[net] = [track]
-        y += width / 2 + GAP
-    return found, y - GAP
-
-
-def apart(tracks):
-    heights = {}
-    for track in tracks:
-        if track.xs:
-            heights.setdefault(track.y, []).append((min(track.xs) - 0.3, max(track.xs) + 0.3, track.net))
-    for y, spans in heights.items():
-        spans.sort()
-        for (_, end, net), (start, _, other) in zip(spans, spans[1:]):
-            assert start - end >= 0.3, f"{net} and {other} meet at y = {y}"
 
 
 # ==============================================================================
@@ -176,7 +148,7 @@ link("RHIB",           gap(6) + 0.8)
 # Labels and output
 # ==============================================================================
 
-apart(tracks)
+block.apart()
 labels = [
     ("VDD",            pd["VDD"][0]),            ("VSS",        nd["VSS"][0]),
     ("EN",             ng["EN"][0]),             ("RANGE",      ng["RANGE"][0]),

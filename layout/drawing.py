@@ -124,6 +124,32 @@ class Block:
             y += width / 2 + GAP
         return found, y - GAP
 
+    def lanes(self, y, rows):
+        # Tracks stacked upward from y, one row of nets a height. Nets that
+        # share a height are used in separate stretches of the row, which
+        # apart() checks once they are tapped. A name after a colon tells
+        # apart two stretches of one net.
+        found = {}
+        for names in rows:
+            width = POWER if names[0].split(":")[0] in ("VSS", "VDD") else TRACK
+            y += width / 2
+            for name in names:
+                track = Track(self, name.split(":")[0], snap(y), width)
+                self.tracks.append(track)
+                found[name] = [track]
+            y += width / 2 + GAP
+        return found, y - GAP
+
+    def apart(self):
+        heights = {}
+        for track in self.tracks:
+            if track.xs:
+                heights.setdefault(track.y, []).append((min(track.xs) - 0.3, max(track.xs) + 0.3, track.net))
+        for y, spans in heights.items():
+            spans.sort()
+            for (_, end, net), (start, _, other) in zip(spans, spans[1:]):
+                assert start - end >= 0.3, f"{self.name}: {net} and {other} meet at y = {y}"
+
     def riser(self, net, x, *links, ends=()):
         ys = []
         for track in links:
