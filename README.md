@@ -154,20 +154,20 @@ The model in camsi/model.py writes each held sample as the photocurrent seen
 through a track delay that follows the level, plus a static polynomial,
 settling, droop and noise. Its parameters come from the command bench model
 of signoff/camsi.toml, which runs its own decks on the same cells and the
-THD testbench. At tt the model's THD reads -62.94 dBc against -63.27 dBc on
-the transistors with the core extracted (row model_thd_agreement, 0.32 dB,
-sign-off run `make check` of 2026-12-25), and `make model` of 2026-12-25
-on the same design reads 0.37 and 0.22 dB apart at slow_cold and fast_hot.
-On 1024-sample records at 441.4 kHz, `make long` of the same day gives
-SFDR 64.0 dB, THD -63.1 dBc, SNR 51.9 dB and ENOB 8.3 at tt (model). The
-model's noise, 91.2 nA rms at tt in the same `make model`, is an estimate,
+THD testbench. At tt the model's THD reads -62.84 dBc against -63.13 dBc on
+the transistors with all five blocks extracted (row model_thd_agreement,
+0.29 dB, `make model CORNER=tt,slow_cold,fast_hot` of commit 782bb60 on
+2026-12-25), and the same run reads 0.28 and 0.21 dB apart at slow_cold and
+fast_hot. On 1024-sample records at 441.4 kHz, `make long` on those fits
+gives SFDR 63.9 dB, THD -63.0 dBc, SNR 51.8 dB and ENOB 8.3 at tt (model). The
+model's noise, 91.7 nA rms at tt in the same `make model`, is an estimate,
 because ngspice has no periodic noise analysis and its devices are silent
 in transient. It is the track-phase output noise from .noise integrated to
 the track response's noise bandwidth, plus the sampled kT/C of G3 and G5.
 The model is the high range's; the same fit prints the low range's
 track-phase noise, with the input booster running, to the same band:
-34.1 nA rms at tt, 0.14% of the low range's 25 uA (estimate from .noise,
-core extracted, same `make model`). The datasheet
+34.6 nA rms at tt, 0.14% of the low range's 25 uA (estimate from .noise,
+all blocks extracted, same `make model`). The datasheet
 (doc/datasheet.md) gives these figures at each corner.
 
 ## 2 Pins
