@@ -7,7 +7,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from drawing import GATE_SIDE, POWER, TAP_ROOM, TRACK, Block, bounds, snap  # noqa: E402
+from drawing import GATE_SIDE, POWER, TAP_ROOM, TRACK, Block, snap  # noqa: E402
 
 # ------------------------------------------------------------------------------
 # Device sizes
@@ -213,11 +213,8 @@ def draw_row(kind, gate_top, names, flipped, strips, x, y, supply):
         else:
             device.connect(local, high, low)
 
-    inner = bounds([d.box() for d in devices] + [(x, y, x, top)])
-    outer, hole = block.well("n" if kind == "n" else "p", inner)
-    for track in block.tracks[first:]:
-        if track.net == supply:
-            block.to_ring(track, outer, hole)
+    outer, _ = block.enclose(kind, devices, (x, y, x, top),
+                             [track for track in block.tracks[first:] if track.net == supply])
     return devices, low, high, outer
 
 

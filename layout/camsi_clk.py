@@ -7,7 +7,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from drawing import DIFF_SIDE, GATE_SIDE, RING_GAP, TRACK, Block, bounds, snap  # noqa: E402
+from drawing import DIFF_SIDE, GATE_SIDE, RING_GAP, TRACK, Block, snap  # noqa: E402
 
 # ------------------------------------------------------------------------------
 # Device sizes
@@ -69,7 +69,7 @@ DEVICES = {
 # ------------------------------------------------------------------------------
 
 block = Block("camsi_clk", DEVICES)
-Device, riser, span, lanes = block.device, block.riser, block.span, block.lanes
+Device, span, lanes = block.device, block.span, block.lanes
 
 SLOT_GAP  = 1.6     # between neighbouring devices, room for two risers
 RING_SPAN = 2.0     # between the substrate ring and the well ring
@@ -183,9 +183,7 @@ for (n, _), x in zip(LOGIC, logic_x):
 for device in nmos:
     device.connect({}, nd, ng)
 
-n_inner = bounds([d.box() for d in nmos] + [(0, N_Y, 0, n_top)])
-n_outer, n_hole = block.well("p", n_inner)
-block.to_ring(nd["VSS"][0], n_outer, n_hole)
+n_outer, _ = block.enclose("p", nmos, (0, N_Y, 0, n_top), [nd["VSS"][0]])
 
 # ==============================================================================
 # PMOS
@@ -227,9 +225,7 @@ for (_, p), x in zip(LOGIC, logic_x):
 for device in pmos:
     device.connect({}, pd, pg)
 
-p_inner = bounds([d.box() for d in pmos] + [(0, P_Y, 0, p_top)])
-p_outer, p_hole = block.well("n", p_inner)
-block.to_ring(pd["VDD"][0], p_outer, p_hole)
+block.enclose("n", pmos, (0, P_Y, 0, p_top), [pd["VDD"][0]])
 
 # ==============================================================================
 # Risers
@@ -239,8 +235,7 @@ block.to_ring(pd["VDD"][0], p_outer, p_hole)
 
 
 def link(net, x):
-    found = [channel[net][0] for channel in (nd, ng, pg, pd) if net in channel]
-    riser(net, snap(x), *found)
+    block.link(net, x, (nd, ng, pg, pd))
 
 
 def pair(left, right, x):

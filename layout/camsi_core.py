@@ -7,8 +7,8 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from drawing import (DIFF_SIDE, GATE_SIDE, NWELL, POWER, RING_GAP, TAP_ROOM, TGO,  # noqa: E402
-                     M2, TRACK, UNIT_GAP, Block, bounds, snap)
+from drawing import (DIFF_SIDE, GATE_SIDE, POWER, RING_GAP, TAP_ROOM,  # noqa: E402
+                     M2, TRACK, UNIT_GAP, Block, snap)
 
 # ------------------------------------------------------------------------------
 # Device sizes
@@ -136,7 +136,7 @@ G3_TRIM = -1.25   # half-length change of the G3 track
 block = Block("camsi_core", DEVICES)
 rect, via, channel, row, riser, jog = (block.rect, block.via, block.channel, block.row,
                                        block.riser, block.jog)
-ring, strip, to_ring, span, finger = block.ring, block.strip, block.to_ring, block.span, block.finger
+enclose, strip, span, finger = block.enclose, block.strip, block.span, block.finger
 Device, Track = block.device, block.track
 tracks = block.tracks
 
@@ -221,13 +221,8 @@ for i in range(1, len(order)):
           [over_memory["VSS"][0], over_cascode["VSS"][0]])
 strip("p", booster_tie, y_cascode, y_cascode + cascode_band, [over_cascode["VSS"][0]])
 
-n1_inner = bounds([d.box() for d in switches + memory + cascodes + extras]
-                  + [(N1_X, N1_Y, N1_X, y)])
-n1_outer, n1_hole = ring("p", n1_inner)
-rect(TGO, n1_hole[0] + 0.6, n1_hole[1] + 0.6, n1_hole[2] - 0.6, n1_hole[3] - 0.6)
-for track in tracks:
-    if track.net == "VSS":
-        to_ring(track, n1_outer, n1_hole)
+n1_outer, n1_hole = enclose("p", switches + memory + cascodes + extras, (N1_X, N1_Y, N1_X, y),
+                      [track for track in tracks if track.net == "VSS"])
 
 # G1 and GH between the rows
 g1_riser_x = snap(memory_end + 0.55)
@@ -275,13 +270,9 @@ for device in sinks:
 for device in sink_cascodes + aux_n:
     device.connect(over_sinkc, ch_m, ch_n)
 
-n2_inner = bounds([d.box() for d in sinks + sink_cascodes + aux_n] + [(N2_X, N1_Y, N2_X, y)])
-n2_outer, n2_hole = ring("p", n2_inner)
-rect(TGO, n2_hole[0] + 0.6, n2_hole[1] + 0.6, n2_hole[2] - 0.6, n2_hole[3] - 0.6)
 n2_tracks = tracks[len(n1_tracks):]
-for track in n2_tracks:
-    if track.net == "VSS":
-        to_ring(track, n2_outer, n2_hole)
+n2_outer, n2_hole = enclose("p", sinks + sink_cascodes + aux_n, (N2_X, N1_Y, N2_X, y),
+                      [track for track in n2_tracks if track.net == "VSS"])
 
 aux_end = aux_n[-1].x + aux_n[-1].width
 riser("VBNS", snap(aux_end + 1.2), over_sinkc["VBNS"][0], ch_n["VBNS"][0])
@@ -304,13 +295,9 @@ ch_p, y = channel(y_n3 + n3_band + GATE_SIDE - TRACK / 2, ["VSS", "H", "RHI", "R
 for device in follower:
     device.connect({}, ch_o, ch_p)
 
-n3_inner = bounds([d.box() for d in follower] + [(N3_X, N1_Y, N3_X, y)])
-n3_outer, n3_hole = ring("p", n3_inner)
-rect(TGO, n3_hole[0] + 0.6, n3_hole[1] + 0.6, n3_hole[2] - 0.6, n3_hole[3] - 0.6)
 n3_tracks = tracks[len(n1_tracks) + len(n2_tracks):]
-for track in n3_tracks:
-    if track.net == "VSS":
-        to_ring(track, n3_outer, n3_hole)
+n3_outer, n3_hole = enclose("p", follower, (N3_X, N1_Y, N3_X, y),
+                      [track for track in n3_tracks if track.net == "VSS"])
 
 # H, CT and the range nets within the group, left of the devices
 n3_left = snap(N3_X - 0.9)
@@ -388,15 +375,9 @@ for i in range(1, 6):
         supplies.append(outer_strips[i])
     strip("n", p1_left + i * MIRROR - TAP_ROOM / 2, y_mc, p1_top, supplies)
 
-p1_inner = bounds([d.box() for d in mirror_cascodes + [load] + mirror + degeneration]
-                  + [(p1_left, P_Y, p1_left, p1_top)])
-p1_outer, p1_hole = ring("n", p1_inner)
-rect(TGO, p1_hole[0] + 0.6, p1_hole[1] + 0.6, p1_hole[2] - 0.6, p1_hole[3] - 0.6)
-rect(NWELL, p1_outer[0] - 0.24, p1_outer[1] - 0.24, p1_outer[2] + 0.24, p1_outer[3] + 0.24)
 p1_tracks = tracks[len(n1_tracks) + len(n2_tracks) + len(n3_tracks):]
-for track in p1_tracks:
-    if track.net == "VDD" and track not in dummy_sources:
-        to_ring(track, p1_outer, p1_hole)
+p1_outer, p1_hole = enclose("n", mirror_cascodes + [load] + mirror + degeneration, (p1_left, P_Y, p1_left, p1_top),
+                      [track for track in p1_tracks if track.net == "VDD" and track not in dummy_sources])
 riser("D6", snap(p1_left - 0.3), over_mc["D6"][0], ch_g["D6"][0])
 
 # degeneration gates to VSS of N1
@@ -445,14 +426,9 @@ for i in range(1, 6):
     strip("n", p2_left + i * LEG - TAP_ROOM / 2, y_legc, y_leg + finger("xmpi1"),
           [over_legc["VDD"][0], over_leg["VDD"][0]])
 
-p2_inner = bounds([d.box() for d in leg_cascodes + legs + aux_p] + [(p2_left, P_Y, p2_left, y)])
-p2_outer, p2_hole = ring("n", p2_inner)
-rect(TGO, p2_hole[0] + 0.6, p2_hole[1] + 0.6, p2_hole[2] - 0.6, p2_hole[3] - 0.6)
-rect(NWELL, p2_outer[0] - 0.24, p2_outer[1] - 0.24, p2_outer[2] + 0.24, p2_outer[3] + 0.24)
 p2_tracks = tracks[len(n1_tracks) + len(n2_tracks) + len(n3_tracks) + len(p1_tracks):]
-for track in p2_tracks:
-    if track.net == "VDD":
-        to_ring(track, p2_outer, p2_hole)
+p2_outer, p2_hole = enclose("n", leg_cascodes + legs + aux_p, (p2_left, P_Y, p2_left, y),
+                      [track for track in p2_tracks if track.net == "VDD"])
 
 # ==============================================================================
 # Links between groups

@@ -7,7 +7,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from drawing import DIFF_SIDE, GAP, GATE_SIDE, RING_GAP, TRACK, UNIT_GAP, Block, bounds, snap  # noqa: E402
+from drawing import DIFF_SIDE, GAP, GATE_SIDE, RING_GAP, TRACK, UNIT_GAP, Block, snap  # noqa: E402
 
 # ------------------------------------------------------------------------------
 # Device sizes
@@ -192,10 +192,7 @@ enable_x = snap(max(load_x + 10 * LOAD, n["xinvn"].x + span("xinvn")) + 0.8)
 enb_x = snap(enable_x + 0.6)
 clamp_x = snap(n["xclamp"].x - 0.6)
 
-n_inner = bounds([d.box() for d in n.values()] + [(N_Y, N_Y, enb_x + 0.5, y_nd)])
-n_outer, n_hole = block.well("p", n_inner)
-block.to_ring(ng["VSS"], n_outer, n_hole)
-block.to_ring(nd["VSS"], n_outer, n_hole)
+n_outer, _ = block.enclose("p", n.values(), (N_Y, N_Y, enb_x + 0.5, y_nd), [ng["VSS"], nd["VSS"]])
 
 P_Y = n_outer[3] + RING_SPAN + 1.0 + RING_GAP
 pd, y = lanes(P_Y, [("VDD",), ("RIGHT", "OUT"), ("LEFT", "X"), ("MIRROR", "GATE:a", "GATE:b")])
@@ -241,9 +238,7 @@ for device in switches.values():
                            "RIGHT:link", "ENABLE:inv"), nets(pt, "ENB", "ENABLE"))
 
 p_devices = [xpass] + list(loads.values()) + list(switches.values())
-p_inner = bounds([d.box() for d in p_devices] + [(clamp_x - 0.5, P_Y, enb_x + 0.5, y_top)])
-p_outer, p_hole = block.well("n", p_inner)
-block.to_ring(pd["VDD"], p_outer, p_hole)
+p_outer, p_hole = block.enclose("n", p_devices, (clamp_x - 0.5, P_Y, enb_x + 0.5, y_top), [pd["VDD"]])
 ring_tap(pm["VDD"], p_outer, p_hole, 2)
 
 # ==============================================================================

@@ -162,6 +162,10 @@ class Block:
             ys.append(y)
         self.rect(M3, x - 0.15, min(ys) - 0.15, x + 0.15, max(ys) + 0.15)
 
+    def link(self, net, x, channels):
+        # one riser joins the net's first track in each channel that holds it
+        self.riser(net, snap(x), *[channel[net][0] for channel in channels if net in channel])
+
     def jog(self, y, x1, x2):
         self.rect(M4, x1 - 0.15, y - 0.15, x2 + 0.15, y + 0.15)
 
@@ -243,13 +247,20 @@ class Block:
         for x in ((outer[0] + hole[0]) / 2, (outer[2] + hole[2]) / 2):
             track.tap(snap(x))
 
-    def well(self, kind, inner):
-        # tie ring with the thick-gate marker inside, and the n-well for PMOS
+    def well(self, kind, inner, supplies=()):
+        # tie ring with the thick-gate marker inside, and the n-well for PMOS;
+        # each supply track ends on both sides of the ring
         outer, hole = self.ring(kind, inner)
         self.rect(TGO, hole[0] + 0.6, hole[1] + 0.6, hole[2] - 0.6, hole[3] - 0.6)
         if kind == "n":
             self.rect(NWELL, outer[0] - 0.24, outer[1] - 0.24, outer[2] + 0.24, outer[3] + 0.24)
+        for track in supplies:
+            self.to_ring(track, outer, hole)
         return outer, hole
+
+    def enclose(self, kind, devices, edge, supplies):
+        # well around the devices and the track box edge (x1, y1, x2, y2)
+        return self.well(kind, bounds([d.box() for d in devices] + [edge]), supplies)
 
     # --------------------------------------------------------------------------
     # Output
