@@ -1225,3 +1225,14 @@ of its run, where the model bench's THD deck runs alone for about 5
 minutes. `make check` therefore runs the locked configuration in front and
 the others in two chains beside it at a lower priority, so that they take
 the idle cores.
+
+The two-chain `make check` of commit 0a78e0c (2026-12-25; the drawing
+functions moved into layout/drawing.py, every GDS unchanged) took 28.0
+minutes on 8 cores, from the test and rule steps to the printed pending
+list. The locked configuration's spec runs took 949 s and its faults 116
+s; the drawn blocks' configurations ended 14 to 19 minutes into the run and
+camsi_every_corner and camsi_schematic at 26 and 28 minutes. Every row's worst figure
+in the three whole-circuit configurations and the five block
+configurations, and each block's area, read from their reports, equals
+that of the run on commit 8571f7e above, and so do the figures of the two
+listed fault misses (55.1 ns and 1.85%).
