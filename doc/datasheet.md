@@ -2,7 +2,7 @@
 
 # CAMSI switched-current track-and-hold
 
-Datasheet generated at commit 4aff1f5 from the sign-off run `make check` of 2026-12-25, the model of `make model` of 2026-12-25 and the long records of `make long` of 2026-12-25. Every figure is tagged with its source: model, schematic, or extracted (camsi_core from its extracted layout, the other blocks from their schematics).
+Datasheet generated at commit 2b0ad5a from the sign-off run `make check` of 2026-12-25, the model of `make model` of 2026-12-25 and the long records of `make long` of 2026-12-25. Every figure is tagged with its source: model, schematic, or extracted (all five blocks from their extracted layouts, the wiring between them estimated).
 
 ## 1 Description
 
@@ -62,32 +62,32 @@ Every row of the specification must hold at the three corners below.
 
 ## 4 Electrical characteristics
 
-The table below holds every row of the specification with its worst figure over the corners and the condition where it occurs. Rows marked stretch are goals beyond the specification and gate nothing. Figures tagged extracted come from signoff/camsi.toml (camsi_core extracted, the other blocks schematic) or from signoff/camsi_core.toml (the core alone, extracted), and those tagged schematic from signoff/camsi_schematic.toml. Percentages are of the range's full scale I. Every figure comes from the sign-off run `make check` of 2026-12-25.
+The table below holds every row of the specification with its worst figure over the corners and the condition where it occurs. Rows marked stretch are goals beyond the specification and gate nothing. Figures tagged extracted come from signoff/camsi.toml (all five blocks extracted) or from signoff/camsi_core.toml (the core alone, extracted), and those tagged schematic from signoff/camsi_schematic.toml. Percentages are of the range's full scale I. Every figure comes from the sign-off run `make check` of 2026-12-25.
 
 | Row                   | Parameter                                                                              | Limit           | Worst     | Where                              | Tag       | Status       |
 |-----------------------|----------------------------------------------------------------------------------------|-----------------|-----------|------------------------------------|-----------|--------------|
-| `function_typ`        | whole circuit woken by EN, staircase input, worst held sample                          | at most 2 %     | 0.0923 %  | tt, high range                     | extracted | met          |
-| `function_corners`    | whole circuit woken by EN, staircase input, worst held sample                          | at most 2 %     | 0.175 %   | fast_hot, high range               | extracted | met          |
+| `function_typ`        | whole circuit woken by EN, staircase input, worst held sample                          | at most 2 %     | 0.0868 %  | tt, low range                      | extracted | met          |
+| `function_corners`    | whole circuit woken by EN, staircase input, worst held sample                          | at most 2 %     | 0.161 %   | fast_hot, high range               | extracted | met          |
 | `thd_hi`              | held output, 437.5 kHz tone, 64 coherent samples, extracted core                       | at most -50 dBc | -61.2 dBc | fast_hot, high range               | extracted | met          |
-| `held_error`          | mean held error of the worst input level, without mismatch                             | within 0.5 %    | 0.175 %   | fast_hot, high range               | extracted | met          |
-| `offset_sigma_lo`     | held offset, fixed-seed mismatch, untrimmed                                            | at most 1.5 %   | 1.21 %    | tt, low range, sigma of 30 samples | extracted | met          |
+| `held_error`          | mean held error of the worst input level, without mismatch                             | within 0.5 %    | 0.161 %   | fast_hot, high range               | extracted | met          |
+| `offset_sigma_lo`     | held offset, fixed-seed mismatch, untrimmed                                            | at most 1.5 %   | 1.13 %    | tt, low range, sigma of 30 samples | extracted | met          |
 | `droop_lo`            | change of the held output over a 10 us hold at 85 C                                    | within 0.5 %    | -0.0973 % | slow_cold, low range, 85 C         | extracted | met          |
-| `acquisition_lo`      | track edge to output within 0.1% of its final value, both step directions              | at most 100 ns  | 41.2 ns   | slow_cold, low range               | extracted | met          |
+| `acquisition_lo`      | track edge to output within 0.1% of its final value, both step directions              | at most 100 ns  | 43.7 ns   | slow_cold, low range               | extracted | met          |
 | `wake_lo`             | EN rising to the first held sample within 1%, worst clock phase                        | at most 500 ns  | 374.5 ns  | slow_cold, low range               | extracted | met          |
 | `power_hi`            | supply power, sampling a full-scale tone                                               | at most 5 mW    | 3.82 mW   | tt, high range                     | extracted | met          |
-| `rgc_phase_margin`    | regulated-cascode output loop, loaded by the next stage                                | at least 45 deg | 61.7 deg  | fast_hot, high range               | extracted | met          |
-| `input_phase_margin`  | regulated input loop of M1 and its cascode, with the photodiode                        | at least 45 deg | 74.6 deg  | slow_cold, high range              | extracted | met          |
-| `model_thd_agreement` | model THD against transistor THD, same tone and record                                 | at most 3 dB    | 0.321 dB  | tt                                 | model     | met          |
+| `rgc_phase_margin`    | regulated-cascode output loop, loaded by the next stage                                | at least 45 deg | 62.5 deg  | fast_hot, high range               | extracted | met          |
+| `input_phase_margin`  | regulated input loop of M1 and its cascode, with the photodiode                        | at least 45 deg | 74.3 deg  | slow_cold, high range              | extracted | met          |
+| `model_thd_agreement` | model THD against transistor THD, same tone and record                                 | at most 3 dB    | 0.288 dB  | tt                                 | model     | met          |
 | `thd_hi_stretch`      | held output, 437.5 kHz tone, 64 coherent samples, extracted core                       | at most -60 dBc | -61.2 dBc | fast_hot, high range               | extracted | stretch, met |
-| `powerdown_stretch`   | supply current with EN low at 85 C                                                     | at most 100 nA  | 17.9 nA   | fast_hot, 85 C                     | extracted | stretch, met |
+| `powerdown_stretch`   | supply current with EN low at 85 C                                                     | at most 100 nA  | 15.4 nA   | fast_hot, 85 C                     | extracted | stretch, met |
 | `core_held_error`     | core alone with the bench's own bias and clocks, high range, dark, half and full scale | within 0.5 %    | -0.253 %  | slow_cold                          | extracted | met          |
-| `cascode_saturation`  | worst Vds - Vdsat of every cascode and the device under it, dark and full scale        | at least 0.05 V | 0.0962 V  | fast_hot_low, low range            | schematic | met          |
+| `cascode_saturation`  | worst Vds - Vdsat of every cascode and the device under it, dark and full scale        | at least 0.05 V | 0.0827 V  | fast_hot_low, low range            | schematic | met          |
 
 The held offset is the sigma of 30 fixed-seed mismatch samples at tt, low range, untrimmed.
 
 ### 4.1 Track loop and clock at five corners
 
-The rows below are CAMSI's own, beyond the specification, from signoff/camsi_every_corner.toml (camsi_core extracted, the other blocks schematic). cpd is the photodiode's capacitance. They hold at the corners below, the specification's three and the two crossings at 85 C and 3.0 V, unless a row names fewer. Rows marked stretch are design targets and gate nothing; rows not met stand in signoff/pending (section 8). Every figure comes from the sign-off run `make check` of 2026-12-25.
+The rows below are CAMSI's own, beyond the specification, from signoff/camsi_every_corner.toml (all five blocks extracted). cpd is the photodiode's capacitance. They hold at the corners below, the specification's three and the two crossings at 85 C and 3.0 V, unless a row names fewer. Rows marked stretch are design targets and gate nothing; rows not met stand in signoff/pending (section 8). Every figure comes from the sign-off run `make check` of 2026-12-25.
 
 | Corner       | Process | VDD (V) | Temperature (C) | Passives                  |
 |--------------|---------|---------|-----------------|---------------------------|
@@ -97,18 +97,29 @@ The rows below are CAMSI's own, beyond the specification, from signoff/camsi_eve
 | slow_hot_low | ss      | 3.0     | 85              | res wcs, cap wcs, hbt wcs |
 | fast_hot_low | ff      | 3.0     | 85              | res bcs, cap bcs, hbt bcs |
 
-| Row                             | Parameter                                                                    | Limit           | Worst     | Where                                    | Tag       | Status           |
-|---------------------------------|------------------------------------------------------------------------------|-----------------|-----------|------------------------------------------|-----------|------------------|
-| `thd_lo`                        | held output, low range, 437.5 kHz tone, 64 coherent samples                  | at most -56 dBc | -56.6 dBc | fast_hot, low range                      | extracted | met              |
-| `thd_lo_aim`                    | design target of thd_lo                                                      | at most -60 dBc | -56.6 dBc | fast_hot, low range                      | extracted | stretch, not met |
-| `wake_every_corner`             | EN rising to the first held sample within 1%, five clock phases              | at most 500 ns  | 434.5 ns  | fast_hot, low range                      | extracted | met              |
-| `wake_every_corner_aim`         | design target of wake_every_corner                                           | at most 450 ns  | 434.5 ns  | fast_hot, low range                      | extracted | stretch, met     |
-| `acquisition_every_corner`      | track edge to output within 0.1% of its final value, both step directions    | at most 100 ns  | 59.2 ns   | slow_hot_low, low range, 5 pF photodiode | extracted | met              |
-| `acquisition_every_corner_aim`  | design target of acquisition_every_corner                                    | at most 85 ns   | 59.2 ns   | slow_hot_low, low range, 5 pF photodiode | extracted | stretch, met     |
-| `acquisition_10pf`              | acquisition with a 10 pF photodiode                                          | at most 100 ns  | 64.4 ns   | fast_hot, low range, 10 pF photodiode    | extracted | stretch, met     |
-| `input_pm_every_photodiode`     | regulated input loop, track and hold, dark and full scale                    | at least 45 deg | 53.7 deg  | slow_cold, high range, 10 pF photodiode  | extracted | met              |
-| `input_pm_every_photodiode_aim` | design target of input_pm_every_photodiode                                   | at least 55 deg | 53.7 deg  | slow_cold, high range, 10 pF photodiode  | extracted | stretch, not met |
-| `clock_gap`                     | least non-overlap gap of PHI and PHIB at mid-supply, both edges, six periods | at least 1 ns   | 2.11 ns   | slow_cold                                | extracted | met              |
+| Row                             | Parameter                                                                    | Limit           | Worst     | Where                                     | Tag       | Status           |
+|---------------------------------|------------------------------------------------------------------------------|-----------------|-----------|-------------------------------------------|-----------|------------------|
+| `thd_lo`                        | held output, low range, 437.5 kHz tone, 64 coherent samples                  | at most -56 dBc | -56.7 dBc | fast_hot, low range                       | extracted | met              |
+| `thd_lo_aim`                    | design target of thd_lo                                                      | at most -60 dBc | -56.7 dBc | fast_hot, low range                       | extracted | stretch, not met |
+| `wake_every_corner`             | EN rising to the first held sample within 1%, five clock phases              | at most 500 ns  | 374.5 ns  | tt, low range                             | extracted | met              |
+| `wake_every_corner_aim`         | design target of wake_every_corner                                           | at most 450 ns  | 374.5 ns  | tt, low range                             | extracted | stretch, met     |
+| `acquisition_every_corner`      | track edge to output within 0.1% of its final value, both step directions    | at most 100 ns  | 62.8 ns   | slow_hot_low, low range, 5 pF photodiode  | extracted | met              |
+| `acquisition_every_corner_aim`  | design target of acquisition_every_corner                                    | at most 85 ns   | 62.8 ns   | slow_hot_low, low range, 5 pF photodiode  | extracted | stretch, met     |
+| `acquisition_10pf`              | acquisition with a 10 pF photodiode                                          | at most 100 ns  | 67.6 ns   | slow_hot_low, low range, 10 pF photodiode | extracted | stretch, met     |
+| `input_pm_every_photodiode`     | regulated input loop, track and hold, dark and full scale                    | at least 45 deg | 54.1 deg  | slow_cold, high range, 10 pF photodiode   | extracted | met              |
+| `input_pm_every_photodiode_aim` | design target of input_pm_every_photodiode                                   | at least 55 deg | 54.1 deg  | slow_cold, high range, 10 pF photodiode   | extracted | stretch, not met |
+| `clock_gap`                     | least non-overlap gap of PHI and PHIB at mid-supply, both edges, six periods | at least 1 ns   | 4.01 ns   | slow_cold                                 | extracted | met              |
+
+### 4.2 Blocks alone
+
+Each drawn block other than the core is signed off on its own by a configuration of its own, extracted, with one row on the block alone at the specification's three corners. The bench feeds the block from real sources and loads it with the gates and wiring it drives in the whole circuit. Every figure comes from the sign-off run `make check` of 2026-12-25.
+
+| Block        | Row                 | Parameter                                                                                                                 | Limit          | Worst    | Where                | Status |
+|--------------|---------------------|---------------------------------------------------------------------------------------------------------------------------|----------------|----------|----------------------|--------|
+| `camsi_bias` | `bias_settle_255ns` | leg and sink unit currents against their settled values at the end of the track that closes 255 ns after EN rises         | at most 0.25 % | 0.153 %  | fast_hot, high range | met    |
+| `camsi_out`  | `out_x_band`        | X - VXREF, OUT at 0.85 and 1.6 V, dark and full scale, both ranges                                                        | within 45 mV   | -4.58 mV | fast_hot             | met    |
+| `camsi_clk`  | `clock_gap`         | least non-overlap gap of PHI and PHIB at mid-supply, both edges, six periods                                              | at least 1 ns  | 4.01 ns  | slow_cold            | met    |
+| `camsi_wake` | `wake_edges`        | worst time from the 50% crossing of EN or RANGE until ENB, RHI or RHIB is within 5% of the supply of its rail, both edges | at most 10 ns  | 2.41 ns  | slow_cold            | met    |
 
 ## 5 Model
 
@@ -117,16 +128,16 @@ The Python model of CAMSI holds a static error polynomial, a level-dependent del
 | Parameter (model) | Unit          | tt         | slow_cold  | fast_hot   |
 |-------------------|---------------|------------|------------|------------|
 | `bias`            | A             | 0.0001     | 0.0001     | 0.0001     |
-| `static.e0`       | of bias       | 0.0009539  | 0.0005657  | 0.001218   |
-| `static.e1`       | of bias       | -0.0001794 | -0.001048  | 0.0004545  |
-| `static.e2`       | of bias       | 0.0008032  | 0.0006496  | 0.001276   |
-| `static.e3`       | of bias       | -0.001443  | -0.001198  | -0.001235  |
-| `delay[0]`        | s             | 9.288e-09  | 8.584e-09  | 1.01e-08   |
-| `delay[1]`        | s             | -1.887e-09 | -1.387e-09 | -2.357e-09 |
-| `delay[2]`        | s             | 1.028e-09  | 1.186e-09  | 1.108e-09  |
-| `settling`        | of a step     | 0.0001172  | 6.161e-05  | 0.0001688  |
-| `droop_rate`      | of bias per s | -45.8      | -53.99     | -40.64     |
-| `noise_sigma`     | A rms         | 9.123e-08  | 9.111e-08  | 8.947e-08  |
+| `static.e0`       | of bias       | 0.0008804  | 0.0005214  | 0.001117   |
+| `static.e1`       | of bias       | -0.0002093 | -0.001076  | 0.0004194  |
+| `static.e2`       | of bias       | 0.0009142  | 0.0007443  | 0.001399   |
+| `static.e3`       | of bias       | -0.001602  | -0.001341  | -0.001392  |
+| `delay[0]`        | s             | 9.021e-09  | 8.279e-09  | 9.856e-09  |
+| `delay[1]`        | s             | -1.876e-09 | -1.367e-09 | -2.348e-09 |
+| `delay[2]`        | s             | 1.027e-09  | 1.178e-09  | 1.109e-09  |
+| `settling`        | of a step     | 0.0001108  | 5.907e-05  | 0.0001641  |
+| `droop_rate`      | of bias per s | -45.79     | -53.98     | -40.64     |
+| `noise_sigma`     | A rms         | 9.17e-08   | 9.167e-08  | 8.986e-08  |
 | `period`          | s             | 2.5e-07    | 2.5e-07    | 2.5e-07    |
 | `track`           | s             | 1.25e-07   | 1.25e-07   | 1.25e-07   |
 
@@ -134,25 +145,25 @@ The fit records the following notes.
 
 - range: high (100 uA)
 - noise: estimate: .noise in the track phase to 1/(4 tau) plus sampled kT/C on G3 and G5
-- noise terms at tt: 60.5 nA rms from .noise to 29.1 MHz and 68.3 nA rms of kT/C on G3 and G5; in the low range, with the input booster running, 34.1 nA rms from .noise to the same band
-- noise terms at slow_cold: 59.9 nA rms from .noise to 30.5 MHz and 68.7 nA rms of kT/C on G3 and G5; in the low range, with the input booster running, 32.6 nA rms from .noise to the same band
-- noise terms at fast_hot: 59.8 nA rms from .noise to 27.2 MHz and 66.6 nA rms of kT/C on G3 and G5; in the low range, with the input booster running, 34.3 nA rms from .noise to the same band
+- noise terms at tt: 61.2 nA rms from .noise to 30.0 MHz and 68.3 nA rms of kT/C on G3 and G5; in the low range, with the input booster running, 34.6 nA rms from .noise to the same band
+- noise terms at slow_cold: 60.7 nA rms from .noise to 31.7 MHz and 68.7 nA rms of kT/C on G3 and G5; in the low range, with the input booster running, 33.2 nA rms from .noise to the same band
+- noise terms at fast_hot: 60.3 nA rms from .noise to 27.9 MHz and 66.6 nA rms of kT/C on G3 and G5; in the low range, with the input booster running, 34.7 nA rms from .noise to the same band
 
 The specification holds the model's THD to the transistors' at tt with the same 437.5 kHz tone and 64-sample record as the THD bench (row model_thd_agreement). The table below gives both, with the THD of the model's long record at tt, which uses another tone and record length.
 
 | Figure                                    | Value     | Tag       | Source                                                                          |
 |-------------------------------------------|-----------|-----------|---------------------------------------------------------------------------------|
-| THD, transistors, 64 samples              | -63.3 dBc | extracted | sign-off run `make check` of 2026-12-25, thd bench                              |
-| THD difference, model against transistors | 0.321 dB  | model     | sign-off run `make check` of 2026-12-25, row model_thd_agreement (at most 3 dB) |
-| THD, model, 1024 samples at 441.4 kHz     | -63.1 dBc | model     | `make long` of 2026-12-25                                                       |
+| THD, transistors, 64 samples              | -63.1 dBc | extracted | sign-off run `make check` of 2026-12-25, thd bench                              |
+| THD difference, model against transistors | 0.288 dB  | model     | sign-off run `make check` of 2026-12-25, row model_thd_agreement (at most 3 dB) |
+| THD, model, 1024 samples at 441.4 kHz     | -63.0 dBc | model     | `make long` of 2026-12-25                                                       |
 
 Long records of the model give the following dynamic figures (`make long` of 2026-12-25).
 
 | Corner    | Samples | Tone (kHz) | SFDR (dB) | THD (dBc) | SNR (dB) | SINAD (dB) | ENOB (bit) | Tag   |
 |-----------|---------|------------|-----------|-----------|----------|------------|------------|-------|
-| tt        | 1024    | 441.4      | 64.0      | -63.1     | 51.9     | 51.6       | 8.27       | model |
-| slow_cold | 1024    | 441.4      | 70.2      | -67.1     | 51.9     | 51.8       | 8.30       | model |
-| fast_hot  | 1024    | 441.4      | 61.8      | -61.2     | 52.1     | 51.6       | 8.27       | model |
+| tt        | 1024    | 441.4      | 63.9      | -63.0     | 51.8     | 51.5       | 8.26       | model |
+| slow_cold | 1024    | 441.4      | 69.7      | -66.7     | 51.8     | 51.7       | 8.29       | model |
+| fast_hot  | 1024    | 441.4      | 61.9      | -61.2     | 52.0     | 51.5       | 8.27       | model |
 
 The noise of the model (noise_sigma), and so the SNR, SINAD and ENOB above, is an estimate built on a .noise analysis of the transistors. ngspice has no periodic noise analysis and its devices are silent in a transient run, so the sampled noise cannot be simulated directly.
 
@@ -162,59 +173,70 @@ The curves below are drawn from the raw files and logs of the runs named in each
 
 ![Figure 1](datasheet_held_error.png)
 
-*Figure 1. Held error against input level at each corner, both ranges. Extracted core, sign-off run `make check` of 2026-12-25, signoff/camsi.toml, error bench. Drawn at commit 4aff1f5.*
+*Figure 1. Held error against input level at each corner, both ranges. Extracted blocks, sign-off run `make check` of 2026-12-25, signoff/camsi.toml, error bench. Drawn at commit 2b0ad5a.*
 
 ![Figure 2](datasheet_thd_spectrum.png)
 
-*Figure 2. Spectrum of 64 held samples of a 437.5 kHz full-scale tone at tt, high range, harmonics 2 to 9 marked at their aliased bins. Extracted core, sign-off run `make check` of 2026-12-25, signoff/camsi.toml, thd bench. THD -63.3 dBc, SFDR 63.7 dB. Drawn at commit 4aff1f5.*
+*Figure 2. Spectrum of 64 held samples of a 437.5 kHz full-scale tone at tt, high range, harmonics 2 to 9 marked at their aliased bins. Extracted blocks, sign-off run `make check` of 2026-12-25, signoff/camsi.toml, thd bench. THD -63.1 dBc, SFDR 63.5 dB. Drawn at commit 2b0ad5a.*
 
 ![Figure 3](datasheet_acquisition.png)
 
-*Figure 3. Acquisition of a full-scale step up and down at slow_cold, low range. The shaded spans are track phases, and the dashed lines mark the last exit from the 0.1% band. Extracted core, `signoff sim signoff/camsi.toml acq --corner slow_cold --at range_hi=0` of 2026-12-25 in build/datasheet/acq. Acquisition 33.7 ns up, 41.2 ns down. Drawn at commit 4aff1f5.*
+*Figure 3. Acquisition of a full-scale step up and down at slow_cold, low range. The shaded spans are track phases, and the dashed lines mark the last exit from the 0.1% band. Extracted blocks, `signoff sim signoff/camsi.toml acq --corner slow_cold --at range_hi=0` of 2026-12-25 in build/datasheet/acq. Acquisition 36.3 ns up, 43.7 ns down. Drawn at commit 2b0ad5a.*
 
 ![Figure 4](datasheet_wake.png)
 
-*Figure 4. Five wakes from power-down at slow_cold, low range, with EN rising at five clock phases. The lower panel holds the held samples, and the dashed line marks the worst wake time, from EN rising to the start of the first hold within 1%. Extracted core, `signoff sim signoff/camsi.toml wake --corner slow_cold --at range_hi=0` of 2026-12-25 in build/datasheet/wake. Worst wake 374.5 ns. Drawn at commit 4aff1f5.*
+*Figure 4. Five wakes from power-down at slow_cold, low range, with EN rising at five clock phases. The lower panel holds the held samples, and the dashed line marks the worst wake time, from EN rising to the start of the first hold within 1%. Extracted blocks, `signoff sim signoff/camsi.toml wake --corner slow_cold --at range_hi=0` of 2026-12-25 in build/datasheet/wake. Worst wake 374.5 ns. Drawn at commit 2b0ad5a.*
 
 ![Figure 5](datasheet_offset.png)
 
-*Figure 5. Held offset of 30 mismatch samples at tt, low range. Extracted core, sign-off run `make check` of 2026-12-25, signoff/camsi.toml, offset bench. Sigma 1.213%. Drawn at commit 4aff1f5.*
+*Figure 5. Held offset of 30 mismatch samples at tt, low range. Extracted blocks, sign-off run `make check` of 2026-12-25, signoff/camsi.toml, offset bench. Sigma 1.132%. Drawn at commit 2b0ad5a.*
 
 ![Figure 6](datasheet_powerdown.png)
 
-*Figure 6. Supply current with EN low against temperature at each corner. Extracted core, `signoff sim signoff/camsi.toml pd --corner tt,slow_cold,fast_hot --at temp=-40,27,85` of 2026-12-25 in build/datasheet/pd. Drawn at commit 4aff1f5.*
+*Figure 6. Supply current with EN low against temperature at each corner. Extracted blocks, `signoff sim signoff/camsi.toml pd --corner tt,slow_cold,fast_hot --at temp=-40,27,85` of 2026-12-25 in build/datasheet/pd. Drawn at commit 2b0ad5a.*
 
 The power-down current of figure 6 reads as follows, in nA.
 
 | Corner    | -40 C | 27 C | 85 C |
 |-----------|-------|------|------|
-| tt        | 2.70  | 2.67 | 5.66 |
-| slow_cold | 2.22  | 2.70 | 3.58 |
-| fast_hot  | 3.89  | 5.79 | 17.9 |
+| tt        | 3.54  | 3.55 | 5.94 |
+| slow_cold | 3.11  | 2.88 | 3.84 |
+| fast_hot  | 4.02  | 5.20 | 15.4 |
 
 ## 7 Layout
 
-camsi_core is drawn with gdstk from the kit's PCells (layout/camsi_core.py). M1 and M3 are two units and M5 four, placed about one common centroid. The drawn core is checked for DRC and LVS and extracted by signoff/camsi_core.toml, and that extraction is what the figures tagged extracted simulate.
+Every block is drawn with gdstk from the kit's PCells, one script a block in layout/, which share the placement and wiring helpers of layout/drawing.py. In camsi_core M1 and M3 are two units and M5 four, placed about one common centroid. The bias block's replicas keep the orientation and fingers of the core units that they copy, with their ratio pairs interdigitated between dummies, and the output stage's input pair is interdigitated. Each block is checked for DRC and LVS and extracted by its own configuration, and those extractions are what the figures tagged extracted simulate.
 
-![Figure 7](camsi_core_layout.png)
+The blocks' areas (the LVS figure CELL.area_um2) and layout checks read as follows in the sign-off run `make check` of 2026-12-25. The wiring between the blocks is not drawn yet and is estimated in ip/camsi.spice.
 
-*Figure 7. Drawn layout of camsi_core, the view that is extracted. build/gds/camsi_core.gds of commit f402885 plotted by layout/plot.py in `make layout`, signed off by `signoff run signoff/camsi_core.toml` in the sign-off run `make check` of 2026-12-25.*
+| Block        | Area (um2) | DRC  | LVS  | PEX  |
+|--------------|------------|------|------|------|
+| `camsi_core` | 52,544     | pass | pass | pass |
+| `camsi_bias` | 37,374     | pass | pass | pass |
+| `camsi_out`  | 4,292      | pass | pass | pass |
+| `camsi_clk`  | 3,621      | pass | pass | pass |
+| `camsi_wake` | 970        | pass | pass | pass |
+| total        | 98,800     |      |      |      |
 
-The layout checks of the core read as follows.
+![Figure 7](camsi_blocks.png)
 
-| Check | Status |
-|-------|--------|
-| DRC   | pass   |
-| LVS   | pass   |
-| PEX   | pass   |
+*Figure 7. The five drawn blocks at one scale, build/gds/*.gds of commit 79766bf plotted by layout/plot.py in `make layout`.*
+
+![Figure 8](camsi_core_layout.png)
+
+*Figure 8. Drawn layout of camsi_core, the view that is extracted. build/gds/camsi_core.gds of commit 79766bf plotted by layout/plot.py in `make layout`, signed off by `signoff run signoff/camsi_core.toml` in the sign-off run `make check` of 2026-12-25.*
 
 ## 8 Verification status
 
-`make check` signs off four configurations. Their verdicts in the sign-off run `make check` of 2026-12-25 are listed below, with the count of checks by status.
+`make check` signs off 8 configurations. Their verdicts in the sign-off run `make check` of 2026-12-25 are listed below, with the count of checks by status.
 
 | Configuration                   | Verdict      | Checks                | Run        |
 |---------------------------------|--------------|-----------------------|------------|
 | signoff/camsi_core.toml         | SIGNOFF PASS | 3 n/a, 6 pass         | 2026-12-25 |
+| signoff/camsi_bias.toml         | SIGNOFF PASS | 4 n/a, 5 pass         | 2026-12-25 |
+| signoff/camsi_out.toml          | SIGNOFF PASS | 4 n/a, 5 pass         | 2026-12-25 |
+| signoff/camsi_clk.toml          | SIGNOFF PASS | 3 n/a, 6 pass         | 2026-12-25 |
+| signoff/camsi_wake.toml         | SIGNOFF PASS | 3 n/a, 6 pass         | 2026-12-25 |
 | signoff/camsi.toml              | SIGNOFF OPEN | 6 n/a, 1 open, 2 pass | 2026-12-25 |
 | signoff/camsi_every_corner.toml | SIGNOFF OPEN | 6 n/a, 1 open, 2 pass | 2026-12-25 |
 | signoff/camsi_schematic.toml    | SIGNOFF PASS | 6 n/a, 3 pass         | 2026-12-25 |
@@ -225,21 +247,22 @@ Each planted fault is a patch in tests/faults/ that the sign-off applies to a co
 |-------------------------------|---------------------------------|--------|-------------------------------------------------------------------------------|
 | `layout_g5_on_g3`             | signoff/camsi_core.toml         | pass   | caught by lvs:camsi_core: sg13_hv_nmos: 45 in the layout, 44 in the schematic |
 | `dummy_g5_full_width`         | signoff/camsi_core.toml         | pass   | caught by spec:core_held_error: 1.78035 %                                     |
+| `phi_waits_on_phib_request`   | signoff/camsi_clk.toml          | pass   | caught by spec:clock_gap: -0.01926182 ns                                      |
+| `range_select_inverted`       | signoff/camsi_wake.toml         | pass   | caught by spec:wake_edges: 99.4897 ns                                         |
 | `hold_load_on_track_phase`    | signoff/camsi.toml              | fail   | no item of spec:acquisition_lo went from pass to fail                         |
-| `follower_sink_on_high_range` | signoff/camsi.toml              | pass   | caught by spec:function_typ: 97.70215 %                                       |
 | `range_select_inverted`       | signoff/camsi.toml              | fail   | no item of spec:function_typ went from pass to fail                           |
-| `phi_waits_on_phib_request`   | signoff/camsi_every_corner.toml | pass   | caught by spec:clock_gap: -0.0352087 ns                                       |
+| `follower_sink_on_high_range` | signoff/camsi.toml              | pass   | caught by spec:function_typ: 97.71113 %                                       |
+| `phi_waits_on_phib_request`   | signoff/camsi_every_corner.toml | pass   | caught by spec:clock_gap: -0.01926216 ns                                      |
 | `hold_load_on_track_phase`    | signoff/camsi_every_corner.toml | fail   | no item of spec:input_pm_every_photodiode went from pass to fail              |
-| `range_select_inverted`       | signoff/camsi_schematic.toml    | pass   | caught by spec:cascode_saturation: -0.1041189 V                               |
+| `range_select_inverted`       | signoff/camsi_schematic.toml    | pass   | caught by spec:cascode_saturation: -0.1218367 V                               |
 
 The open items of signoff/pending are rows of signoff/camsi.toml; rows of signoff/camsi_every_corner.toml; and parts of the specification not built yet. They read as follows.
 
-| Item                                                 | Reason                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                         |
-|------------------------------------------------------|------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------|
-| `camsi:faults:hold_load_on_track_phase`              | listed miss: with the follower driving G1 in the low range, the 0.5 pF that the fault leaves on G1 in track moves acquisition_lo at slow_cold only from 41.2 to 53.1 ns (core extracted, make check of 2026-12-25 on commit fdd5d8e), under its 100 ns, so the row does not catch it; the same patch is planted against input_pm_every_photodiode in signoff/camsi_every_corner.toml, listed below; the follower has its own fault, follower_sink_on_high_range                                                                                                                                |
-| `camsi:faults:range_select_inverted`                 | listed miss: with RANGE inverted the high range runs on the low range's settings, and with the input booster they carry 100 uA to within 1.57% in function_typ (tt, high range, full scale; make check of 2026-12-25 on commit fdd5d8e), under the row's 2%, so the row does not catch it; the same patch, planted in signoff/camsi_schematic.toml against cascode_saturation, is caught there: M7 leaves saturation, -79 mV against the row's 50 mV (tt, high range, schematic, 2026-12-25); held_error would catch it too (-1.58% against 0.5% at tt, schematic), at five more minutes of CI |
-| `camsi_every_corner:faults:hold_load_on_track_phase` | listed miss: the fault takes input_pm_every_photodiode from 53.66 to 46.23 deg at worst (high range, 10 pF; 55.00 to 46.23 deg at slow_hot_low, 53.66 to 48.24 at slow_cold; core extracted, make check of 2026-12-25 on commit fdd5d8e), still above the row's 45 deg, so the row does not catch it                                                                                                                                                                                                                                                                                           |
-| `drawn_blocks`                                       | camsi_bias, camsi_out, camsi_clk and camsi_wake are simulated from their schematics with estimated wire loads; their layouts, their configurations of kind analog with a row on each block alone, and the whole circuit with all five blocks extracted (CAMSI architecture, section 9.2) are not built yet                                                                                                                                                                                                                                                                                     |
-| `integrator`                                         | the second-order current-mode integrator built from two of these cells, named by the specification as later work (CAMSI architecture, section 9.4), is not built yet                                                                                                                                                                                                                                                                                                                                                                                                                           |
+| Item                                                 | Reason                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                 |
+|------------------------------------------------------|--------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------------|
+| `camsi:faults:hold_load_on_track_phase`              | listed miss: with the follower driving G1 in the low range, the 0.5 pF that the fault leaves on G1 in track moves acquisition_lo at slow_cold only from 43.7 to 55.1 ns (all five blocks extracted, make check of 2026-12-25 on commits 8571f7e and 0a78e0c), under its 100 ns, so the row does not catch it; the same patch is planted against input_pm_every_photodiode in signoff/camsi_every_corner.toml, listed below; the follower has its own fault, follower_sink_on_high_range                                                                                                                                                                                                                                                                |
+| `camsi:faults:range_select_inverted`                 | listed miss: with RANGE inverted the high range runs on the low range's settings, and with the input booster they carry 100 uA to within 1.85% in function_typ (tt, high range, full scale; all five blocks extracted, the patch in camsi_wake's schematic and drawing, make check of 2026-12-25 on commits 8571f7e and 0a78e0c), under the row's 2%, so the row does not catch it; the same patch is caught by wake_edges in signoff/camsi_wake.toml, where RHI and RHIB never reach their rails, and by cascode_saturation in signoff/camsi_schematic.toml, where M7 leaves saturation (-79 mV against the row's 50 mV, tt, high range, schematic); held_error would catch it too (-1.58% against 0.5% at tt, schematic), at five more minutes of CI |
+| `camsi_every_corner:faults:hold_load_on_track_phase` | listed miss: the fault takes input_pm_every_photodiode from 54.11 to 45.68 deg at worst (high range, 10 pF; 54.11 to 47.85 deg at slow_cold, 55.37 to 45.68 at slow_hot_low; all five blocks extracted, make check of 2026-12-25 on commits 8571f7e and 0a78e0c), still above the row's 45 deg, so the row does not catch it                                                                                                                                                                                                                                                                                                                                                                                                                           |
+| `integrator`                                         | the second-order current-mode integrator built from two of these cells, named by the specification as later work (CAMSI architecture, section 9.4), is not built yet                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                                   |
 
 CAMSI holds no synthesised logic. Every device is sg13_hv, and the kit's standard cells are thin-oxide 1.2 V devices, so the non-overlap clock, enable gating and range select are drawn as hv CMOS gates. The Icarus reset test and the OpenROAD flow therefore have nothing to judge.
