@@ -53,8 +53,9 @@ the corners tt (3.3 V, 27 C), slow_cold (ss, 3.0 V, -40 C) and fast_hot (ff,
 3.6 V, 85 C). Every block is simulated from its extracted layout, and only
 the wiring between the blocks is estimated. Every figure comes from the
 sign-off run `make check` of 2026-12-25 on commit 8571f7e
-(`signoff run signoff/camsi.toml`); its per-corner values are in
-build/signoff/camsi/spec/values.csv after a run.
+(`signoff run signoff/camsi.toml`), and the `make check` of commit 0a78e0c,
+with every GDS unchanged, read the same figures; its per-corner values are
+in build/signoff/camsi/spec/values.csv after a run.
 
 | Row                         | Limit           | Worst figure | Where                        | Source              |
 |-----------------------------|-----------------|--------------|------------------------------|---------------------|
