@@ -245,11 +245,16 @@ its configuration, and its last line is the verdict (SIGNOFF PASS, SIGNOFF
 OPEN or SIGNOFF FAIL). The five drawn blocks' configurations run in the
 background while the whole circuit's run, and their logs are printed after
 them. `make check` exits with 1 when any run fails.
-.ci/run took 28.7 minutes on 8 cores (174.9 CPU-minutes) on a clean clone
-of commit 1f5e585 with an empty HOME on 2026-12-25, and read every figure of
-the four configurations as the `make check` of the same commit's design
-that the tables above quote. Before the input booster it took 23.6 to 26.2
-minutes (doc/design_notes.md, sections 35 and 39).
+.ci/run took 27.9 minutes on 8 cores (202.5 CPU-minutes) on a clean clone
+of commit 547c00e with an empty HOME on 2026-12-25, with all five blocks
+extracted, and ended green: camsi and camsi_every_corner SIGNOFF OPEN on
+their listed fault misses only, the six others SIGNOFF PASS. Every row's
+worst figure of the eight configurations equals that of the `make check`
+that the tables above quote. The lock check reads not applicable there,
+because a clone outside the project's tree has no ../shared/lock. With only
+the core extracted it took 28.7 minutes (commit 1f5e585), and before the
+input booster 23.6 to 26.2 minutes (doc/design_notes.md, sections 35, 39
+and 42).
 `make layout` makes the kit's PCells and draws every block again whether or
 not a script changed, plots the core into doc/camsi_core_layout.png and the
 five blocks at one scale into doc/camsi_blocks.png, each stamped with the

@@ -1236,3 +1236,9 @@ in the three whole-circuit configurations and the five block
 configurations, and each block's area, read from their reports, equals
 that of the run on commit 8571f7e above, and so do the figures of the two
 listed fault misses (55.1 ns and 1.85%).
+
+.ci/run took 27.9 minutes on 8 cores (201.1 user and 1.4 system
+CPU-minutes) on a clean clone of commit 547c00e with an empty HOME, and
+ended green, within the 30 minutes aimed at, so no deck's settling was
+shortened. Its eight configurations read the same worst figure of every
+row as the `make check` above (their spec tables compared line by line).
