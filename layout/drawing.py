@@ -113,22 +113,15 @@ class Block:
         return Track(self, net, y, width)
 
     def channel(self, y, nets):
-        # tracks stacked upward from y, returned by net with the top edge
-        found = {}
-        for net in nets:
-            width = POWER if net in ("VSS", "VDD") else TRACK
-            y += width / 2
-            track = Track(self, net, snap(y), width)
-            self.tracks.append(track)
-            found.setdefault(net, []).append(track)
-            y += width / 2 + GAP
-        return found, y - GAP
+        # tracks stacked upward from y, one net a height
+        return self.lanes(y, [(net,) for net in nets])
 
     def lanes(self, y, rows):
-        # Tracks stacked upward from y, one row of nets a height. Nets that
-        # share a height are used in separate stretches of the row, which
-        # apart() checks once they are tapped. A name after a colon tells
-        # apart two stretches of one net.
+        # Tracks stacked upward from y, one row of nets a height, returned by
+        # name with the top edge. Nets that share a height are used in
+        # separate stretches of the row, which apart() checks once they are
+        # tapped. A name after a colon tells apart two stretches of one net;
+        # a name given twice keeps both tracks, lowest first.
         found = {}
         for names in rows:
             width = POWER if names[0].split(":")[0] in ("VSS", "VDD") else TRACK
@@ -136,7 +129,7 @@ class Block:
             for name in names:
                 track = Track(self, name.split(":")[0], snap(y), width)
                 self.tracks.append(track)
-                found[name] = [track]
+                found.setdefault(name, []).append(track)
             y += width / 2 + GAP
         return found, y - GAP
 
