@@ -242,9 +242,12 @@ The table below gives what each command does and what it prints at its end.
 
 Each sign-off run of `make check` is headed by a line `== signoff run` with
 its configuration, and its last line is the verdict (SIGNOFF PASS, SIGNOFF
-OPEN or SIGNOFF FAIL). The five drawn blocks' configurations run in the
-background while the whole circuit's run, and their logs are printed after
-them. `make check` exits with 1 when any run fails.
+OPEN or SIGNOFF FAIL). signoff/camsi.toml runs in front; the other
+whole-circuit configurations (camsi_every_corner, camsi_schematic) run one
+after the other beside it at a lower priority, and so do the five drawn blocks'
+in a second chain. Their logs are printed after the lead's run. `make
+check` exits with 1 when any run fails.
+
 .ci/run took 27.9 minutes on 8 cores (202.5 CPU-minutes) on a clean clone
 of commit 547c00e with an empty HOME on 2026-12-25, with all five blocks
 extracted, and ended green: camsi and camsi_every_corner SIGNOFF OPEN on
