@@ -248,9 +248,10 @@ after the other beside it at a lower priority, and so do the five drawn blocks'
 in a second chain. Their logs are printed after the lead's run. `make
 check` exits with 1 when any run fails.
 
-.ci/run took 27.9 minutes on 8 cores (202.5 CPU-minutes) on a clean clone
-of commit 547c00e with an empty HOME on 2026-12-25, with all five blocks
-extracted, and ended green: camsi and camsi_every_corner SIGNOFF OPEN on
+.ci/run took 28.0 minutes on 8 cores (203.2 CPU-minutes) on a clean clone
+of commit cf1f828 with an empty HOME on 2026-12-25, with all five blocks
+extracted, and ended green with exit status 0 (27.9 minutes on commit
+547c00e before it, whose GDS are the same): camsi and camsi_every_corner SIGNOFF OPEN on
 their listed fault misses only, the six others SIGNOFF PASS. Every row's
 worst figure of the eight configurations equals that of the `make check`
 that the tables above quote. The lock check reads not applicable there,

@@ -1242,3 +1242,7 @@ CPU-minutes) on a clean clone of commit 547c00e with an empty HOME, and
 ended green, within the 30 minutes aimed at, so no deck's settling was
 shortened. Its eight configurations read the same worst figure of every
 row as the `make check` above (their spec tables compared line by line).
+The same run on a clean clone of commit cf1f828, after channel() and
+lanes() of layout/drawing.py became one stacking loop (every GDS
+XOR-identical, labels too), took 28.0 minutes (201.8 user and 1.4 system
+CPU-minutes), ended with exit status 0 and read the same figures.
