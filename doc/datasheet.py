@@ -44,6 +44,10 @@ CONFIGURATIONS = ("camsi_core", "camsi_bias", "camsi_out", "camsi_clk", "camsi_w
                   "camsi", "camsi_every_corner", "camsi_schematic")
 DRAWN = ("camsi_core", "camsi_bias", "camsi_out", "camsi_clk", "camsi_wake")
 
+# A row of signoff/camsi.toml met at its three corners that fails at a
+# crossing outside them, which no configuration of the project takes
+FAILS_OUTSIDE = {"thd_hi_stretch": "ss, 3.0 V, 85 C"}
+
 MODEL_FIELDS = ("corner", "bias", "static", "delay", "settling", "droop_rate", "noise_sigma", "notes")
 MODEL_UNITS  = {"bias": "A", "static": "of bias", "delay": "s", "settling": "of a step", "droop_rate": "of bias per s",
                 "noise_sigma": "A rms", "period": "s", "track": "s"}
@@ -371,11 +375,14 @@ class SignoffRun:
             met = records.margins([worst.value], spec.get("min"), spec.get("max"))[0] >= 0
             if item is not None and (item.get("status") == "pass") != met:
                 raise DatasheetError(f"{self.name}: row {name} reads {item.get('status')} in report.json against its limit")
+            verdict = "met" if met else "not met"
+            if met and self.name == "camsi" and name in FAILS_OUTSIDE:
+                verdict = f"met at the three corners, fails at {FAILS_OUTSIDE[name]}"
             lines.append({
                 "name": name, "spec": spec, "limit": limit_text(spec),
                 "worst": f"{number(worst.value)} {spec.get('unit', '')}".strip(),
                 "where": place_text(worst.corner, worst.params, worst.note),
-                "tag": self.row_tag(spec), "status": status_word + ("met" if met else "not met"),
+                "tag": self.row_tag(spec), "status": status_word + verdict,
             })
         return lines
 
@@ -836,7 +843,9 @@ def write(runs, corners):
         ["Reference current (IREF)", "", "25", "", "uA"],
     ]))
     add("")
-    add("Every row of the specification must hold at the three corners below.")
+    add("The specification holds the THD and held-error rows at every crossing of the supply and temperature "
+        "ends with tt, ss and ff transistors, and the other rows at the conditions that each states. The worst "
+        "figures in section 4 are taken over the three corners below.")
     add("")
     corner_rows = []
     for corner in camsi.config["corner"]:

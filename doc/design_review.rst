@@ -881,3 +881,9 @@ held. "Sign-off run" below is ``make check`` of
      - minor
      - Kept; the row's 50 mV holds (design notes, section 42).
      - cascode_saturation of signoff/camsi_schematic.toml, sign-off run
+   * - D1
+     - Datasheet and README read the three corners as the whole range,
+       and the THD stretch goal as met; it fails at ss, 3.0 V, 85 C.
+     - minor
+     - Reworded.
+     - None; the crossings take THD in the low range only.

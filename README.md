@@ -74,6 +74,10 @@ in build/signoff/camsi/spec/values.csv after a run.
 | thd_hi_stretch (stretch)    | at most -60 dBc | -61.2 dBc    | fast_hot                     | extracted           |
 | powerdown_stretch (stretch) | at most 100 nA  | 15.4 nA      | fast_hot at 85 C             | extracted           |
 
+These are the worst figures over the three corners. In the high range the
+THD fails the -60 dBc stretch goal at ss, 3.0 V, 85 C, a crossing outside
+them.
+
 The offset's expected sigma, fitted from each device's own draws, and the
 30-sample figures of seeds 1 to 4 are in design notes section 36, taken
 with only the core extracted; they were not fitted again with all five

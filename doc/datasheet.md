@@ -52,7 +52,7 @@ CAMSI is specified over the following conditions.
 | Full scale I, RANGE high |     | 100 |     | uA   |
 | Reference current (IREF) |     | 25  |     | uA   |
 
-Every row of the specification must hold at the three corners below.
+The specification holds the THD and held-error rows at every crossing of the supply and temperature ends with tt, ss and ff transistors, and the other rows at the conditions that each states. The worst figures in section 4 are taken over the three corners below.
 
 | Corner    | Process | VDD (V) | Temperature (C) | Passives                  |
 |-----------|---------|---------|-----------------|---------------------------|
@@ -64,24 +64,24 @@ Every row of the specification must hold at the three corners below.
 
 The table below holds every row of the specification with its worst figure over the corners and the condition where it occurs. Rows marked stretch are goals beyond the specification and gate nothing. Figures tagged extracted come from signoff/camsi.toml (all five blocks extracted) or from signoff/camsi_core.toml (the core alone, extracted), and those tagged schematic from signoff/camsi_schematic.toml. Percentages are of the range's full scale I. Every figure comes from the sign-off run `make check` of 2026-12-25.
 
-| Row                   | Parameter                                                                              | Limit           | Worst     | Where                              | Tag       | Status       |
-|-----------------------|----------------------------------------------------------------------------------------|-----------------|-----------|------------------------------------|-----------|--------------|
-| `function_typ`        | whole circuit woken by EN, staircase input, worst held sample                          | at most 2 %     | 0.0868 %  | tt, low range                      | extracted | met          |
-| `function_corners`    | whole circuit woken by EN, staircase input, worst held sample                          | at most 2 %     | 0.161 %   | fast_hot, high range               | extracted | met          |
-| `thd_hi`              | held output, 437.5 kHz tone, 64 coherent samples, extracted core                       | at most -50 dBc | -61.2 dBc | fast_hot, high range               | extracted | met          |
-| `held_error`          | mean held error of the worst input level, without mismatch                             | within 0.5 %    | 0.161 %   | fast_hot, high range               | extracted | met          |
-| `offset_sigma_lo`     | held offset, fixed-seed mismatch, untrimmed                                            | at most 1.5 %   | 1.13 %    | tt, low range, sigma of 30 samples | extracted | met          |
-| `droop_lo`            | change of the held output over a 10 us hold at 85 C                                    | within 0.5 %    | -0.0973 % | slow_cold, low range, 85 C         | extracted | met          |
-| `acquisition_lo`      | track edge to output within 0.1% of its final value, both step directions              | at most 100 ns  | 43.7 ns   | slow_cold, low range               | extracted | met          |
-| `wake_lo`             | EN rising to the first held sample within 1%, worst clock phase                        | at most 500 ns  | 374.5 ns  | slow_cold, low range               | extracted | met          |
-| `power_hi`            | supply power, sampling a full-scale tone                                               | at most 5 mW    | 3.82 mW   | tt, high range                     | extracted | met          |
-| `rgc_phase_margin`    | regulated-cascode output loop, loaded by the next stage                                | at least 45 deg | 62.5 deg  | fast_hot, high range               | extracted | met          |
-| `input_phase_margin`  | regulated input loop of M1 and its cascode, with the photodiode                        | at least 45 deg | 74.3 deg  | slow_cold, high range              | extracted | met          |
-| `model_thd_agreement` | model THD against transistor THD, same tone and record                                 | at most 3 dB    | 0.288 dB  | tt                                 | model     | met          |
-| `thd_hi_stretch`      | held output, 437.5 kHz tone, 64 coherent samples, extracted core                       | at most -60 dBc | -61.2 dBc | fast_hot, high range               | extracted | stretch, met |
-| `powerdown_stretch`   | supply current with EN low at 85 C                                                     | at most 100 nA  | 15.4 nA   | fast_hot, 85 C                     | extracted | stretch, met |
-| `core_held_error`     | core alone with the bench's own bias and clocks, high range, dark, half and full scale | within 0.5 %    | -0.253 %  | slow_cold                          | extracted | met          |
-| `cascode_saturation`  | worst Vds - Vdsat of every cascode and the device under it, dark and full scale        | at least 0.05 V | 0.0827 V  | fast_hot_low, low range            | schematic | met          |
+| Row                   | Parameter                                                                              | Limit           | Worst     | Where                              | Tag       | Status                                                      |
+|-----------------------|----------------------------------------------------------------------------------------|-----------------|-----------|------------------------------------|-----------|-------------------------------------------------------------|
+| `function_typ`        | whole circuit woken by EN, staircase input, worst held sample                          | at most 2 %     | 0.0868 %  | tt, low range                      | extracted | met                                                         |
+| `function_corners`    | whole circuit woken by EN, staircase input, worst held sample                          | at most 2 %     | 0.161 %   | fast_hot, high range               | extracted | met                                                         |
+| `thd_hi`              | held output, 437.5 kHz tone, 64 coherent samples, extracted core                       | at most -50 dBc | -61.2 dBc | fast_hot, high range               | extracted | met                                                         |
+| `held_error`          | mean held error of the worst input level, without mismatch                             | within 0.5 %    | 0.161 %   | fast_hot, high range               | extracted | met                                                         |
+| `offset_sigma_lo`     | held offset, fixed-seed mismatch, untrimmed                                            | at most 1.5 %   | 1.13 %    | tt, low range, sigma of 30 samples | extracted | met                                                         |
+| `droop_lo`            | change of the held output over a 10 us hold at 85 C                                    | within 0.5 %    | -0.0973 % | slow_cold, low range, 85 C         | extracted | met                                                         |
+| `acquisition_lo`      | track edge to output within 0.1% of its final value, both step directions              | at most 100 ns  | 43.7 ns   | slow_cold, low range               | extracted | met                                                         |
+| `wake_lo`             | EN rising to the first held sample within 1%, worst clock phase                        | at most 500 ns  | 374.5 ns  | slow_cold, low range               | extracted | met                                                         |
+| `power_hi`            | supply power, sampling a full-scale tone                                               | at most 5 mW    | 3.82 mW   | tt, high range                     | extracted | met                                                         |
+| `rgc_phase_margin`    | regulated-cascode output loop, loaded by the next stage                                | at least 45 deg | 62.5 deg  | fast_hot, high range               | extracted | met                                                         |
+| `input_phase_margin`  | regulated input loop of M1 and its cascode, with the photodiode                        | at least 45 deg | 74.3 deg  | slow_cold, high range              | extracted | met                                                         |
+| `model_thd_agreement` | model THD against transistor THD, same tone and record                                 | at most 3 dB    | 0.288 dB  | tt                                 | model     | met                                                         |
+| `thd_hi_stretch`      | held output, 437.5 kHz tone, 64 coherent samples, extracted core                       | at most -60 dBc | -61.2 dBc | fast_hot, high range               | extracted | stretch, met at the three corners, fails at ss, 3.0 V, 85 C |
+| `powerdown_stretch`   | supply current with EN low at 85 C                                                     | at most 100 nA  | 15.4 nA   | fast_hot, 85 C                     | extracted | stretch, met                                                |
+| `core_held_error`     | core alone with the bench's own bias and clocks, high range, dark, half and full scale | within 0.5 %    | -0.253 %  | slow_cold                          | extracted | met                                                         |
+| `cascode_saturation`  | worst Vds - Vdsat of every cascode and the device under it, dark and full scale        | at least 0.05 V | 0.0827 V  | fast_hot_low, low range            | schematic | met                                                         |
 
 The held offset is the sigma of 30 fixed-seed mismatch samples at tt, low range, untrimmed.
 
