@@ -2,7 +2,7 @@
 
 # CAMSI switched-current track-and-hold
 
-Datasheet generated at commit 2b0ad5a from the sign-off run `make check` of 2026-12-25, the model of `make model` of 2026-12-25 and the long records of `make long` of 2026-12-25. Every figure is tagged with its source: model, schematic, or extracted (all five blocks from their extracted layouts, the wiring between them estimated).
+Datasheet generated at commit b9b30d8 from the sign-off run `make check` of 2026-12-26, the model of `make model` of 2026-12-26 and the long records of `make long` of 2026-12-26. Every figure is tagged with its source: model, schematic, or extracted (all five blocks from their extracted layouts, the wiring between them estimated).
 
 ## 1 Description
 
@@ -62,7 +62,7 @@ The specification holds the THD and held-error rows at every crossing of the sup
 
 ## 4 Electrical characteristics
 
-The table below holds every row of the specification with its worst figure over the corners and the condition where it occurs. Rows marked stretch are goals beyond the specification and gate nothing. Figures tagged extracted come from signoff/camsi.toml (all five blocks extracted) or from signoff/camsi_core.toml (the core alone, extracted), and those tagged schematic from signoff/camsi_schematic.toml. Percentages are of the range's full scale I. Every figure comes from the sign-off run `make check` of 2026-12-25.
+The table below holds every row of the specification with its worst figure over the corners and the condition where it occurs. Rows marked stretch are goals beyond the specification and gate nothing. Figures tagged extracted come from signoff/camsi.toml (all five blocks extracted) or from signoff/camsi_core.toml (the core alone, extracted), and those tagged schematic from signoff/camsi_schematic.toml. Percentages are of the range's full scale I. Every figure comes from the sign-off run `make check` of 2026-12-26.
 
 | Row                   | Parameter                                                                              | Limit           | Worst     | Where                              | Tag       | Status                                                      |
 |-----------------------|----------------------------------------------------------------------------------------|-----------------|-----------|------------------------------------|-----------|-------------------------------------------------------------|
@@ -87,7 +87,7 @@ The held offset is the sigma of 30 fixed-seed mismatch samples at tt, low range,
 
 ### 4.1 Track loop and clock at five corners
 
-The rows below are CAMSI's own, beyond the specification, from signoff/camsi_every_corner.toml (all five blocks extracted). cpd is the photodiode's capacitance. They hold at the corners below, the specification's three and the two crossings at 85 C and 3.0 V, unless a row names fewer. Rows marked stretch are design targets and gate nothing; rows not met stand in signoff/pending (section 8). Every figure comes from the sign-off run `make check` of 2026-12-25.
+The rows below are CAMSI's own, beyond the specification, from signoff/camsi_every_corner.toml (all five blocks extracted). cpd is the photodiode's capacitance. They hold at the corners below, the specification's three and the two crossings at 85 C and 3.0 V, unless a row names fewer. Rows marked stretch are design targets and gate nothing; rows not met stand in signoff/pending (section 8). Every figure comes from the sign-off run `make check` of 2026-12-26.
 
 | Corner       | Process | VDD (V) | Temperature (C) | Passives                  |
 |--------------|---------|---------|-----------------|---------------------------|
@@ -112,7 +112,7 @@ The rows below are CAMSI's own, beyond the specification, from signoff/camsi_eve
 
 ### 4.2 Blocks alone
 
-Each drawn block other than the core is signed off on its own by a configuration of its own, extracted, with one row on the block alone at the specification's three corners. The bench feeds the block from real sources and loads it with the gates and wiring it drives in the whole circuit. Every figure comes from the sign-off run `make check` of 2026-12-25.
+Each drawn block other than the core is signed off on its own by a configuration of its own, extracted, with one row on the block alone at the specification's three corners. The bench feeds the block from real sources and loads it with the gates and wiring it drives in the whole circuit. Every figure comes from the sign-off run `make check` of 2026-12-26.
 
 | Block        | Row                 | Parameter                                                                                                                 | Limit          | Worst    | Where                | Status |
 |--------------|---------------------|---------------------------------------------------------------------------------------------------------------------------|----------------|----------|----------------------|--------|
@@ -123,7 +123,7 @@ Each drawn block other than the core is signed off on its own by a configuration
 
 ## 5 Model
 
-The Python model of CAMSI holds a static error polynomial, a level-dependent delay, settling, droop and noise, fitted at each corner by `make model` of 2026-12-25. Its parameters are listed below as stored in build/model/CORNER.json. The static error terms e0 to e3 are fractions of the bias, and the delay is a polynomial in the level with coefficients in s. Fields without a unit are in the units of camsi.model.Parameters.
+The Python model of CAMSI holds a static error polynomial, a level-dependent delay, settling, droop and noise, fitted at each corner by `make model` of 2026-12-26. Its parameters are listed below as stored in build/model/CORNER.json. The static error terms e0 to e3 are fractions of the bias, and the delay is a polynomial in the level with coefficients in s. Fields without a unit are in the units of camsi.model.Parameters.
 
 | Parameter (model) | Unit          | tt         | slow_cold  | fast_hot   |
 |-------------------|---------------|------------|------------|------------|
@@ -153,11 +153,11 @@ The specification holds the model's THD to the transistors' at tt with the same 
 
 | Figure                                    | Value     | Tag       | Source                                                                          |
 |-------------------------------------------|-----------|-----------|---------------------------------------------------------------------------------|
-| THD, transistors, 64 samples              | -63.1 dBc | extracted | sign-off run `make check` of 2026-12-25, thd bench                              |
-| THD difference, model against transistors | 0.288 dB  | model     | sign-off run `make check` of 2026-12-25, row model_thd_agreement (at most 3 dB) |
-| THD, model, 1024 samples at 441.4 kHz     | -63.0 dBc | model     | `make long` of 2026-12-25                                                       |
+| THD, transistors, 64 samples              | -63.1 dBc | extracted | sign-off run `make check` of 2026-12-26, thd bench                              |
+| THD difference, model against transistors | 0.288 dB  | model     | sign-off run `make check` of 2026-12-26, row model_thd_agreement (at most 3 dB) |
+| THD, model, 1024 samples at 441.4 kHz     | -63.0 dBc | model     | `make long` of 2026-12-26                                                       |
 
-Long records of the model give the following dynamic figures (`make long` of 2026-12-25).
+Long records of the model give the following dynamic figures (`make long` of 2026-12-26).
 
 | Corner    | Samples | Tone (kHz) | SFDR (dB) | THD (dBc) | SNR (dB) | SINAD (dB) | ENOB (bit) | Tag   |
 |-----------|---------|------------|-----------|-----------|----------|------------|------------|-------|
@@ -173,27 +173,27 @@ The curves below are drawn from the raw files and logs of the runs named in each
 
 ![Figure 1](datasheet_held_error.png)
 
-*Figure 1. Held error against input level at each corner, both ranges. Extracted blocks, sign-off run `make check` of 2026-12-25, signoff/camsi.toml, error bench. Drawn at commit 2b0ad5a.*
+*Figure 1. Held error against input level at each corner, both ranges. Extracted blocks, sign-off run `make check` of 2026-12-26, signoff/camsi.toml, error bench. Drawn at commit b9b30d8.*
 
 ![Figure 2](datasheet_thd_spectrum.png)
 
-*Figure 2. Spectrum of 64 held samples of a 437.5 kHz full-scale tone at tt, high range, harmonics 2 to 9 marked at their aliased bins. Extracted blocks, sign-off run `make check` of 2026-12-25, signoff/camsi.toml, thd bench. THD -63.1 dBc, SFDR 63.5 dB. Drawn at commit 2b0ad5a.*
+*Figure 2. Spectrum of 64 held samples of a 437.5 kHz full-scale tone at tt, high range, harmonics 2 to 9 marked at their aliased bins. Extracted blocks, sign-off run `make check` of 2026-12-26, signoff/camsi.toml, thd bench. THD -63.1 dBc, SFDR 63.5 dB. Drawn at commit b9b30d8.*
 
 ![Figure 3](datasheet_acquisition.png)
 
-*Figure 3. Acquisition of a full-scale step up and down at slow_cold, low range. The shaded spans are track phases, and the dashed lines mark the last exit from the 0.1% band. Extracted blocks, `signoff sim signoff/camsi.toml acq --corner slow_cold --at range_hi=0` of 2026-12-25 in build/datasheet/acq. Acquisition 36.3 ns up, 43.7 ns down. Drawn at commit 2b0ad5a.*
+*Figure 3. Acquisition of a full-scale step up and down at slow_cold, low range. The shaded spans are track phases, and the dashed lines mark the last exit from the 0.1% band. Extracted blocks, `signoff sim signoff/camsi.toml acq --corner slow_cold --at range_hi=0` of 2026-12-26 in build/datasheet/acq. Acquisition 36.3 ns up, 43.7 ns down. Drawn at commit b9b30d8.*
 
 ![Figure 4](datasheet_wake.png)
 
-*Figure 4. Five wakes from power-down at slow_cold, low range, with EN rising at five clock phases. The lower panel holds the held samples, and the dashed line marks the worst wake time, from EN rising to the start of the first hold within 1%. Extracted blocks, `signoff sim signoff/camsi.toml wake --corner slow_cold --at range_hi=0` of 2026-12-25 in build/datasheet/wake. Worst wake 374.5 ns. Drawn at commit 2b0ad5a.*
+*Figure 4. Five wakes from power-down at slow_cold, low range, with EN rising at five clock phases. The lower panel holds the held samples, and the dashed line marks the worst wake time, from EN rising to the start of the first hold within 1%. Extracted blocks, `signoff sim signoff/camsi.toml wake --corner slow_cold --at range_hi=0` of 2026-12-26 in build/datasheet/wake. Worst wake 374.5 ns. Drawn at commit b9b30d8.*
 
 ![Figure 5](datasheet_offset.png)
 
-*Figure 5. Held offset of 30 mismatch samples at tt, low range. Extracted blocks, sign-off run `make check` of 2026-12-25, signoff/camsi.toml, offset bench. Sigma 1.132%. Drawn at commit 2b0ad5a.*
+*Figure 5. Held offset of 30 mismatch samples at tt, low range. Extracted blocks, sign-off run `make check` of 2026-12-26, signoff/camsi.toml, offset bench. Sigma 1.132%. Drawn at commit b9b30d8.*
 
 ![Figure 6](datasheet_powerdown.png)
 
-*Figure 6. Supply current with EN low against temperature at each corner. Extracted blocks, `signoff sim signoff/camsi.toml pd --corner tt,slow_cold,fast_hot --at temp=-40,27,85` of 2026-12-25 in build/datasheet/pd. Drawn at commit 2b0ad5a.*
+*Figure 6. Supply current with EN low against temperature at each corner. Extracted blocks, `signoff sim signoff/camsi.toml pd --corner tt,slow_cold,fast_hot --at temp=-40,27,85` of 2026-12-26 in build/datasheet/pd. Drawn at commit b9b30d8.*
 
 The power-down current of figure 6 reads as follows, in nA.
 
@@ -207,7 +207,7 @@ The power-down current of figure 6 reads as follows, in nA.
 
 Every block is drawn with gdstk from the kit's PCells, one script a block in layout/, which share the placement and wiring helpers of layout/drawing.py. In camsi_core M1 and M3 are two units and M5 four, placed about one common centroid. The bias block's replicas keep the orientation and fingers of the core units that they copy, with their ratio pairs interdigitated between dummies, and the output stage's input pair is interdigitated. Each block is checked for DRC and LVS and extracted by its own configuration, and those extractions are what the figures tagged extracted simulate.
 
-The blocks' areas (the LVS figure CELL.area_um2) and layout checks read as follows in the sign-off run `make check` of 2026-12-25. The wiring between the blocks is not drawn yet and is estimated in ip/camsi.spice.
+The blocks' areas (the LVS figure CELL.area_um2) and layout checks read as follows in the sign-off run `make check` of 2026-12-26. The wiring between the blocks is not drawn yet and is estimated in ip/camsi.spice.
 
 | Block        | Area (um2) | DRC  | LVS  | PEX  |
 |--------------|------------|------|------|------|
@@ -224,22 +224,22 @@ The blocks' areas (the LVS figure CELL.area_um2) and layout checks read as follo
 
 ![Figure 8](camsi_core_layout.png)
 
-*Figure 8. Drawn layout of camsi_core, the view that is extracted. build/gds/camsi_core.gds of commit 79766bf plotted by layout/plot.py in `make layout`, signed off by `signoff run signoff/camsi_core.toml` in the sign-off run `make check` of 2026-12-25.*
+*Figure 8. Drawn layout of camsi_core, the view that is extracted. build/gds/camsi_core.gds of commit 79766bf plotted by layout/plot.py in `make layout`, signed off by `signoff run signoff/camsi_core.toml` in the sign-off run `make check` of 2026-12-26.*
 
 ## 8 Verification status
 
-`make check` signs off 8 configurations. Their verdicts in the sign-off run `make check` of 2026-12-25 are listed below, with the count of checks by status.
+`make check` signs off 8 configurations. Their verdicts in the sign-off run `make check` of 2026-12-26 are listed below, with the count of checks by status.
 
 | Configuration                   | Verdict      | Checks                | Run        |
 |---------------------------------|--------------|-----------------------|------------|
-| signoff/camsi_core.toml         | SIGNOFF PASS | 3 n/a, 6 pass         | 2026-12-25 |
-| signoff/camsi_bias.toml         | SIGNOFF PASS | 4 n/a, 5 pass         | 2026-12-25 |
-| signoff/camsi_out.toml          | SIGNOFF PASS | 4 n/a, 5 pass         | 2026-12-25 |
-| signoff/camsi_clk.toml          | SIGNOFF PASS | 3 n/a, 6 pass         | 2026-12-25 |
-| signoff/camsi_wake.toml         | SIGNOFF PASS | 3 n/a, 6 pass         | 2026-12-25 |
-| signoff/camsi.toml              | SIGNOFF OPEN | 6 n/a, 1 open, 2 pass | 2026-12-25 |
-| signoff/camsi_every_corner.toml | SIGNOFF OPEN | 6 n/a, 1 open, 2 pass | 2026-12-25 |
-| signoff/camsi_schematic.toml    | SIGNOFF PASS | 6 n/a, 3 pass         | 2026-12-25 |
+| signoff/camsi_core.toml         | SIGNOFF PASS | 3 n/a, 6 pass         | 2026-12-26 |
+| signoff/camsi_bias.toml         | SIGNOFF PASS | 4 n/a, 5 pass         | 2026-12-26 |
+| signoff/camsi_out.toml          | SIGNOFF PASS | 4 n/a, 5 pass         | 2026-12-26 |
+| signoff/camsi_clk.toml          | SIGNOFF PASS | 3 n/a, 6 pass         | 2026-12-26 |
+| signoff/camsi_wake.toml         | SIGNOFF PASS | 3 n/a, 6 pass         | 2026-12-26 |
+| signoff/camsi.toml              | SIGNOFF OPEN | 6 n/a, 1 open, 2 pass | 2026-12-26 |
+| signoff/camsi_every_corner.toml | SIGNOFF OPEN | 6 n/a, 1 open, 2 pass | 2026-12-26 |
+| signoff/camsi_schematic.toml    | SIGNOFF PASS | 6 n/a, 3 pass         | 2026-12-26 |
 
 Each planted fault is a patch in tests/faults/ that the sign-off applies to a copy of the project. The faults and the checks that caught them in the same run are listed below.
 
